@@ -1,0 +1,30 @@
+Channel ac response
+* Differential ac from 1 nHz to 1 MHz, and the input nodes' DC offsets.
+.include channel.inc
+
+* differential input at 0.6 V
+vinp inp_source 0 dc 0.6 ac 0.5
+vinn inn_source 0 dc 0.6 ac 0.5 180
+
+* awake and amplifying
+vpd pd_source 0 0
+vfs fs_source 0 0
+rfs fs_source fs 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let xp_offset_mv = 1000 * abs(v(xfrontend.xp) - v(vref))
+let xn_offset_mv = 1000 * abs(v(xfrontend.xn) - v(out))
+echo "xp_offset_mv = $&xp_offset_mv"
+echo "xn_offset_mv = $&xn_offset_mv"
+
+* response for the edge search
+ac dec 20 1n 1meg
+let gain_db = vdb(out)
+wrdata ac.dat gain_db
+.endc
+.end

@@ -1,0 +1,26 @@
+Channel common-mode rejection
+* Differential and common-mode ac at 50 Hz.
+.include channel.inc
+
+* inputs at 0.6 V, differential first
+vinp inp_source 0 dc 0.6 ac 0.5
+vinn inn_source 0 dc 0.6 ac 0.5 180
+
+* awake and amplifying
+vpd pd_source 0 0
+vfs fs_source 0 0
+rfs fs_source fs 1k
+
+.control
+ac lin 1 50 50
+let differential = mag(v(out))
+
+* same phase on both electrodes
+alter @vinn[acphase] = 0
+ac lin 1 50 50
+let common = mag(v(out))
+
+let cmrr_db = 20 * log10(ac1.differential / common)
+echo "cmrr_db = $&cmrr_db"
+.endc
+.end

@@ -1,0 +1,27 @@
+Channel wake-up
+* Whole channel with its sequencer, from an operating point solved with PD
+* high, through a release, and again after a short PD pulse.
+.include sequenced.inc
+
+* quiet electrodes
+vinp inp_source 0 0.6
+vinn inn_source 0 0.6
+
+* release at 100 us, then a 20 us pulse at 4.3 ms
+vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0 4.3m 0 4.300005m {vddd} 4.32m {vddd} 4.320005m 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out pd ready vddd
+tran 2u 8.4m
+let half = v(vddd)[0] / 2
+wrdata wakeup.dat out pd
+meas tran ready_first when v(ready) = $&half rise = 1
+meas tran ready_second when v(ready) = $&half rise = 2
+let ready_first_ms = 1000 * (ready_first - 100u)
+let ready_second_ms = 1000 * (ready_second - 4.32m)
+echo "ready_ms = $&ready_first_ms"
+echo "ready_ms = $&ready_second_ms"
+.endc
+.end

@@ -1,0 +1,68 @@
+* OTA
+.subckt ota inp inn out vref vbp vcp pd pdb vdda vss
+
+* tail mirror units
+xtail_m1 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_m2 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_m3 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_m4 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail cascode units
+xtail_c1 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_c2 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_c3 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_c4 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* Each half is 80/3: wide for weak inversion, 480 um2 a side for flicker, Cp near 1.1 pF.
+xin_p1 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_p2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_n1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_n2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* mirror load
+* Two 20/20 in series make L=40: drain flicker falls as 1/L, W/L=0.5 keeps the pair saturated at ff_hot.
+xload_d1 mirror mirror load_d vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_d2 load_d mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_o1 stage1 mirror load_o vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_o2 load_o mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* second stage
+* Wide for weak inversion so gm2 is high, L=2 for gain, stage1 capacitance stays small.
+xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* second stage load units
+xload2_m1 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_m2 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_m3 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_c1 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_c2 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_c3 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* miller compensation
+* Four 30x30 units give about 7.3 pF, so the amplifying loop crosses near 6 kHz.
+xcomp1 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp2 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp3 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp4 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Nulling resistor above 1/gm2 puts the zero in the left half plane near the second pole.
+xnull stage1 comp vss sky130_fd_pr__res_high_po w=0.69 l=60
+
+* park switches
+* Long regular-Vt NMOS keep the off leakage small at ff_hot.
+xpark_out out pd vref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_stage1 stage1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_mirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_tail tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+ctail tail vss 5f $ estimated wire load
+ctail_mid tail_mid vss 3f $ estimated wire load
+cstage1 stage1 vss 5f $ estimated wire load
+cmirror mirror vss 5f $ estimated wire load
+cload_d load_d vss 2f $ estimated wire load
+cload_o load_o vss 2f $ estimated wire load
+cload2_mid load2_mid vss 3f $ estimated wire load
+ccomp comp vss 3f $ estimated wire load
+cout out vss 10f $ estimated wire load
+.ends

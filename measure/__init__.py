@@ -1,0 +1,1 @@
+"""Measurements on the data that the benches write."""

@@ -1,0 +1,39 @@
+"""Reading the tables that ngspice's wrdata writes."""
+
+import math
+
+from measure.waveform import MeasurementError
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated column names")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: '{field}' is no number") from error
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}:{number}: '{field}' is not finite")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name, path="table"):
+    """One named column, which must exist."""
+    if name not in table:
+        raise MeasurementError(f"{path}: no column '{name}' (has {', '.join(table)})")
+    return table[name]

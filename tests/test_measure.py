@@ -1,0 +1,244 @@
+"""Known answers for the bench measurements."""
+
+import cmath
+import math
+
+import pytest
+
+from measure.__main__ import main
+from measure.table import read_table
+from measure.waveform import (MeasurementError, band_edges, phase_margin,
+                              settle_time, worst)
+
+
+def log_sweep(start, stop, per_decade):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def bandpass_db(frequency, gain, lower, upper):
+    values = []
+    for f in frequency:
+        s = 1j * f
+        response = gain * (s / lower) / (1 + s / lower) / (1 + s / upper)
+        values.append(20 * math.log10(abs(response)))
+    return values
+
+
+def two_pole_loop(frequency, dc_gain, first_pole, second_pole):
+    magnitude, phase = [], []
+    for f in frequency:
+        s = 1j * f
+        value = dc_gain / ((1 + s / first_pole) * (1 + s / second_pole))
+        magnitude.append(20 * math.log10(abs(value)))
+        phase.append(math.degrees(cmath.phase(value)))
+    return magnitude, phase
+
+
+def write_table(path, names, rows):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# band edges
+
+def test_band_edges_microhertz_lower_edge():
+    print("band edges: 40 dB, 1 uHz to 5 kHz")
+    frequency = log_sweep(1e-9, 1e6, 40)
+    midband, lower, upper = band_edges(frequency, bandpass_db(frequency, 100, 1e-6, 5e3), 10)
+    assert midband == pytest.approx(40.0, abs=0.01)
+    assert lower == pytest.approx(1e-6, rel=0.03)
+    assert upper == pytest.approx(5e3, rel=0.03)
+
+
+def test_band_edges_catch_factor_two_and_swap():
+    frequency = log_sweep(1e-3, 1e6, 40)
+    gain = bandpass_db(frequency, 100, 0.5, 2e3)
+    midband, lower, upper = band_edges(frequency, gain, 10)
+    assert lower == pytest.approx(0.5, rel=0.03)
+    assert upper == pytest.approx(2e3, rel=0.03)
+    assert lower < upper
+
+
+def test_band_edges_search_downward_from_midband():
+    print("band edges: a second crossing far below the edge is ignored")
+    frequency = log_sweep(1e-9, 1e6, 40)
+    gain = bandpass_db(frequency, 100, 1e-3, 5e3)
+    gain = [40.0 if f < 1e-7 else value for f, value in zip(frequency, gain)]
+    _, lower, _ = band_edges(frequency, gain, 10)
+    assert lower == pytest.approx(1e-3, rel=0.03)
+
+
+def test_band_edges_without_crossing_fail():
+    frequency = log_sweep(1e-3, 1e6, 20)
+    gain = bandpass_db(frequency, 100, 1e-6, 5e3)
+    with pytest.raises(MeasurementError):
+        band_edges(frequency, gain, 10)
+
+
+def test_band_edges_reject_garbled_series():
+    with pytest.raises(MeasurementError):
+        band_edges([1, 10, 100], [40, 40], 10)
+    with pytest.raises(MeasurementError):
+        band_edges([1, 10, 5, 100], [40, 40, 40, 40], 10)
+    with pytest.raises(MeasurementError):
+        band_edges([1, 10, 100], [40, float("nan"), 40], 10)
+
+
+# phase margin
+
+def reference_margin(dc_gain, first_pole, second_pole):
+    low, high = first_pole, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = dc_gain / abs((1 + 1j * middle / first_pole) * (1 + 1j * middle / second_pole))
+        if magnitude > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(crossing / first_pole) + math.atan(crossing / second_pole))
+
+
+@pytest.mark.parametrize("second_pole", [2e5, 1e6, 5e6])
+def test_phase_margin_two_pole_loop(second_pole):
+    print(f"phase margin: two poles, second at {second_pole:g} Hz")
+    frequency = log_sweep(1e-1, 1e9, 100)
+    magnitude, phase = two_pole_loop(frequency, 1e4, 10, second_pole)
+    expected = reference_margin(1e4, 10, second_pole)
+    assert phase_margin(frequency, magnitude, phase) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_unwraps_phase():
+    frequency = log_sweep(1, 1e9, 100)
+    magnitude, phase = [], []
+    for f in frequency:
+        value = 1e5 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e6) * (1 + 1j * f / 3e6))
+        magnitude.append(20 * math.log10(abs(value)))
+        phase.append(math.degrees(cmath.phase(value)))
+    assert min(phase) < -170 and max(phase) > 170
+    margin = phase_margin(frequency, magnitude, phase)
+    assert -90 < margin < 45
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = log_sweep(1, 1e9, 50)
+    magnitude, phase = two_pole_loop(frequency, 1e4, 10, 1e6)
+    inverted = [value + 180 for value in phase]
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, magnitude, inverted)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = log_sweep(1, 1e3, 50)
+    magnitude, phase = two_pole_loop(frequency, 1e4, 10, 1e6)
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, magnitude, phase)
+
+
+# settling
+
+def exponential(start, tau, step, stop, final=1.0):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = [0.0 if t < start else final * (1 - math.exp(-(t - start) / tau)) for t in time]
+    return time, values
+
+
+def test_settle_time_of_exponential():
+    print("settling: exponential, 1 % band")
+    time, values = exponential(1e-3, 100e-6, 1e-7, 4e-3)
+    settle = settle_time(time, values, 1e-3, 0.01, 4e-3)
+    assert settle == pytest.approx(100e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_counts_from_start():
+    time, values = exponential(2e-3, 50e-6, 1e-7, 5e-3)
+    settle = settle_time(time, values, 2e-3, 0.01, 5e-3)
+    assert settle == pytest.approx(50e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_rejects_bad_window():
+    time, values = exponential(1e-3, 100e-6, 1e-6, 4e-3)
+    with pytest.raises(MeasurementError):
+        settle_time(time, values, 1e-3, 0.01, 5e-3)
+    with pytest.raises(MeasurementError):
+        settle_time(time, values, 1e-3, 0.0, 3e-3)
+
+
+def test_worst_in_both_orders():
+    assert worst([3.0, 5.0]) == 5.0
+    assert worst([5.0, 3.0]) == 5.0
+    with pytest.raises(MeasurementError):
+        worst([])
+    with pytest.raises(MeasurementError):
+        worst([1.0, None])
+
+
+# tables and commands
+
+def test_read_table_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("frequency gain_db\n1 40\n10 forty\n100 40\n")
+    with pytest.raises(MeasurementError):
+        read_table(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("frequency gain_db\n1 40\n10\n100 40\n")
+    with pytest.raises(MeasurementError):
+        read_table(short)
+
+
+def test_band_command(tmp_path, monkeypatch, capsys):
+    frequency = log_sweep(1e-9, 1e6, 40)
+    gain = bandpass_db(frequency, 100, 2e-6, 4e3)
+    write_table(tmp_path / "ac.dat", ["frequency", "gain_db"], zip(frequency, gain))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["band", "ac.dat"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_low_hz"]) == pytest.approx(2e-6, rel=0.03)
+    assert float(figures["f_high_hz"]) == pytest.approx(4e3, rel=0.03)
+    assert main(["band", "missing.dat"]) == 1
+
+
+def test_wakeup_command_two_releases(tmp_path, monkeypatch, capsys):
+    print("wake-up: two releases with unequal settling, in order")
+    step = 2e-6
+    time = [index * step for index in range(int(10e-3 / step) + 1)]
+    pd, out = [], []
+    for t in time:
+        pd.append(0.0 if 0.5e-3 < t < 5e-3 or t > 5.2e-3 else 1.8)
+        if 0.5e-3 < t < 5e-3:
+            out.append(0.6 + 0.1 * math.exp(-(t - 0.5e-3) / 100e-6))
+        elif t > 5.2e-3:
+            out.append(0.6 + 0.1 * math.exp(-(t - 5.2e-3) / 200e-6))
+        else:
+            out.append(0.7)
+    write_table(tmp_path / "wakeup.dat", ["time", "out", "pd"], zip(time, out, pd))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["wakeup", "wakeup.dat", "--releases", "2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    values = [float(line.split(" = ")[1]) for line in lines if line.startswith("wakeup_ms")]
+    assert len(values) == 2
+    assert values[0] == pytest.approx(0.1 * math.log(10), rel=0.02)
+    assert values[1] == pytest.approx(0.2 * math.log(10), rel=0.02)
+    assert main(["wakeup", "wakeup.dat", "--releases", "1"]) == 1
+
+
+def test_startup_command_picks_slowest_branch(tmp_path, monkeypatch, capsys):
+    step = 1e-7
+    time = [index * step for index in range(int(1e-3 / step) + 1)]
+    pd = [1.8 if t < 100e-6 else 0.0 for t in time]
+    fast = [0.0 if t < 100e-6 else 1e-6 * (1 - math.exp(-(t - 100e-6) / 5e-6)) for t in time]
+    slow = [0.0 if t < 100e-6 else 4e-6 * (1 - math.exp(-(t - 100e-6) / 20e-6)) for t in time]
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        columns = {"fast": fast, "slow": slow}
+        names = ["time", "pd"] + [f"branch_{name}" for name in order]
+        rows = zip(time, pd, *(columns[name] for name in order))
+        write_table(tmp_path / "startup.dat", names, rows)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert main(["startup", "startup.dat"]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["settle_us"]) == pytest.approx(20 * math.log(50), rel=0.02)
