@@ -9,10 +9,13 @@ xm2 n2 n1 n1 n1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 p
 xwell1 vss n1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.4
 
 * pseudo-resistor, second pair
-xm3 n2 n3 n3 n3 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
-xm4 b n3 n3 n3 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
+* The second pair's well sits on b, so its substrate leakage comes from the
+* driven side. With both wells on inner nodes the operating point does not
+* converge at ss_cold, where every element conducts below 1e-16 S.
+xm3 n2 n3 n3 b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
+xm4 b n3 n3 b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
 * well of the second pair, 3.3 x 1.4 um
-xwell2 vss n3 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.4
+xwell2 vss b sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.4
 
 * fast-settle T-switch
 * PMOS on the input node: its one diffusion sits at zero bias to the well on t

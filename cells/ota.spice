@@ -15,21 +15,31 @@ xtail_c4 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 
 * input pair
 * Each half is 80/3: wide for weak inversion, 480 um2 a side for flicker, Cp near 1.1 pF.
-xin_p1 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xin_p2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xin_n1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xin_n2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The bulk on VDDA lifts the tail by body effect (0.2 V at ff_hot, 0.09 V at ss_cold) to make room for the cascodes.
+xin_p1 drain_p inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_p2 drain_p inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_n1 drain_n inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin_n2 drain_n inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* pair cascodes
+* Each gate is on its own input, so the pair's drain follows the common mode with its source and
+* the pair's output conductance carries no common-mode current. Short lvt with the bulk on its
+* source sits 0.15 to 0.27 V below the pair's Vsg, which is then the pair's Vsd at every corner.
+xcas_p stage1 inp drain_p drain_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcas_n mirror inn drain_n drain_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * mirror load
-* Two 20/20 in series make L=40: drain flicker falls as 1/L, W/L=0.5 keeps the pair saturated at ff_hot.
-xload_d1 mirror mirror load_d vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_d2 load_d mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_o1 stage1 mirror load_o vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_o2 load_o mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two 20/20 in series make L=40: drain flicker falls as 1/L, W/L=0.5 keeps gm low.
+* The lvt flavour drops the mirror to about 0.57 V at ff_hot, which leaves its cascode 0.22 V.
+xload_d1 mirror mirror load_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_d2 load_d mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_o1 stage1 mirror load_o vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_o2 load_o mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * second stage
-* Wide for weak inversion so gm2 is high, L=2 for gain, stage1 capacitance stays small.
-xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Weak inversion for gm2, L=2 for gain. W=11 sets Vgs at 3 uA equal to the mirror diode's within 12 mV,
+* so both cascodes see the same drain voltage and their residual common-mode error cancels.
+xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * second stage load units
 xload2_m1 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,6 +70,8 @@ ctail tail vss 5f $ estimated wire load
 ctail_mid tail_mid vss 3f $ estimated wire load
 cstage1 stage1 vss 5f $ estimated wire load
 cmirror mirror vss 5f $ estimated wire load
+cdrain_p drain_p vss 3f $ estimated wire load
+cdrain_n drain_n vss 3f $ estimated wire load
 cload_d load_d vss 2f $ estimated wire load
 cload_o load_o vss 2f $ estimated wire load
 cload2_mid load2_mid vss 3f $ estimated wire load

@@ -45,11 +45,12 @@ let vsg_pair = v(xa.tail)-v(inp_a)
 let headroom_mv = (v(vdda_a)-v(vref)-vsg_pair-@m.xa.xtail_m1.msky130_fd_pr__pfet_01v8[vdsat]-@m.xa.xtail_c1.msky130_fd_pr__pfet_01v8[vdsat]-0.1)*1e3
 let tail_mirror_margin_mv = (v(vdda_a)-v(xa.tail_mid)-@m.xa.xtail_m1.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 let tail_cascode_margin_mv = (v(xa.tail_mid)-v(xa.tail)-@m.xa.xtail_c1.msky130_fd_pr__pfet_01v8[vdsat])*1e3
-let pair_margin_mv = (v(xa.tail)-v(xa.mirror)-@m.xa.xin_n1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
-let load_margin_mv = (v(xa.stage1)-@m.xa.xload_o1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let pair_margin_mv = (v(xa.tail)-v(xa.drain_n)-@m.xa.xin_n1.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let cascode_margin_mv = (v(xa.drain_n)-v(xa.mirror)-@m.xa.xcas_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let load_margin_mv = (v(xa.stage1)-@m.xa.xload_o1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
 let gain_margin_mv = (v(out_a)-@m.xa.xgain.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 print idd_ua tail_ua stage2_ua cp_pf vout_offset_mv
-print headroom_mv tail_mirror_margin_mv tail_cascode_margin_mv pair_margin_mv load_margin_mv gain_margin_mv
+print headroom_mv tail_mirror_margin_mv tail_cascode_margin_mv pair_margin_mv cascode_margin_mv load_margin_mv gain_margin_mv
 ac dec 20 1m 100meg
 let mag_a = db(v(out_a))
 let mag_b = db(v(out_b))
