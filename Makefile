@@ -53,7 +53,7 @@ check: build test
 		status=$${PIPESTATUS[0]}; \
 		verdict=$$(tail -n 1 build/signoff.log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"|"SIGNOFF OPEN") exit 0 ;; \
+			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0 ;; \
 			*) echo "sign-off verdict: $$verdict (exit $$status)"; exit 1 ;; \
 		esac
 

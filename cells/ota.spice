@@ -27,6 +27,9 @@ xin_n2 drain_n inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.
 * source sits 0.15 to 0.27 V below the pair's Vsg, which is then the pair's Vsd at every corner.
 xcas_p stage1 inp drain_p drain_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcas_n mirror inn drain_n drain_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* cascode wells, 52 x 3 um each, on their own sources rather than a supply
+xwell_cas_p vss drain_p sky130_fd_pr__model__parasitic__diode_pd2nw area=156 perim=110
+xwell_cas_n vss drain_n sky130_fd_pr__model__parasitic__diode_pd2nw area=156 perim=110
 
 * mirror load
 * Two 20/20 in series make L=40: drain flicker falls as 1/L, W/L=0.5 keeps gm low.

@@ -93,8 +93,10 @@ A row whose fix is not built yet says so and names its entry in
        falls (a 5 mVpp, 10 Hz input at its peak, or a 3 mV electrode drift)
        leaves OUT clipped for hours with READY high. No row shows it.
      - serious
-     - Still open. A gate-biased pseudo-resistor holding the lower edge
-       between 0.05 and 0.5 Hz at every corner is the planned fix.
+     - Still open. A pseudo-resistor whose gates are biased from the bias
+       bank, holding the lower edge between 0.05 and 0.5 Hz at every corner,
+       is the planned fix. The lower edge now spans 1e-8 Hz at ss_cold to
+       0.50 Hz at ff_hot.
      - Pending key ``recovery``.
    * - 11
      - Supplies that rise with PD low leave the sequencer's registers in any
@@ -110,6 +112,10 @@ A row whose fix is not built yet says so and names its entry in
        leakage of pseudo-resistor wells that sit on xp, xn or inner nodes is
        missing from every run.
      - serious
-     - The feedback netlist carries the kit's well diode on every well that
-       is not on a supply.
-     - ``band_low`` and the offset rows at ff_hot.
+     - Every well that is not on a supply carries the kit's nwell junction
+       model (``sky130_fd_pr__model__parasitic__diode_pd2nw``) with its
+       planned area and perimeter: both pseudo-resistor wells, the
+       fast-settle switch's well, and the OTA's cascode wells. No well sits
+       on an input node, and the well next to the driven end sits on that
+       end, so its leakage never flows through the stack.
+     - ``band_low`` and the offset rows at ff_hot (0.50 Hz and 17.6 mV).
