@@ -2,16 +2,16 @@
 .subckt ota inp inn out vref vbp vcp pd pdb vdda vss
 
 * tail mirror units
-xtail_m1 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_m2 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_m3 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_m4 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_m1 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each, long for output resistance
+xtail_m2 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each, long for output resistance
+xtail_m3 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each, long for output resistance
+xtail_m4 tail_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each, long for output resistance
 
 * tail cascode units
-xtail_c1 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_c2 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_c3 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail_c4 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_c1 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit, short and wide for low Vdsat
+xtail_c2 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit, short and wide for low Vdsat
+xtail_c3 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit, short and wide for low Vdsat
+xtail_c4 tail vcp tail_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit, short and wide for low Vdsat
 
 * input pair
 * Each half is 80/3: wide for weak inversion, 480 um2 a side for flicker, Cp near 1.1 pF.
@@ -45,28 +45,28 @@ xload_o2 load_o mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5
 xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * second stage load units
-xload2_m1 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2_m2 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2_m3 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2_c1 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2_c2 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2_c3 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2_m1 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each
+xload2_m2 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each
+xload2_m3 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each
+xload2_c1 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit
+xload2_c2 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit
+xload2_c3 out vcp load2_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared cascode unit
 
 * miller compensation
 * Four 30x30 units give about 7.3 pF, so the amplifying loop crosses near 6 kHz.
-xcomp1 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp2 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp3 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp4 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp1 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one quarter of the Miller capacitance, bottom plate on OUT
+xcomp2 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one quarter of the Miller capacitance, bottom plate on OUT
+xcomp3 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one quarter of the Miller capacitance, bottom plate on OUT
+xcomp4 comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one quarter of the Miller capacitance, bottom plate on OUT
 * Nulling resistor above 1/gm2 puts the zero in the left half plane near the second pole.
 xnull stage1 comp vss sky130_fd_pr__res_high_po w=0.69 l=60
 
 * park switches
 * Long regular-Vt NMOS keep the off leakage small at ff_hot.
-xpark_out out pd vref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_stage1 stage1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_mirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_tail tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_out out pd vref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
+xpark_stage1 stage1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
+xpark_mirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
+xpark_tail tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
 
 * wire loads
 ctail tail vss 5f $ estimated wire load

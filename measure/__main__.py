@@ -1,9 +1,4 @@
-"""Figures from the tables that the benches write.
-
-Each command reads tables in the run folder ($SIGNOFF_DIR, else the current
-folder) and prints figures as "name = number". Any missing or unreadable
-input ends it with a non-zero status and no figure.
-"""
+"""Bench figures from written tables."""
 
 import argparse
 import os
@@ -15,6 +10,7 @@ from measure.waveform import (MeasurementError, band_edges, phase_margin,
 
 
 def _path(name):
+    # Benches write into their run folder, which signoff names in SIGNOFF_DIR.
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
