@@ -4,7 +4,7 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
-BENCHES := ac noise cmrr wakeup function power powerdown stability startup
+BENCHES := ac noise cmrr wakeup recovery function power powerdown stability startup
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown
 CORNER ?= tt
 

@@ -1,15 +1,17 @@
 Channel loop stability
 * Return ratio by Tian's method at the OTA output of the whole channel, with
 * its electrodes and load, fast-settle open and closed. The channel is wired
-* here as in the front end, with the probe between the core and OUT.
+* here as in the front end, with the probe between the OTA's output and OUT,
+* so that the bias bank's sense of OUT, whose current reaches VREF and the
+* non-inverting input, lies in the loop that the probe breaks.
 .include pins.inc
 
 * channel with the probe at the OTA output
 xcapacitors inp inn xp xn out vref capacitor_array
-xfeedback_p xp vref vref fs_high fs_low vdda 0 feedback
-xfeedback_n xn out vref fs_high fs_low vdda 0 feedback
+xfeedback_p xp vref vref vpr fs_high fs_low vdda 0 feedback
+xfeedback_n xn out vref vpn fs_high fs_low vdda 0 feedback
 xdriver pd fs pd_high pd_low fs_high fs_low vdda 0 switch_driver
-xcore xp xn core_out vref ibias pd_high pd_low vdda 0 core
+xcore xp xn core_out out vref vpr vpn ibias pd_high pd_low vdda 0 core
 vprobe out core_out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 cload out 0 5p
@@ -31,11 +33,11 @@ set supply = $&v(vdda)
 
 * amplifying, voltage then current injection
 alter @vprobe[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 1m 100meg
 let voltage_ratio = -v(core_out) / v(out)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 1m 100meg
 let current_ratio = i(vprobe) / (1 - i(vprobe))
 let ratio = ac1.voltage_ratio
 let loop = (ratio * current_ratio - 1) / (ratio + current_ratio + 2)
@@ -47,11 +49,11 @@ wrdata amplify.dat loop_db loop_phase
 alter @vfs[dc] = $supply
 alter @iprobe[acmag] = 0
 alter @vprobe[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 1m 100meg
 let voltage_ratio = -v(core_out) / v(out)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 1m 100meg
 let current_ratio = i(vprobe) / (1 - i(vprobe))
 let ratio = ac3.voltage_ratio
 let loop = (ratio * current_ratio - 1) / (ratio + current_ratio + 2)

@@ -1,5 +1,5 @@
 * Bias bank
-.subckt bias_bank ibias vbp vcp pd pdb vdda vss
+.subckt bias_bank ibias vbp vcp vref vpr sense vpn pd pdb vdda vss
 
 * nmos reference
 * 240 kOhm: IBIAS across it lifts the cascode gate (the IBIAS pin) so that mn0 keeps 0.1 to 0.15 V above Vdsat
@@ -27,6 +27,69 @@ xmpd vcp vcp px2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * W=1 L=1: opens the diode in power-down, drops at most 25 mV at 1 uA
 xmps px2 pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* pseudo-resistor gate
+* A translinear loop sets vpr so that each pseudo-resistor element runs at
+* J = Jc^2/Jd per square: its Vsg from VREF equals Vsg(xma) + Vsg(xmc) -
+* Vsg(xmd), all four of one W=0.42 L=1 geometry with each well on its own
+* source, so threshold and body effect cancel and the lower edge follows IBIAS.
+* W=0.42 L=20 twice in series: 1/190 of the unit, about 18 nA into the follower
+xmpf1 pr_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpf2 pr_top vbp pr_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 32 fingers keep the follower in weak inversion at 0.6 nA per square
+xmd vss vref pr_top pr_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 5 fingers each: 10 pA per square, which sets about 50 fA in each element
+xma pr_mid pr_mid pr_top pr_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmc vpr vpr pr_mid pr_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=0.42 L=20: 1/95 of the unit, about 37 nA into the sink reference
+xmpr pr_ref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=64 L=1: wide diode, deep in weak inversion, so the sink copies about 1/700
+xmnr pr_ref pr_ref vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* W=0.5 L=20: about 50 pA through xma and xmc. The W=0.42 L=20 bin gives no
+* operating point at ss_cold, so this sink is 0.5 um wide.
+xmns vpr pr_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wells of the loop, on its inner nodes
+xwell_top vss pr_top sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=30
+xwell_mid vss pr_mid sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
+
+* pseudo-resistor gate of the inverting side
+* The same loop with its follower's gate on a tap 0.45 of the way from VREF to
+* OUT. A stack whose gate stays put while one end swings conducts more one
+* way than the other and pumps the inverting input: 5 mVpp at 10 Hz moved
+* OUT's mean by -190 mV. With the gate following 0.45 of OUT the mean moves
+* by +3 to +172 mV over the corners, inside the swing, and a large offset of
+* OUT lowers the gate and clears itself within 0.3 s.
+* tap: 11 + 9 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
+* which moves VREF behind 5 kOhm by 0.14 % of OUT
+xrtop1 sense tap1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop2 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop3 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop4 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop5 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop6 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop7 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop8 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop10 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrtop11 tap10 tap vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom1 tap tap11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom2 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom3 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom4 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom5 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom6 tap15 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom7 tap16 tap17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom8 tap17 tap18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrbottom9 tap18 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
+* copies of xmpf1, xmpf2, xmd, xma, xmc and xmns
+xmqf1 po_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqf2 po_top vbp po_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqd vss tap po_top po_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqa po_mid po_mid po_top po_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqc vpn vpn po_mid po_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqs vpn pr_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwell_qtop vss po_top sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=30
+xwell_qmid vss po_mid sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
+
 * power-down park
 * W=0.42 L=1: minimum width, long regular-Vt, leaks picoamperes when open
 xmnpn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -34,6 +97,14 @@ xmnpn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xmnpc vcp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * W=0.42 L=1: as xmnpn
 xmppb vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* W=0.42 L=1: as xmnpn; the pseudo-resistor gates park low, so the
+* elements conduct while fast-settle holds the inputs
+xmnpr vpr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnpm pr_mid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnqn vpn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnqm po_mid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnps pr_ref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 cvbn vbn vss 5f
@@ -43,4 +114,6 @@ cpx1 px1 vss 2f
 cpx2 px2 vss 2f
 cvbp vbp vss 3f
 cvcp vcp vss 3f
+cvpr vpr vss 5f
+cvpn vpn vss 5f
 .ends bias_bank

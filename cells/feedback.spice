@@ -1,21 +1,20 @@
 * Feedback network
-.subckt feedback a b vref fs fsb vdda vss
+.subckt feedback a b vref gate fs fsb vdda vss
 
-* pseudo-resistor, first pair
-* regular-Vt PMOS, L=1 keeps the channel below the junction conductance at ff_hot
-xm1 a n1 n1 n1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only pseudo-resistor diffusion on a, zero bias to its well
-xm2 n2 n1 n1 n1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of xm1
-* well of the first pair, 3.3 x 1.4 um
-xwell1 vss n1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.4
-
-* pseudo-resistor, second pair
-* The second pair's well sits on b, so its substrate leakage comes from the
-* driven side. With both wells on inner nodes the operating point does not
-* converge at ss_cold, where every element conducts below 1e-16 S.
-xm3 n2 n3 n3 b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
-xm4 b n3 n3 b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element as xm1
-* well of the second pair, 3.3 x 1.4 um
-xwell2 vss b sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.4
+* pseudo-resistor, gates on a gate line of the bias bank
+* The first three elements share one well on VREF and one diffusion strip, so
+* every junction on a and on the inner nodes sits at zero bias at DC and no
+* well current reaches an input node. The last element has its own well on b:
+* on the inverting side b is OUT, whose swing would forward-bias a junction
+* into the VREF well.
+xm1 a gate n1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, the only element diffusion on a
+xm2 n1 gate n2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, drain shared with xm1
+xm3 n2 gate n3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, drain shared with xm2
+xm4 n3 gate b b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element in its own well
+* well of the first three elements, 4.3 x 1.4 um
+xwell1 vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=11.4
+* well of the last element, 2.3 x 1.4 um
+xwell2 vss b sky130_fd_pr__model__parasitic__diode_pd2nw area=3.2 perim=7.4
 
 * fast-settle T-switch
 * PMOS on the input node: its one diffusion sits at zero bias to the well on t
@@ -26,8 +25,6 @@ xs3 t fsb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xwell3 vss t sky130_fd_pr__model__parasitic__diode_pd2nw area=1.8 perim=5.4
 
 * wire load
-cw1 n1 vss 0.5f ; estimated wire load
-cw2 n2 vss 0.5f ; estimated wire load
 cw3 n3 vss 0.5f ; estimated wire load
 cw4 t vss 1f ; estimated wire load
 

@@ -3,8 +3,9 @@ Design review
 
 This table keeps every failing case that the reviews of the front-end plan
 found, with its severity, its fix and the bench, row or test that covers it.
-The first nine came from the first review of the plan, the last three from a
-second review, which read the plan and the specification without simulating.
+The first nine came from the first review of the plan, rows 10 to 12 from a
+second review, which read the plan and the specification without simulating,
+and the later rows from the project's own runs.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``.
 
@@ -93,11 +94,13 @@ A row whose fix is not built yet says so and names its entry in
        falls (a 5 mVpp, 10 Hz input at its peak, or a 3 mV electrode drift)
        leaves OUT clipped for hours with READY high. No row shows it.
      - serious
-     - Still open. A pseudo-resistor whose gates are biased from the bias
-       bank, holding the lower edge between 0.05 and 0.5 Hz at every corner,
-       is the planned fix. The lower edge now spans 1e-8 Hz at ss_cold to
-       0.50 Hz at ff_hot.
-     - Pending key ``recovery``.
+     - Fixed. The pseudo-resistor's gates come from a translinear loop in the
+       bias bank, so the lower edge spans 0.09 Hz (ss_cold) to 0.28 Hz
+       (ff_hot). The inverting side's gate line follows 0.45 of OUT, which
+       keeps a 5 mVpp input from pumping the inverting input and clears a
+       large offset of OUT within a fraction of a second.
+     - The own row ``recovery`` (at most 3 s, every corner), from the bench
+       ``recovery``; ``band_low`` at every corner.
    * - 11
      - Supplies that rise with PD low leave the sequencer's registers in any
        state, possibly the finished one, so READY can rise on a channel whose
@@ -114,8 +117,28 @@ A row whose fix is not built yet says so and names its entry in
      - serious
      - Every well that is not on a supply carries the kit's nwell junction
        model (``sky130_fd_pr__model__parasitic__diode_pd2nw``) with its
-       planned area and perimeter: both pseudo-resistor wells, the
-       fast-settle switch's well, and the OTA's cascode wells. No well sits
-       on an input node, and the well next to the driven end sits on that
-       end, so its leakage never flows through the stack.
-     - ``band_low`` and the offset rows at ff_hot (0.50 Hz and 17.6 mV).
+       planned area and perimeter: the pseudo-resistor's wells, the
+       fast-settle switch's well, the OTA's cascode wells and the wells of
+       the bias bank's gate loops. The pseudo-resistor's wells sit on VREF
+       and on the driven end b, so no well current flows through the stack.
+     - ``band_low`` and the offset rows at ff_hot (0.28 Hz and 0.29 mV).
+   * - 13
+     - A pseudo-resistor whose gates stay fixed while OUT swings conducts
+       exponentially one way and saturates the other, and pumps the
+       inverting input: a 5 mVpp, 10 Hz input moved OUT's mean by -190 mV
+       and clipped OUT below 0.3 V for as long as it lasted.
+     - serious
+     - The inverting side's gate line follows a tap 0.45 of the way from
+       VREF to OUT. OUT's mean now moves by +3, +28 and +172 mV at tt,
+       ss_cold and ff_hot (``recovery`` run with a 30 s record).
+     - The own row ``recovery``, whose figure fails unless OUT stays within
+       0.3 to 1.3 V to the end of a 10 s record under that input.
+   * - 14
+     - The tap's current through VREF's 5 kOhm reaches the non-inverting
+       input, a local loop that a probe between the core and OUT does not
+       break, so Tian's method read a return ratio of -714 at DC.
+     - minor
+     - The core senses OUT on its own pin, and the stability bench places the
+       probe between the OTA's output and the OUT net that holds the tap.
+     - ``stability_amplify`` and ``stability_settle`` at every corner, with
+       the sweep from 1 mHz so that it starts below the lower edge.

@@ -6,7 +6,7 @@ import sys
 
 from measure.table import column, read_table
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, worst)
+                              settle_time, window_time, worst)
 
 
 def _path(name):
@@ -18,7 +18,7 @@ def _falling_edges(time, level):
     """Times at which a logic waveform falls through half of its swing."""
     threshold = (max(level) + min(level)) / 2
     if max(level) - min(level) < 0.5:
-        raise MeasurementError("the power-down waveform never switches")
+        raise MeasurementError("the logic waveform never switches")
     edges = []
     for index in range(len(time) - 1):
         if level[index] >= threshold > level[index + 1]:
@@ -61,13 +61,19 @@ def wakeup(arguments):
         print(f"wakeup_ms = {settle * 1e3:.6g}")
 
 
-def startup(arguments):
-    path = _path(arguments.table)
+def _one_release(name, signal, what):
+    """The table, its time axis and the one falling edge of a control signal."""
+    path = _path(name)
     table = read_table(path)
     time = column(table, "time", path)
-    releases = _falling_edges(time, column(table, "pd", path))
+    releases = _falling_edges(time, column(table, signal, path))
     if len(releases) != 1:
-        raise MeasurementError(f"{len(releases)} power-down releases, one expected")
+        raise MeasurementError(f"{len(releases)} {what} releases, one expected")
+    return path, table, time, releases[0]
+
+
+def startup(arguments):
+    path, table, time, release = _one_release(arguments.table, "pd", "power-down")
     branches = [name for name in table if name.startswith("branch_")]
     if not branches:
         raise MeasurementError(f"{path}: no branch currents")
@@ -75,9 +81,15 @@ def startup(arguments):
     for name in branches:
         current = table[name]
         band_amps = arguments.share * abs(current[-1])
-        settles.append(settle_time(time, current, releases[0], band_amps, time[-1]))
+        settles.append(settle_time(time, current, release, band_amps, time[-1]))
         print(f"{name}_us = {settles[-1] * 1e6:.6g}")
     print(f"settle_us = {worst(settles) * 1e6:.6g}")
+
+
+def recovery(arguments):
+    path, table, time, release = _one_release(arguments.table, "fs", "fast-settle")
+    settle = window_time(time, column(table, "out", path), release, arguments.low, arguments.high)
+    print(f"recovery_s = {settle:.6g}")
 
 
 def main(argv=None):
@@ -104,6 +116,12 @@ def main(argv=None):
     command.add_argument("table")
     command.add_argument("--share", type=float, default=0.02)
     command.set_defaults(run=startup)
+
+    command = commands.add_parser("recovery", help="return of OUT into its swing after fast-settle")
+    command.add_argument("table")
+    command.add_argument("--low", type=float, default=0.3)
+    command.add_argument("--high", type=float, default=1.3)
+    command.set_defaults(run=recovery)
 
     arguments = parser.parse_args(argv)
     try:

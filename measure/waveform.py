@@ -122,6 +122,24 @@ def settle_time(time, values, start, band, reference_time):
     return last_outside - start
 
 
+def window_time(time, values, start, low, high):
+    """Time after start until the values stay within [low, high] to the end of the record."""
+    _check_series(time, values, "window_time")
+    if not low < high:
+        raise MeasurementError("window_time: the window is empty")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("window_time: start lies outside the record")
+    if not low <= values[-1] <= high:
+        raise MeasurementError("window_time: the values end outside the window")
+    last_outside = start
+    for index in range(len(time) - 1):
+        if time[index] < start:
+            continue
+        if not low <= values[index] <= high:
+            last_outside = time[index + 1]
+    return last_outside - start
+
+
 def worst(figures):
     """The largest of several figures, each of which must be present."""
     figures = list(figures)

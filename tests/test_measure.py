@@ -8,7 +8,7 @@ import pytest
 from measure.__main__ import main
 from measure.table import read_table
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, worst)
+                              settle_time, window_time, worst)
 
 
 def log_sweep(start, stop, per_decade):
@@ -242,3 +242,52 @@ def test_startup_command_picks_slowest_branch(tmp_path, monkeypatch, capsys):
         assert main(["startup", "startup.dat"]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(figures["settle_us"]) == pytest.approx(20 * math.log(50), rel=0.02)
+
+
+# recovery into the output swing
+
+def recovering(start, tau, step, stop, sign):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = [0.8 if t < start else 0.8 + sign * 0.7 * math.exp(-(t - start) / tau) for t in time]
+    return time, values
+
+
+def test_window_time_from_below_and_above():
+    print("window: exponential return from below and from above")
+    for sign in (-1, 1):
+        time, values = recovering(0.1, 0.5, 1e-4, 5.0, sign)
+        settle = window_time(time, values, 0.1, 0.3, 1.3)
+        assert settle == pytest.approx(0.5 * math.log(1.4), rel=0.01)
+
+
+def test_window_time_catches_factor_two():
+    time, values = recovering(0.1, 1.0, 1e-4, 5.0, -1)
+    settle = window_time(time, values, 0.1, 0.3, 1.3)
+    assert settle == pytest.approx(1.0 * math.log(1.4), rel=0.01)
+    assert settle > 1.5 * 0.5 * math.log(1.4)
+
+
+def test_window_time_rejects_unrecovered_and_bad_window():
+    time, values = recovering(0.1, 10.0, 1e-3, 2.0, -1)
+    with pytest.raises(MeasurementError):
+        window_time(time, values, 0.1, 0.3, 1.3)
+    time, values = recovering(0.1, 0.5, 1e-3, 5.0, -1)
+    with pytest.raises(MeasurementError):
+        window_time(time, values, 0.1, 1.3, 0.3)
+    with pytest.raises(MeasurementError):
+        window_time(time, values, 6.0, 0.3, 1.3)
+
+
+def test_recovery_command(tmp_path, monkeypatch, capsys):
+    time, out = recovering(0.2, 0.5, 1e-4, 4.0, -1)
+    fs = [1.8 if t < 0.2 else 0.0 for t in time]
+    write_table(tmp_path / "recovery.dat", ["time", "out", "fs"], zip(time, out, fs))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["recovery", "recovery.dat"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["recovery_s"]) == pytest.approx(0.5 * math.log(1.4), rel=0.01)
+    write_table(tmp_path / "nofs.dat", ["time", "out"], zip(time, out))
+    assert main(["recovery", "nofs.dat"]) == 1
+    twice = [1.8 if t < 0.2 or 1.0 < t < 1.1 else 0.0 for t in time]
+    write_table(tmp_path / "twice.dat", ["time", "out", "fs"], zip(time, out, twice))
+    assert main(["recovery", "twice.dat"]) == 1

@@ -10,7 +10,10 @@ iib 0 ibias 1u
 rib ibias 0 100meg
 cib ibias 0 2p
 
-xdut ibias vbp vcp pd pdb vdda 0 bias_bank
+* reference for the pseudo-resistor gate loops, with OUT at VREF
+vref vref 0 0.6
+
+xdut ibias vbp vcp vref vpr vref vpn pd pdb vdda 0 bias_bank
 
 * tail: 4 unit pairs into the input pair's common source
 xtm1 ta1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,6 +69,12 @@ print itail_ua iload_ua iref_ua ivbp_ua ivcp_ua ivdda_ua
 print v_vbp v_vcp v_vbn v_ibias
 print marg_tail_casc marg_tail_mirr marg_load_casc marg_load_mirr marg_mp1c marg_mn0 marg_mn0c marg_mn1c marg_mn2
 print vds_tail_mirr vdsat_tail_mirr vds_mp1
+* pseudo-resistor gate: its Vsg from VREF and the loop's currents
+let vsg_pr_mv = 1e3*(v(vref) - v(vpr))
+let follower_na = 1e9*@m.xdut.xmd.msky130_fd_pr__pfet_01v8[id]
+let loop_pa = 1e12*@m.xdut.xmns.msky130_fd_pr__nfet_01v8[id]
+let marg_sink_mv = 1e3*(v(vpr) - 4*0.0259)
+print vsg_pr_mv follower_na loop_pa marg_sink_mv
 ac lin 1 1 1
 let tail_rout_mohm = 1e-6/abs(i(vtail))
 print tail_rout_mohm

@@ -13,7 +13,10 @@ iib 0 ibias pwl(0 0 10u 0 10.1u 1u)
 rib ibias 0 100meg
 cib ibias 0 2p
 
-xdut ibias vbp vcp pd pdb vdda_bank 0 bias_bank
+* reference for the pseudo-resistor gate loops, with OUT at VREF
+vref vref 0 0.6
+
+xdut ibias vbp vcp vref vpr vref vpn pd pdb vdda_bank 0 bias_bank
 
 * tail: 4 unit pairs into the input pair's common source
 xtm1 ta1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

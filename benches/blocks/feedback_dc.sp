@@ -6,6 +6,12 @@ vdda vdda 0 {vdd}
 vfs fs 0 0
 vfsb fsb 0 {vdd}
 
+* bias bank for the pseudo-resistor gates, powered
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+iib 0 ibias 1u
+xbias ibias vbp vcp vref vpr out vpn pd pdb vdda 0 bias_bank
+
 * reference behind 5 kOhm
 vref0 vref0 0 0.6
 rref vref0 vref 5k
@@ -18,9 +24,9 @@ rinn inn0 inn 100k
 
 * channel with a bench-only ideal amplifier
 xcap inp inn xp xn out vref capacitor_array
-xfbp xp vref vref fs fsb vdda 0 feedback
+xfbp xp vref vref vpr fs fsb vdda 0 feedback
 vprobe xn xna 0
-xfbn xna out vref fs fsb vdda 0 feedback
+xfbn xna out vref vpn fs fsb vdda 0 feedback
 eota out vref xp xn 1e6
 cload out 0 5p
 
@@ -31,8 +37,7 @@ xcapm cin 0 vg1 vg2 cf 0 capacitor_array
 vg1 vg1 0 0
 vg2 vg2 0 0
 
-.option pivtol=1e-30
-.nodeset v(xp)=0.6 v(xn)=0.6 v(out)=0.6 v(xfbp.n1)=0.6 v(xfbp.n2)=0.6 v(xfbp.n3)=0.6 v(xfbn.n1)=0.6 v(xfbn.n2)=0.6 v(xfbn.n3)=0.6
+
 
 .control
 op
@@ -40,9 +45,11 @@ let offset_p_mv = 1e3*(v(xp)-v(vref))
 let offset_n_mv = 1e3*(v(xn)-v(out))
 * add the two junctions on each input node by magnitude
 let leak_p_fa = 1e15*(abs(@m.xfbp.xm1.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xfbp.xs1.msky130_fd_pr__pfet_01v8_lvt[ibd]))
+let vsg_p_mv = 1e3*(v(vref) - v(vpr))
+let vsg_n_mv = 1e3*(v(out) - v(vpn))
 let leak_n_fa = 1e15*(abs(@m.xfbn.xm1.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xfbn.xs1.msky130_fd_pr__pfet_01v8_lvt[ibd]))
-print offset_p_mv offset_n_mv leak_p_fa leak_n_fa
-print v(xn) v(xfbn.n1) v(xfbn.n2) v(xfbn.n3) v(out) v(xfbn.t)
+print offset_p_mv offset_n_mv leak_p_fa leak_n_fa vsg_p_mv vsg_n_mv
+print v(xn) v(xfbn.n1) v(xfbn.n2) v(xfbn.n3) v(out) v(xfbn.t) v(vpr) v(vpn)
 ac lin 1 1k 1k
 let cin_ff = 1e15*imag(-i(vcin))/(2*pi*1k)
 let cf_ff = 1e15*imag(-i(vcf))/(2*pi*1k)

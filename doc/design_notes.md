@@ -18,9 +18,20 @@ Each entry is a design failure met while building the channel, with its cause an
 ## Feedback network
 
 - **No operating point at ss_cold with both pseudo-resistor wells on inner nodes**. Each element conducts below 1e-16 S at 0 C, and ngspice's BSIM4 currents are resolved only to about 1e-19 A, so Newton's method cannot settle the inner nodes. Fix: the well of the second pair moved to b, its driven end. A single stack then converges at every corner.
-- **No operating point at ss_cold in the whole channel with fast-settle open** (`ac`, `noise`, `cmrr`, `stability`). With both pseudo-resistors near 1e-16 S in the OTA's DC loop, every solver setting tried (pivot tolerances, iteration counts, reltol up to 1e-2, node sets, long transient operating points, a shunt of 1e-18 S) fails, and ngspice's transient fallback leaves xn 0.28 V from OUT. Not fixed: it is listed in `signoff/pending`. A pseudo-resistor whose conductance is held near 1e-13 S at every corner would cure it, and is the planned fix for the microhertz lower edge.
+- **No operating point at ss_cold in the whole channel with fast-settle open** (`ac`, `noise`, `cmrr`, `stability`). With both pseudo-resistors near 1e-16 S in the OTA's DC loop, no solver setting converged, and ngspice's transient fallback left xn 0.28 V from OUT, so `cmrr`, `cmrr_mismatch` and `offset_xn` failed there. Fix: the gate-biased pseudo-resistor below, which conducts near 1e-12 S at every corner.
+- **Lower edge of 1e-8 Hz at ss_cold, 0.004 Hz at tt and 0.5 Hz at ff_hot** with each element's gate on its own terminal. Its conductance followed the off-current of a regular-Vt PMOS, eight decades over the corners, and an input present when FS fell left OUT clipped for hours (at tt, more than a minute to return into the swing). Fix: the elements' gates on a line from the bias bank, set by a translinear loop of four devices of the element's geometry, so that each element carries a fixed current density: 0.09 to 0.28 Hz over the corners.
+- **Lower edge floor of 0.49 Hz at ff_hot from junctions**. Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF.
+- **Input-node offsets of -145 mV at ff_hot** with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
+- **OUT's mean moved by -190 mV under a 5 mVpp, 10 Hz input** (`recovery`), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +3, +28 and +172 mV, at least 54 mV inside the swing, and a large offset lowers the gate and clears within 0.3 s.
+
+## Bias bank (pseudo-resistor gate loop)
+
+- **No operating point at ss_cold with a W = 0.42, L = 20 NMOS sink**. That bin gives no convergent solution at 0 C on the slow corner. Fix: the sink is 0.5 um wide.
+- **Lower edge 50 times higher at ff_hot than at tt** with the loop's follower at 11 nA per square, in moderate inversion, where the translinear relation no longer holds. Fix: the follower has 32 fingers and runs at 0.6 nA per square.
 
 ## Benches
 
 - **Start-up figure 0.5 to 1 % off on settled branches**. Trapezoidal integration rang on the held nodes. Fix: `startup` integrates with gear.
+- **False operating point in the feedback block bench** (`benches/blocks/feedback_dc.sp`). A node set on OUT and a pivot tolerance of 1e-30 left the gate loop 50 pA out of balance, with the gate 110 mV off and a lower edge of 1e-4 Hz. Fix: both removed; the bench now agrees with `ac`.
+- **Loop phase of -179 deg at DC in `stability`**. The tap's current through VREF's 5 kOhm reaches the non-inverting input, a local loop that the probe between the core and OUT did not break, so Tian's method read a return ratio of -714. Fix: the core senses OUT on its own pin, which the bench ties to the far side of the probe, and the sweep starts at 1 mHz, below the lower edge, where a phase of -125 deg at 0.1 Hz had come from the edge itself.
 - **Parameters such as `{vdd}` are not expanded inside `.control`**, so measure thresholds and power sums failed. Fix: the benches read the supply from its node after the analysis.
