@@ -26,9 +26,6 @@ let gate_p_mv = 1000 * (v(vref) - v(xfrontend.vpr))
 let gate_n_mv = 1000 * (v(out) - v(xfrontend.vpn))
 echo "gate_p_mv = $&gate_p_mv"
 echo "gate_n_mv = $&gate_n_mv"
-let loop_p_pa = 1e12 * @m.xfrontend.xcore.xbias.xmns.msky130_fd_pr__nfet_01v8[id]
-let loop_p_diode_pa = 1e12 * @m.xfrontend.xcore.xbias.xmc.msky130_fd_pr__pfet_01v8[id]
-print loop_p_pa loop_p_diode_pa
 
 * response for the edge search
 ac dec 20 1n 1meg

@@ -2,7 +2,8 @@ Recovery after a wake-up at an input peak
 * The channel's 10 Hz, 5 mVpp input is present while fast-settle holds the
 * input nodes at VREF, and FS falls at the input's positive peak. The input
 * capacitors then keep that 2.5 mV, so OUT starts 250 mV low and returns into
-* its swing only through the pseudo-resistors.
+* its swing only through the pseudo-resistors. The post step also prints the
+* shift of OUT's mean from VREF over the last second, with the input still on.
 .include channel.inc
 
 * 10 Hz, 5 mVpp differential, positive peak at 25 ms
@@ -17,8 +18,8 @@ rfs fs_source fs 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save out fs
+save out fs vref
 tran 0.5m 10 0 1m
-wrdata recovery.dat out fs
+wrdata recovery.dat out fs vref
 .endc
 .end

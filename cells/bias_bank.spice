@@ -27,31 +27,15 @@ xmpd vcp vcp px2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * W=1 L=1: opens the diode in power-down, drops at most 25 mV at 1 uA
 xmps px2 pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pseudo-resistor gate
-* A translinear loop sets vpr so that each pseudo-resistor element runs at
-* J = Jc^2/Jd per square: its Vsg from VREF equals Vsg(xma) + Vsg(xmc) -
-* Vsg(xmd), all four of one W=0.42 L=1 geometry with each well on its own
-* source, so threshold and body effect cancel and the lower edge follows IBIAS.
-* W=0.42 L=20 twice in series: 1/190 of the unit, about 18 nA into the follower
-xmpf1 pr_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpf2 pr_top vbp pr_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 32 fingers keep the follower in weak inversion at 0.6 nA per square
-xmd vss vref pr_top pr_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 fingers each: 10 pA per square, which sets about 50 fA in each element
-xma pr_mid pr_mid pr_top pr_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmc vpr vpr pr_mid pr_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pseudo-resistor gate lines
 * W=0.42 L=20: 1/95 of the unit, about 37 nA into the sink reference
 xmpr pr_ref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* W=64 L=1: wide diode, deep in weak inversion, so the sink copies about 1/700
+* W=64 L=1: wide diode, deep in weak inversion, so each loop sink copies about 1/700
 xmnr pr_ref pr_ref vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* W=0.5 L=20: about 50 pA through xma and xmc. The W=0.42 L=20 bin gives no
-* operating point at ss_cold, so this sink is 0.5 um wide.
-xmns vpr pr_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* wells of the loop, on its inner nodes
-xwell_top vss pr_top sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=30
-xwell_mid vss pr_mid sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
+* non-inverting side, referred to VREF
+xgate_p vref vpr vbp pr_ref pd vdda vss gate_loop
 
-* pseudo-resistor gate of the inverting side
+* inverting side, referred to a tap on OUT
 * The same loop with its follower's gate on a tap 0.45 of the way from VREF to
 * OUT. A stack whose gate stays put while one end swings conducts more one
 * way than the other and pumps the inverting input: 5 mVpp at 10 Hz moved
@@ -80,15 +64,7 @@ xrbottom6 tap15 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrbottom7 tap16 tap17 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrbottom8 tap17 tap18 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrbottom9 tap18 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
-* copies of xmpf1, xmpf2, xmd, xma, xmc and xmns
-xmqf1 po_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmqf2 po_top vbp po_tail vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmqd vss tap po_top po_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmqa po_mid po_mid po_top po_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmqc vpn vpn po_mid po_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmqs vpn pr_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwell_qtop vss po_top sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=30
-xwell_qmid vss po_mid sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
+xgate_n tap vpn vbp pr_ref pd vdda vss gate_loop
 
 * power-down park
 * W=0.42 L=1: minimum width, long regular-Vt, leaks picoamperes when open
@@ -98,12 +74,7 @@ xmnpc vcp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * W=0.42 L=1: as xmnpn
 xmppb vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* W=0.42 L=1: as xmnpn; the pseudo-resistor gates park low, so the
-* elements conduct while fast-settle holds the inputs
-xmnpr vpr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnpm pr_mid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnqn vpn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnqm po_mid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=0.42 L=1: as xmnpn; the sink reference parks at its off rail
 xmnps pr_ref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
@@ -114,6 +85,4 @@ cpx1 px1 vss 2f
 cpx2 px2 vss 2f
 cvbp vbp vss 3f
 cvcp vcp vss 3f
-cvpr vpr vss 5f
-cvpn vpn vss 5f
 .ends bias_bank

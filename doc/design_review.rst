@@ -7,7 +7,9 @@ The first nine came from the first review of the plan, rows 10 to 12 from a
 second review, which read the plan and the specification without simulating,
 and the later rows from the project's own runs.
 A row whose fix is not built yet says so and names its entry in
-``signoff/pending``.
+``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
+reviews' own, from the plan; every other figure is from the schematic, from
+the bench named in its row at ``signoff run signoff/channel.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +98,7 @@ A row whose fix is not built yet says so and names its entry in
      - serious
      - Fixed. The pseudo-resistor's gates come from a translinear loop in the
        bias bank, so the lower edge spans 0.09 Hz (ss_cold) to 0.28 Hz
-       (ff_hot). The inverting side's gate line follows 0.45 of OUT, which
+       (ff_hot) in ``ac``. The inverting side's gate line follows 0.45 of OUT, which
        keeps a 5 mVpp input from pumping the inverting input and clears a
        large offset of OUT within a fraction of a second.
      - The own row ``recovery`` (at most 3 s, every corner), from the bench
@@ -126,17 +128,19 @@ A row whose fix is not built yet says so and names its entry in
      - A pseudo-resistor whose gates stay fixed while OUT swings conducts
        exponentially one way and saturates the other, and pumps the
        inverting input: a 5 mVpp, 10 Hz input moved OUT's mean by -190 mV
-       and clipped OUT below 0.3 V for as long as it lasted.
+       at tt in ``recovery`` and clipped OUT below 0.3 V for as long as it
+       lasted.
      - serious
      - The inverting side's gate line follows a tap 0.45 of the way from
-       VREF to OUT. OUT's mean now moves by +3, +28 and +172 mV at tt,
-       ss_cold and ff_hot (``recovery`` run with a 30 s record).
+       VREF to OUT. OUT's mean now moves by +2.5, +27.5 and +172.9 mV at
+       tt, ss_cold and ff_hot (``recovery``, figure ``mean_shift_mv``).
      - The own row ``recovery``, whose figure fails unless OUT stays within
        0.3 to 1.3 V to the end of a 10 s record under that input.
    * - 14
      - The tap's current through VREF's 5 kOhm reaches the non-inverting
        input, a local loop that a probe between the core and OUT does not
-       break, so Tian's method read a return ratio of -714 at DC.
+       break, so Tian's method read a return ratio of -714 at DC in
+       ``stability`` at tt.
      - minor
      - The core senses OUT on its own pin, and the stability bench places the
        probe between the OTA's output and the OUT net that holds the tap.

@@ -6,7 +6,7 @@ import sys
 
 from measure.table import column, read_table
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, window_time, worst)
+                              settle_time, tail_mean, window_time, worst)
 
 
 def _path(name):
@@ -88,8 +88,11 @@ def startup(arguments):
 
 def recovery(arguments):
     path, table, time, release = _one_release(arguments.table, "fs", "fast-settle")
-    settle = window_time(time, column(table, "out", path), release, arguments.low, arguments.high)
+    output = column(table, "out", path)
+    settle = window_time(time, output, release, arguments.low, arguments.high)
     print(f"recovery_s = {settle:.6g}")
+    shift = [out - reference for out, reference in zip(output, column(table, "vref", path))]
+    print(f"mean_shift_mv = {tail_mean(time, shift, arguments.average) * 1e3:.6g}")
 
 
 def main(argv=None):
@@ -121,6 +124,7 @@ def main(argv=None):
     command.add_argument("table")
     command.add_argument("--low", type=float, default=0.3)
     command.add_argument("--high", type=float, default=1.3)
+    command.add_argument("--average", type=float, default=1.0, help="span of the final mean, s")
     command.set_defaults(run=recovery)
 
     arguments = parser.parse_args(argv)

@@ -140,6 +140,26 @@ def window_time(time, values, start, low, high):
     return last_outside - start
 
 
+def tail_mean(time, values, span):
+    """Time-weighted mean of the values over the last span of the record."""
+    _check_series(time, values, "tail_mean")
+    start = time[-1] - span
+    if span <= 0 or start < time[0]:
+        raise MeasurementError("tail_mean: the span does not fit in the record")
+    area = 0.0
+    for index in range(len(time) - 1):
+        left, right = time[index], time[index + 1]
+        if right <= start:
+            continue
+        low_value, high_value = values[index], values[index + 1]
+        if left < start:
+            share = (start - left) / (right - left)
+            low_value += share * (high_value - low_value)
+            left = start
+        area += (right - left) * (low_value + high_value) / 2
+    return area / span
+
+
 def worst(figures):
     """The largest of several figures, each of which must be present."""
     figures = list(figures)

@@ -8,7 +8,7 @@ import pytest
 from measure.__main__ import main
 from measure.table import read_table
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, window_time, worst)
+                              settle_time, tail_mean, window_time, worst)
 
 
 def log_sweep(start, stop, per_decade):
@@ -278,16 +278,36 @@ def test_window_time_rejects_unrecovered_and_bad_window():
         window_time(time, values, 6.0, 0.3, 1.3)
 
 
+def test_tail_mean_of_offset_sine_in_both_signs():
+    print("mean: 10 Hz sine on an offset, on an uneven time axis")
+    time = [0.0]
+    while time[-1] < 3.0:
+        time.append(time[-1] + (1e-4 if len(time) % 2 else 3e-4))
+    for offset in (0.02, -0.04):
+        values = [offset + 0.25 * math.sin(2 * math.pi * 10 * t) for t in time]
+        assert tail_mean(time, values, 1.0) == pytest.approx(offset, abs=2e-4)
+    with pytest.raises(MeasurementError):
+        tail_mean(time, values, 5.0)
+    with pytest.raises(MeasurementError):
+        tail_mean(time, values, 0.0)
+
+
 def test_recovery_command(tmp_path, monkeypatch, capsys):
     time, out = recovering(0.2, 0.5, 1e-4, 4.0, -1)
     fs = [1.8 if t < 0.2 else 0.0 for t in time]
-    write_table(tmp_path / "recovery.dat", ["time", "out", "fs"], zip(time, out, fs))
+    vref = [0.6 for t in time]
+    write_table(tmp_path / "recovery.dat", ["time", "out", "fs", "vref"], zip(time, out, fs, vref))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["recovery", "recovery.dat"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["recovery_s"]) == pytest.approx(0.5 * math.log(1.4), rel=0.01)
-    write_table(tmp_path / "nofs.dat", ["time", "out"], zip(time, out))
+    # mean of 0.2 - 0.7 exp(-(t - 0.2) / 0.5) over the last second, 3 to 4 s
+    mean_shift = 0.2 - 0.7 * 0.5 * (math.exp(-2.8 / 0.5) - math.exp(-3.8 / 0.5))
+    assert float(figures["mean_shift_mv"]) == pytest.approx(mean_shift * 1e3, abs=0.05)
+    write_table(tmp_path / "nofs.dat", ["time", "out", "vref"], zip(time, out, vref))
     assert main(["recovery", "nofs.dat"]) == 1
+    write_table(tmp_path / "novref.dat", ["time", "out", "fs"], zip(time, out, fs))
+    assert main(["recovery", "novref.dat"]) == 1
     twice = [1.8 if t < 0.2 or 1.0 < t < 1.1 else 0.0 for t in time]
-    write_table(tmp_path / "twice.dat", ["time", "out", "fs"], zip(time, out, twice))
+    write_table(tmp_path / "twice.dat", ["time", "out", "fs", "vref"], zip(time, out, twice, vref))
     assert main(["recovery", "twice.dat"]) == 1

@@ -71,8 +71,8 @@ print marg_tail_casc marg_tail_mirr marg_load_casc marg_load_mirr marg_mp1c marg
 print vds_tail_mirr vdsat_tail_mirr vds_mp1
 * pseudo-resistor gate: its Vsg from VREF and the loop's currents
 let vsg_pr_mv = 1e3*(v(vref) - v(vpr))
-let follower_na = 1e9*@m.xdut.xmd.msky130_fd_pr__pfet_01v8[id]
-let loop_pa = 1e12*@m.xdut.xmns.msky130_fd_pr__nfet_01v8[id]
+let follower_na = 1e9*32*@m.xdut.xgate_p.xmd1.msky130_fd_pr__pfet_01v8[id]
+let loop_pa = 1e12*@m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8[id]
 let marg_sink_mv = 1e3*(v(vpr) - 4*0.0259)
 print vsg_pr_mv follower_na loop_pa marg_sink_mv
 ac lin 1 1 1

@@ -37,8 +37,6 @@ xcapm cin 0 vg1 vg2 cf 0 capacitor_array
 vg1 vg1 0 0
 vg2 vg2 0 0
 
-
-
 .control
 op
 let offset_p_mv = 1e3*(v(xp)-v(vref))

@@ -13,7 +13,7 @@ Gauven is a single-channel ECG and EEG front end for wearable monitor chips, bui
  CLK, PD --> sequencer --> FS, READY        PD --> park switches
 ```
 
-OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (100 units of Cin against one unit of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The bias bank drives the elements' gates from a translinear loop, so that each element carries about 50 fA per 0.42 um width at every corner and the lower edge stays between 0.09 and 0.29 Hz. The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input, and clears a large offset of OUT within a fraction of a second. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open.
+OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (100 units of Cin against one unit of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The bias bank drives the elements' gates from a translinear loop, so that each element carries about 50 fA per 0.42 um width at every corner and the lower edge stays between 0.09 and 0.29 Hz (schematic, `ac` in the run below). The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input, and clears a large offset of OUT within a fraction of a second. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open.
 
 ## Pins
 
@@ -46,22 +46,22 @@ The table below is signoff's `spec/table.md` from a run of `signoff run signoff/
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband gain at 10 Hz | at least 39, at most 41 | 39.985 | dB | ff_hot | 39.985 | 39.992 | met on the schematic |
-| Lower -3 dB corner | at most 1 | 0.28378 | Hz | ff_hot | 0.09284 | 0.28378 | met on the schematic |
-| Upper -3 dB corner into 5 pF | at least 1000 | 6430.5 | Hz | ss_cold | 6430.5 | 7455.5 | met on the schematic |
+| Midband gain at 10 Hz | at least 39, at most 41 | 39.985 | dB | ff_hot | 39.985 | 39.993 | met on the schematic |
+| Lower -3 dB corner | at most 1 | 0.28379 | Hz | ff_hot | 0.092838 | 0.28379 | met on the schematic |
+| Upper -3 dB corner into 5 pF | at least 1000 | 6430.6 | Hz | ss_cold | 6430.6 | 7455.5 | met on the schematic |
 | Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.5022 | uVrms | ff_hot | 3.1945 | 3.5022 | met on the schematic |
 | Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.5022 | uVrms | ff_hot | 3.1945 | 3.5022 | missed on the schematic (stretch) |
-| CMRR at 50 Hz without mismatch | at least 80 | 96.971 | dB | ff_hot | 96.971 | 139.56 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 75.371 | dB | ss_cold sample 6 | 75.371 | 110.97 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 75.371 | dB | ss_cold sample 6 | 75.371 | 110.97 | met on the schematic (stretch) |
-| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0076913 | ms | ss_cold | 0.0065124 | 0.0076913 | met on the schematic |
+| CMRR at 50 Hz without mismatch | at least 80 | 96.868 | dB | ff_hot | 96.868 | 134.13 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 75.445 | dB | ss_cold sample 10 | 75.445 | 115.58 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 75.445 | dB | ss_cold sample 10 | 75.445 | 115.58 | met on the schematic (stretch) |
+| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0077752 | ms | ss_cold | 0.0065115 | 0.0077752 | met on the schematic |
 | Active power with the bias input | at most 22 | 18.009 | uW | tt | 18.009 | 18.009 | met on the schematic |
-| Power-down current on the analog supply | at most 150 | 0.027979 | nA | ff_hot | 0.027979 | 0.027979 | met on the schematic |
+| Power-down current on the analog supply | at most 150 | 0.027977 | nA | ff_hot | 0.027977 | 0.027977 | met on the schematic |
 | Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.996 | dB | tt | 39.996 | 39.996 | met on the schematic |
 | Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.987 | dB | ss_cold | 39.987 | 40.002 | met on the schematic |
 | Loop phase margin while amplifying, into 5 pF | at least 45 | 94.055 | deg | ff_hot | 94.055 | 95.223 | met on the schematic |
 | Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 51.441 | deg | ff_hot | 51.441 | 64.584 | met on the schematic |
-| Bias bank settles within 2% after power-down release | at most 200 | 95.846 | us | ff_hot | 35.655 | 95.846 | met on the schematic |
+| Bias bank settles within 2% after power-down release | at most 200 | 95.85 | us | ff_hot | 35.855 | 95.85 | met on the schematic |
 | Model's upper -3 dB corner against the transistors | at most 10 |  | % |  |  |  | not measured |
 | THD of a 10 Hz, 5 mVpp input, from the model | no limit |  | % |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench, failures | at most 0 |  |  |  |  |  | not measured |
@@ -69,8 +69,8 @@ The table below is signoff's `spec/table.md` from a run of `signoff run signoff/
 | Sequencer through the stock flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack at the slow library corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack at the fast library corner | at least 0 |  | ns |  |  |  | not measured |
-| DC offset of the non-inverting input node from VREF | at most 50 | 0.0001134 | mV | ss_cold | 2.6536e-06 | 0.0001134 | met on the schematic |
-| DC offset of the inverting input node from OUT | at most 50 | 0.2849 | mV | ff_hot | 0.00022739 | 0.2849 | met on the schematic |
+| DC offset of the non-inverting input node from VREF | at most 50 | 0.00061939 | mV | ss_cold | 8.2944e-06 | 0.00061939 | met on the schematic |
+| DC offset of the inverting input node from OUT | at most 50 | 0.28494 | mV | ff_hot | 0.00039583 | 0.28494 | met on the schematic |
 | Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.15122 | s | ss_cold | 0.051387 | 0.15122 | met on the schematic |
 
 The stretch target for noise, 3.5 uVrms, is missed at ff_hot by 0.002 uVrms; the OTA's flicker noise dominates there, and a stretch row gates nothing. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their best figure and reason. Three rows are the project's own: `offset_xp` and `offset_xn` hold both input nodes within 50 mV of their references, and `recovery` holds the time that OUT needs to return into its 0.3 to 1.3 V swing when FS falls at the peak of a 5 mVpp, 10 Hz input to 3 s.
@@ -93,7 +93,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `ota`, `bias_bank`, and the levels above them, `core` and `frontend` |
+| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` and `frontend` |
 | `rtl/sequencer.sv` | Wake-up sequencer |
 | `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources and `sequencer_cosim.inc` for the sequencer in d_cosim |
 | `benches/blocks/` | Block benches and their working configuration |

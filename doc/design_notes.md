@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the channel, with its cause and its fix. Figures are from the schematic and name the bench and corner that showed them.
+Each entry is a design failure met while building the channel, with its cause and its fix. Figures are from the schematic and name the bench and corner that showed them. Trials of the feedback network ran in a scratch copy of `benches/blocks/feedback_dc.sp`, which feeds the network from the bias bank and closes it with an ideal amplifier; trials of the gate loop ran in a copy of `benches/blocks/bias_dc.sp`.
 
 ## OTA
 
@@ -19,15 +19,16 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - **No operating point at ss_cold with both pseudo-resistor wells on inner nodes**. Each element conducts below 1e-16 S at 0 C, and ngspice's BSIM4 currents are resolved only to about 1e-19 A, so Newton's method cannot settle the inner nodes. Fix: the well of the second pair moved to b, its driven end. A single stack then converges at every corner.
 - **No operating point at ss_cold in the whole channel with fast-settle open** (`ac`, `noise`, `cmrr`, `stability`). With both pseudo-resistors near 1e-16 S in the OTA's DC loop, no solver setting converged, and ngspice's transient fallback left xn 0.28 V from OUT, so `cmrr`, `cmrr_mismatch` and `offset_xn` failed there. Fix: the gate-biased pseudo-resistor below, which conducts near 1e-12 S at every corner.
-- **Lower edge of 1e-8 Hz at ss_cold, 0.004 Hz at tt and 0.5 Hz at ff_hot** with each element's gate on its own terminal. Its conductance followed the off-current of a regular-Vt PMOS, eight decades over the corners, and an input present when FS fell left OUT clipped for hours (at tt, more than a minute to return into the swing). Fix: the elements' gates on a line from the bias bank, set by a translinear loop of four devices of the element's geometry, so that each element carries a fixed current density: 0.09 to 0.28 Hz over the corners.
-- **Lower edge floor of 0.49 Hz at ff_hot from junctions**. Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF.
-- **Input-node offsets of -145 mV at ff_hot** with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
-- **OUT's mean moved by -190 mV under a 5 mVpp, 10 Hz input** (`recovery`), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +3, +28 and +172 mV, at least 54 mV inside the swing, and a large offset lowers the gate and clears within 0.3 s.
+- **Lower edge of 1e-8 Hz at ss_cold, 0.004 Hz at tt and 0.5 Hz at ff_hot** (`ac`) with each element's gate on its own terminal. Its conductance followed the off-current of a regular-Vt PMOS, eight decades over the corners, and an input present when FS fell left OUT clipped for hours (at tt, more than a minute to return into the swing). Fix: the elements' gates on a line from the bias bank, set by a translinear loop of four devices of the element's geometry, so that each element carries a fixed current density: 0.09 to 0.28 Hz over the corners.
+- **Lower edge floor of 0.49 Hz at ff_hot from junctions** (feedback network trials). Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF.
+- **Input-node offsets of -145 mV at ff_hot** (feedback network trials) with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
+- **OUT's mean moved by -190 mV at tt under a 5 mVpp, 10 Hz input** (`recovery`, with its record lengthened to 30 s for these trials), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +2.5, +27.5 and +172.9 mV at tt, ss_cold and ff_hot (`recovery` as committed, figure `mean_shift_mv`), and a large offset lowers the gate and clears within 0.16 s (`recovery_s`).
 
 ## Bias bank (pseudo-resistor gate loop)
 
-- **No operating point at ss_cold with a W = 0.42, L = 20 NMOS sink**. That bin gives no convergent solution at 0 C on the slow corner. Fix: the sink is 0.5 um wide.
-- **Lower edge 50 times higher at ff_hot than at tt** with the loop's follower at 11 nA per square, in moderate inversion, where the translinear relation no longer holds. Fix: the follower has 32 fingers and runs at 0.6 nA per square.
+- **No operating point at ss_cold with a W = 0.42, L = 20 NMOS sink** (gate loop trials). That bin gives no convergent solution at 0 C on the slow corner. Fix: the sink is 0.5 um wide.
+- **Lower edge 50 times higher at ff_hot than at tt** (feedback network trials) with the loop's follower at 11 nA per square, in moderate inversion, where the translinear relation no longer holds. Fix: the follower has 32 fingers and runs at 0.6 nA per square.
+- **Loop fingers written as one kit device with m=**. ngspice can drop m on a subcircuit instance without a word, and every finger then shares one mismatch draw. Fix: each finger is its own instance, in `cells/gate_loop.spice`, one loop subcircuit that the bank places twice. The figures of `ac` did not move, so m had been applied.
 
 ## Benches
 
