@@ -11,7 +11,7 @@ xcapacitors inp inn xp xn out vref capacitor_array
 xfeedback_p xp vref vref vpr fs_high fs_low vdda 0 feedback
 xfeedback_n xn out vref vpn fs_high fs_low vdda 0 feedback
 xdriver pd fs pd_high pd_low fs_high fs_low vdda 0 switch_driver
-xcore xp xn core_out out vref vpr vpn ibias pd_high pd_low vdda 0 core
+xcore xp xn core_out out vref vpr vpn vbp ibias pd_high pd_low vdda 0 core
 vprobe out core_out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 cload out 0 5p

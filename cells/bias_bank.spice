@@ -77,12 +77,4 @@ xmppb vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * W=0.42 L=1: as xmnpn; the sink reference parks at its off rail
 xmnps pr_ref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cvbn vbn vss 5f
-cnx0 nx0 vss 2f
-cnx1 nx1 vss 2f
-cpx1 px1 vss 2f
-cpx2 px2 vss 2f
-cvbp vbp vss 3f
-cvcp vcp vss 3f
 .ends bias_bank

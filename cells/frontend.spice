@@ -12,5 +12,5 @@ xfeedback_n xn out vref vpn fs_high fs_low vdda vss feedback
 xdriver pd fs pd_high pd_low fs_high fs_low vdda vss switch_driver
 
 * amplifier and bias
-xcore xp xn out out vref vpr vpn ibias pd_high pd_low vdda vss core
+xcore xp xn out out vref vpr vpn vbp ibias pd_high pd_low vdda vss core
 .ends

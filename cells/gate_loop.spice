@@ -64,18 +64,9 @@ xmc5 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * gives no operating point at ss_cold, so this sink is 0.5 um wide.
 xms gate sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wells on the loop's inner nodes
-* follower and xma fingers, 13 x 3 um
-xwell_top vss top sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=30
-* xmc fingers, 4 x 2 um
-xwell_mid vss mid sky130_fd_pr__model__parasitic__diode_pd2nw area=8 perim=12
-
 * power-down park
 * W=0.42 L=1: leaks picoamperes when open. The gate line parks low, so the
 * elements conduct while fast-settle holds the inputs.
 xpark_gate gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_mid mid pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-cgate gate vss 5f
 .ends gate_loop

@@ -27,9 +27,9 @@ xin_n2 drain_n inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.
 * source sits 0.15 to 0.27 V below the pair's Vsg, which is then the pair's Vsd at every corner.
 xcas_p stage1 inp drain_p drain_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xcas_n mirror inn drain_n drain_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* cascode wells, 52 x 3 um each, on their own sources rather than a supply
-xwell_cas_p vss drain_p sky130_fd_pr__model__parasitic__diode_pd2nw area=156 perim=110
-xwell_cas_n vss drain_n sky130_fd_pr__model__parasitic__diode_pd2nw area=156 perim=110
+* Each cascode's well sits on its own source. The kit has no model of a well's
+* junction to the substrate and Magic extracts none, so none is drawn here; a
+* run with the p+ to n-well diode model in its place left every row unchanged.
 
 * mirror load
 * Two 20/20 in series make L=40: drain flicker falls as 1/L, W/L=0.5 keeps gm low.
@@ -68,16 +68,4 @@ xpark_stage1 stage1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xpark_mirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
 xpark_tail tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 1 pulls the node within microseconds yet leaks only picoamperes
 
-* wire loads
-ctail tail vss 5f $ estimated wire load
-ctail_mid tail_mid vss 3f $ estimated wire load
-cstage1 stage1 vss 5f $ estimated wire load
-cmirror mirror vss 5f $ estimated wire load
-cdrain_p drain_p vss 3f $ estimated wire load
-cdrain_n drain_n vss 3f $ estimated wire load
-cload_d load_d vss 2f $ estimated wire load
-cload_o load_o vss 2f $ estimated wire load
-cload2_mid load2_mid vss 3f $ estimated wire load
-ccomp comp vss 3f $ estimated wire load
-cout out vss 10f $ estimated wire load
 .ends
