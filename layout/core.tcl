@@ -1,0 +1,441 @@
+# Drawn core of the front end
+# Devices come from the kit's generators in sky130A.tcl. Every wire is drawn
+# here: first metal from a terminal to its channel, horizontal second-metal
+# tracks in the channels, vertical third-metal trunks between channels.
+
+set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]
+set part [expr {[info exists env(CORE_PART)] ? $env(CORE_PART) : "core"}]
+proc say {text} { puts stdout "core.tcl: $text"; flush stdout }
+say "drawing $part into $out"
+
+snap internal
+set S [expr {1.0 / [cif scale out]}]
+proc u {v} { global S; return [expr {int(round($v * $S))}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc centred {x y w h} {
+    box values [u [expr {$x - $w/2.0}]] [u [expr {$y - $h/2.0}]] [u [expr {$x + $w/2.0}]] [u [expr {$y + $h/2.0}]]
+}
+
+# via stacks
+proc mcon {x y} { centred $x $y 0.17 0.17; paint mcon; centred $x $y 0.29 0.29; paint m1 }
+proc via1 {x y} { centred $x $y 0.26 0.26; sky130::via1_draw }
+proc via2 {x y} { centred $x $y 0.28 0.28; sky130::via2_draw }
+proc via3 {x y} { centred $x $y 0.32 0.32; paint via3; centred $x $y 0.42 0.42; paint m3; paint m4 }
+
+# device cells
+# geo(cell) holds kind w l nf and the cell's box in um.
+array set geo {}
+proc device {cell kind params} {
+    global geo S
+    load $cell -silent
+    set p [dict merge [sky130::${kind}_defaults] $params]
+    sky130::${kind}_draw $p
+    select top cell
+    set b [box values]
+    set geo($cell) [dict merge $p [dict create kind $kind box [lmap v $b {expr {$v / $S}}]]]
+    load $::part -silent
+}
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+}
+
+# channels
+# A channel is a stack of second-metal tracks at a pitch of 0.7 um. Each
+# track runs between the outermost points that use it.
+set pitch 0.7
+array set chan {}
+array set span {}
+proc channel {name y nets} {
+    global chan pitch
+    set chan($name) [list $y $nets]
+    return [expr {$y + [llength $nets] * $pitch}]
+}
+proc track {name net} {
+    global chan pitch
+    lassign $chan($name) y nets
+    set k [lsearch -exact $nets $net]
+    if {$k < 0} { error "channel $name has no track $net" }
+    return [list $k [expr {$y + ($k + 0.5) * $pitch}]]
+}
+proc use {name k x} {
+    global span
+    if {[info exists span($name,$k)]} {
+        lassign $span($name,$k) a b
+        set span($name,$k) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    } else {
+        set span($name,$k) [list $x $x]
+    }
+}
+proc extend {name net x1 x2} {
+    global chan
+    set nets [lindex $chan($name) 1]
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        if {[lindex $nets $k] eq $net} { use $name $k $x1; use $name $k $x2 }
+    }
+}
+proc draw_tracks {} {
+    global chan span pitch
+    foreach key [array names span] {
+        lassign [split $key ,] name k
+        lassign $span($key) a b
+        set y [expr {[lindex $chan($name) 0] + ($k + 0.5) * $pitch}]
+        rect m2 [expr {$a - 0.25}] [expr {$y - 0.2}] [expr {$b + 0.25}] [expr {$y + 0.2}]
+    }
+}
+
+# strap from a terminal to its track
+proc strap {x y name net {width 0.23}} {
+    lassign [track $name $net] k ty
+    rect m1 [expr {$x - $width/2}] $y [expr {$x + $width/2}] $ty
+    via1 $x $ty
+    use $name $k $x
+}
+# trunk between the tracks of one net in several channels
+proc trunk {net x names} {
+    global chan pitch
+    set ys {}
+    foreach name $names {
+        lassign $chan($name) y0 nets
+        set found 0
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            if {[lindex $nets $k] ne $net} continue
+            set ty [expr {$y0 + ($k + 0.5) * $pitch}]
+            lappend ys $ty
+            via2 $x $ty
+            use $name $k $x
+            set found 1
+        }
+        if {!$found} { error "channel $name has no track $net" }
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+}
+
+# transistor with its gates strapped up and its diffusion strapped down
+# gates: one net per finger; cols: one net per diffusion column
+proc mos {cell x ybot gch sdch gates cols} {
+    global geo
+    set g $geo($cell)
+    set w [dict get $g w]; set l [dict get $g l]; set nf [dict get $g nf]
+    set gtp [expr {[string match *pfet* [dict get $g kind]] ? 0.32 : 0.275}]
+    set y [expr {$ybot + $w/2.0}]
+    # the generator centres the cell on its box, which the top gate contact lifts
+    place $cell $x [expr {$y + ($gtp + 0.035) / 2.0}]
+    set dx [expr {$l + 0.29}]
+    if {[llength $gates] == 1} { set gates [lrepeat $nf [lindex $gates 0]] }
+    for {set k 0} {$k < $nf} {incr k} {
+        set xf [expr {$x + ($k - ($nf - 1) / 2.0) * $dx}]
+        strap $xf [expr {$y + $w/2.0 + $gtp}] $gch [lindex $gates $k]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$x + ($k - $nf / 2.0) * $dx}]
+        strap $xc $y $sdch [lindex $cols $k]
+    }
+}
+# width of a transistor cell and the height of its top gate contact
+proc width {cell} { global geo; lassign [dict get $geo($cell) box] a b c d; return [expr {$c - $a}] }
+proc top {cell} {
+    global geo
+    set g $geo($cell)
+    set gtp [expr {[string match *pfet* [dict get $g kind]] ? 0.32 : 0.275}]
+    return [expr {[dict get $g w] + $gtp + 0.115}]
+}
+
+# a row: cells side by side from x0 with their bottoms on ybot
+# items: {cell gates cols} ... ; returns the x centre of each item
+proc row {x0 ybot gch sdch items {gap 0.7}} {
+    set xs {}
+    set x $x0
+    foreach item $items {
+        lassign $item cell gates cols
+        set wd [width $cell]
+        set xc [expr {$x + $wd / 2.0}]
+        mos $cell $xc $ybot $gch $sdch $gates $cols
+        lappend xs $xc
+        set x [expr {$x + $wd + $gap}]
+    }
+    return $xs
+}
+
+# guard ring from the kit's generator, centred, measured to contact centres
+# type n: n+ tap in n-well; type p: p+ tap
+proc ring {type x1 y1 x2 y2} {
+    set p [dict merge $sky130::ruleset [dict create full_metal 1 rlcov 100 tbcov 100 glc 1 grc 1 gtc 1 gbc 1 \
+        viagb 0 viagt 0 viagl 0 viagr 0]]
+    if {$type eq "n"} {
+        dict set p plus_diff_type nsd; dict set p plus_contact_type nsc; dict set p sub_type nwell
+    } else {
+        dict set p plus_diff_type psd; dict set p plus_contact_type psc; dict set p sub_type psub
+    }
+    box values [u [expr {($x1 + $x2) / 2.0}]] [u [expr {($y1 + $y2) / 2.0}]] [u [expr {($x1 + $x2) / 2.0}]] [u [expr {($y1 + $y2) / 2.0}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $p
+}
+# tie a ring to a track: first metal on the ring's li at (x, y), strapped to the track
+proc tie {x y name net} {
+    mcon $x $y
+    strap $x $y $name $net
+}
+
+# label a net on a metal shape at (x, y)
+proc pin {net x y layer} {
+    centred $x $y 0.1 0.1
+    label $net c $layer
+}
+
+load $::part -silent
+
+# Device cells
+say "generating device cells"
+set pnone {guard 0 topc 1 botc 0}
+device pair_f  sky130_fd_pr__pfet_01v8_lvt [dict merge $pnone {w 10 l 3 nf 16}]
+device pair_e  sky130_fd_pr__pfet_01v8_lvt [dict merge $pnone {w 10 l 3 nf 1}]
+device pair_r  sky130_fd_pr__pfet_01v8_lvt [dict merge $pnone {w 2 l 3 nf 18}]
+device cas     sky130_fd_pr__pfet_01v8_lvt [dict merge $pnone {w 10 l 0.6 nf 5}]
+device unit_m  sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 4 l 2 nf 1}]
+device unit_c  sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 4 l 0.5 nf 1}]
+device load_n  sky130_fd_pr__nfet_01v8_lvt [dict merge $pnone {w 20 l 20 nf 1}]
+device gain_n  sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 11 l 2 nf 1}]
+device park_n  sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 1 l 1 nf 1}]
+
+# Amplifier
+say "drawing the input pair, its cascodes and the shared mirror rows"
+set y 1.0
+
+# pair: dummy row, two rows ABBA and BAAB, dummy row
+set wcas [width cas]
+set wrow [expr {2 * [width pair_e] + [width pair_f] + 1.4}]
+set casp_x1 2.0
+set casp_x2 [expr {$casp_x1 + $wcas + 2.0}]
+set pair_x1 [expr {$casp_x2 + 2.5}]
+set pair_x2 [expr {$pair_x1 + $wrow + 2.0}]
+set casn_x1 [expr {$pair_x2 + 2.5}]
+set casn_x2 [expr {$casn_x1 + $wcas + 2.0}]
+set mir_x1 [expr {$casn_x2 + 2.5}]
+set wunit [expr {[width unit_m] + 0.7}]
+set mir_x2 [expr {$mir_x1 + 10 * $wunit + 1.3}]
+set pair_xc [expr {($pair_x1 + $pair_x2) / 2.0}]
+
+# finger nets of one pair row from its order of finger pairs
+proc pair_nets {order} {
+    set gates {}; set cols {tail}
+    foreach side [split $order ""] {
+        set net [expr {$side eq "A" ? "drain_p" : "drain_n"}]
+        set gate [expr {$side eq "A" ? "inp" : "inn"}]
+        lappend gates $gate $gate
+        lappend cols $net tail
+    }
+    return [list $gates $cols]
+}
+set dummy18 [lrepeat 19 vdda]
+
+set y [channel sd0 $y {vdda}]
+set yd0 [expr {$y + 0.3}]
+set y [channel g0 [expr {$yd0 + [top pair_r] + 0.3}] {vdda}]
+mos pair_r $pair_xc $yd0 g0 sd0 vdda $dummy18
+
+set sd1_y $y
+set y [channel sd1 $y {vdda tail drain_p drain_n stage1 mirror tail_mid load2_mid px1}]
+set y1 [expr {$y + 0.3}]
+set y [channel g1 [expr {$y1 + [top pair_f] + 0.3}] {vdda inp vdda inn vdda vbp}]
+lassign [pair_nets ABBAABBA] gates cols
+row [expr {$pair_x1 + 1.0}] $y1 g1 sd1 [list \
+    {pair_e vdda {vdda vdda}} [list pair_f $gates $cols] {pair_e vdda {vdda vdda}}]
+mos cas [expr {$casp_x1 + 1.0 + $wcas / 2.0}] $y1 g1 sd1 inp {stage1 drain_p stage1 drain_p stage1 drain_p}
+mos cas [expr {$casn_x1 + 1.0 + $wcas / 2.0}] $y1 g1 sd1 inn {drain_n mirror drain_n mirror drain_n mirror}
+# mirror units: tail T, second-stage load L, bank reference M, common centroid
+set order {D T L T L M T L T D}
+array set unit_d {D vdda T tail_mid L load2_mid M px1}
+array set unit_cd {D vdda T tail L out M vbp}
+set items {}
+foreach k $order {
+    lappend items [list unit_m [expr {$k eq "D" ? "vdda" : "vbp"}] [list $unit_d($k) vdda]]
+}
+set unit_x [row [expr {$mir_x1 + 1.0}] $y1 g1 sd1 $items]
+set g1_y1 $y
+
+# n-tap strip between the two pair rows, shared by the two halves of the ring
+set ymid [expr {$y + 0.4}]
+set y [expr {$ymid + 0.4}]
+set y [channel sd2 $y {vdda tail drain_p drain_n tail_mid load2_mid px1 out vbp}]
+set y2 [expr {$y + 0.3}]
+set y [channel g2 [expr {$y2 + [top pair_f] + 0.3}] {vdda inp vdda inn vdda vcp}]
+lassign [pair_nets BAABBAAB] gates cols
+row [expr {$pair_x1 + 1.0}] $y2 g2 sd2 [list \
+    {pair_e vdda {vdda vdda}} [list pair_f $gates $cols] {pair_e vdda {vdda vdda}}]
+foreach k $order x $unit_x {
+    mos unit_c $x $y2 g2 sd2 [expr {$k eq "D" ? "vdda" : "vcp"}] [list $unit_cd($k) $unit_d($k)]
+}
+
+set y [channel sd3 $y {vdda}]
+set yd3 [expr {$y + 0.3}]
+set y [channel g3 [expr {$yd3 + [top pair_r] + 0.3}] {vdda}]
+mos pair_r $pair_xc $yd3 g3 sd3 vdda $dummy18
+set pair_top $y
+
+# wells and guard rings
+set ry1 [expr {$yd0 - 0.8}]
+set ry2 [expr {$yd3 + [top pair_r] + 0.6}]
+ring n $pair_x1 $ry1 $pair_x2 $ymid
+ring n $pair_x1 $ymid $pair_x2 $ry2
+tie $pair_x1 [lindex [track sd1 vdda] 1] sd1 vdda
+set cy1 [expr {$sd1_y + 1.2}]
+set cy2 [expr {$y1 + [top cas] + 0.6}]
+ring n $casp_x1 $cy1 $casp_x2 $cy2
+tie $casp_x1 [lindex [track sd1 drain_p] 1] sd1 drain_p
+ring n $casn_x1 $cy1 $casn_x2 $cy2
+tie $casn_x2 [lindex [track sd1 drain_n] 1] sd1 drain_n
+ring n $mir_x1 [expr {$sd1_y + 0.1}] $mir_x2 [expr {$y2 + [top unit_c] + 0.6}]
+tie $mir_x1 [lindex [track sd1 vdda] 1] sd1 vdda
+
+# inputs enter from the left edge on shielded, equal second-metal tracks
+foreach net {vdda inp inn} { extend g1 $net 0.3 [expr {$pair_x2 + 0.5}] }
+
+# trunks of the pair block
+trunk vdda [expr {$pair_x1 + 0.5}] {sd0 g0 sd1 g1 sd2 g2 sd3 g3}
+trunk inp [expr {$pair_x2 - 0.5}] {g1 g2}
+trunk inn [expr {$pair_x2 + 0.7}] {g1 g2}
+trunk tail [expr {$pair_xc - 2.0}] {sd1 sd2}
+trunk drain_p [expr {$pair_xc}] {sd1 sd2}
+trunk drain_n [expr {$pair_xc + 2.0}] {sd1 sd2}
+trunk tail_mid [expr {$mir_x1 + 3.0}] {sd1 sd2}
+trunk load2_mid [expr {$mir_x1 + 4.5}] {sd1 sd2}
+trunk px1 [expr {$mir_x1 + 6.0}] {sd1 sd2}
+trunk vbp [expr {$mir_x1 + 7.5}] {g1 sd2}
+trunk vdda [expr {$mir_x2 - 1.0}] {sd1 g1 sd2 g2}
+
+say "drawing the mirror load, the second stage and the park switches"
+set yL [expr {$pair_top + 0.5}]
+set y [channel sdL $yL {vss load_d load_o mirror stage1 out vref tail}]
+set yl [expr {$y + 0.3}]
+set y [channel gL [expr {$yl + [top load_n] + 0.3}] {vss mirror stage1 pd}]
+set gL_top $y
+set load_x1 2.0
+set wload [expr {6 * [width load_n] + 5 * 1.0}]
+set load_x2 [expr {$load_x1 + $wload + 2.0}]
+# matched pairs share orientation: drains on the left, sources on the right
+row [expr {$load_x1 + 1.0}] $yl gL sdL {
+    {load_n vss {vss vss}}
+    {load_n mirror {mirror load_d}}
+    {load_n mirror {stage1 load_o}}
+    {load_n mirror {load_o vss}}
+    {load_n mirror {load_d vss}}
+    {load_n vss {vss vss}}
+} 1.0
+set gp_x1 [expr {$load_x2 + 2.0}]
+set gp_xs [row [expr {$gp_x1 + 1.0}] $yl gL sdL {
+    {gain_n stage1 {out vss}}
+    {park_n pd {out vref}}
+    {park_n pd {stage1 vss}}
+    {park_n pd {mirror vss}}
+    {park_n pd {tail vss}}
+} 1.0]
+set gp_x2 [expr {[lindex $gp_xs end] + [width park_n] / 2.0 + 1.0}]
+set lring_y2 [expr {$yl + [top load_n] + 0.6}]
+ring p $load_x1 [expr {$yL + 0.1}] $load_x2 $lring_y2
+tie $load_x1 [lindex [track sdL vss] 1] sdL vss
+ring p $gp_x1 [expr {$yL + 0.1}] $gp_x2 $lring_y2
+tie $gp_x2 [lindex [track sdL vss] 1] sdL vss
+
+trunk stage1 [expr {$casp_x2 + 1.0}] {sd1 sdL gL}
+trunk mirror [expr {$casn_x1 - 1.0}] {sd1 sdL gL}
+trunk tail [expr {$pair_xc - 4.0}] {sd1 sd2 sdL}
+trunk vss [expr {$load_x1 + 0.6}] {sdL gL}
+trunk vss [expr {$gp_x2 - 0.6}] {sdL gL}
+
+say "drawing the Miller capacitor and its nulling resistor"
+device mim sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
+device rnull sky130_fd_pr__res_high_po_0p69 {w 0.69 l 30 nx 4 guard 0}
+lassign [dict get $geo(mim) box] ma mb mc md
+set mim_pitch [expr {$mc - $ma + 1.2}]
+set yMc [expr {$gL_top + 1.5 - $mb}]
+# nulling resistor: dummy, two series halves, dummy; p+ ring on VSS
+set rn_x1 2.0
+set rn_xc [expr {$rn_x1 + 3.5}]
+place rnull $rn_xc $yMc
+set rn_dx [expr {0.69 + 0.48}]
+set rn_end [expr {(30 - 0.16) / 2.0 + 1.985}]
+set rn_x2 [expr {$rn_xc + 3.5}]
+lassign [dict get $geo(rnull) box] ra rb rc rd
+set rn_y1 [expr {$yMc + $rb - 0.7}]
+set rn_y2 [expr {$yMc + $rd + 0.7}]
+ring p $rn_x1 $rn_y1 $rn_x2 $rn_y2
+proc rn_x {k} { global rn_xc rn_dx; return [expr {$rn_xc + ($k - 1.5) * $rn_dx}] }
+# halves joined at the top
+rect m1 [expr {[rn_x 1] - 0.15}] [expr {$yMc + $rn_end - 0.15}] [expr {[rn_x 2] + 0.15}] [expr {$yMc + $rn_end + 0.15}]
+# dummies to the ring at both ends
+foreach k {0 3} side {-1 1} {
+    foreach e {-1 1} {
+        set ye [expr {$yMc + $e * $rn_end}]
+        set xr [expr {$side < 0 ? $rn_x1 : $rn_x2}]
+        rect m1 [rn_x $k] [expr {$ye - 0.15}] $xr [expr {$ye + 0.15}]
+        mcon $xr $ye
+    }
+}
+# MIM row: dummy, four units, dummy; the bottom plates are one third-metal plate on OUT
+set mim_x0 [expr {$rn_x2 + 3.0 - $ma}]
+for {set k 0} {$k < 6} {incr k} {
+    set xm($k) [expr {$mim_x0 + $k * $mim_pitch}]
+    place mim $xm($k) $yMc
+}
+rect m3 [expr {$xm(0) + $ma}] [expr {$yMc - 15.2}] [expr {$xm(5) + $mc}] [expr {$yMc + 15.2}]
+# dummies: top plate onto their own bottom-plate strip
+foreach k {0 5} {
+    rect m4 [expr {$xm($k) + 14}] [expr {$yMc - 5}] [expr {$xm($k) + 16.6}] [expr {$yMc + 5}]
+}
+# top plates of the four units joined above the row, down to the resistor
+set bar_y [expr {$yMc + 17.0}]
+for {set k 1} {$k <= 4} {incr k} {
+    rect m4 [expr {$xm($k) - 1}] [expr {$yMc + 14}] [expr {$xm($k) + 1}] [expr {$bar_y + 0.5}]
+}
+set comp_x [expr {$rn_x1 - 0.0}]
+set comp_x [expr {[rn_x 1]}]
+rect m4 [expr {$comp_x - 0.3}] [expr {$bar_y - 0.5}] [expr {$xm(4) + 1}] [expr {$bar_y + 0.5}]
+via3 $comp_x $bar_y
+# comp from the lower end of the first half up to the bar on third metal
+set ylo [expr {$yMc - $rn_end}]
+via1 $comp_x $ylo
+via2 $comp_x $ylo
+rect m3 [expr {$comp_x - 0.2}] [expr {$ylo - 0.2}] [expr {$comp_x + 0.2}] $bar_y
+# stage1 from the lower end of the second half down to the second stage's gate channel
+set st_x [rn_x 2]
+lassign [track gL stage1] k ty
+via1 $st_x $ylo
+via2 $st_x $ylo
+rect m3 [expr {$st_x - 0.2}] $ty [expr {$st_x + 0.2}] $ylo
+via2 $st_x $ty
+use gL $k $st_x
+# OUT from the load band up to the plate
+set out_x [expr {$mir_x1 + 9.0}]
+trunk out $out_x {sd2 sdL}
+rect m3 [expr {$out_x - 0.2}] [lindex [track sdL out] 1] [expr {$out_x + 0.2}] [expr {$yMc - 14}]
+set core_top [expr {$bar_y + 1.5}]
+
+# label a net on its track, at the left end of the track
+proc pin_track {net name} {
+    global span
+    lassign [track $name $net] k ty
+    lassign $span($name,$k) a b
+    pin $net $a $ty m2
+}
+
+proc finish {ports} {
+    global out
+    say "drawing the channel tracks"
+    draw_tracks
+    foreach {net name} $ports { pin_track $net $name }
+    select top cell
+    set b [box values]
+    say "bounding box [lmap v $b {expr {$v * [cif scale out]}}] um"
+    file mkdir [file dirname $out]
+    gds write $out
+    say "wrote $out"
+}
+if {$part eq "ota_part"} {
+    rect m2 0.3 -1.5 1.3 -1.0
+    pin pdb 0.8 -1.25 m2
+    finish {inp g1 inn g1 vdda g1 vss sdL out sdL vref sdL vbp g1 vcp g2 pd gL px1 sd1}
+    quit -noprompt
+}
