@@ -43,6 +43,14 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [u $x] [u $y]
 }
 
+proc place_turned {cell x y} {
+    global geo
+    lassign [dict get $geo($cell) box] a b c d
+    place $cell 0 0
+    rotate 90
+    move to [u [expr {$x - ($d - $b) / 2.0}]] [u [expr {$y - ($c - $a) / 2.0}]]
+}
+
 # channels
 # A channel is a stack of second-metal tracks at a pitch of 0.7 um. Each
 # track runs between the outermost points that use it.
@@ -89,15 +97,17 @@ proc draw_tracks {} {
 
 # strap from a terminal to its track
 proc strap {x y name net {width 0.23}} {
+    if {$net eq "-"} return
     lassign [track $name $net] k ty
     rect m1 [expr {$x - $width/2}] $y [expr {$x + $width/2}] $ty
     via1 $x $ty
     use $name $k $x
 }
 # trunk between the tracks of one net in several channels
-proc trunk {net x names} {
+proc trunk {net x names {from {}}} {
     global chan pitch
     set ys {}
+    if {$from ne {}} { lappend ys $from; via2 $x $from }
     foreach name $names {
         lassign $chan($name) y0 nets
         set found 0
@@ -200,9 +210,173 @@ device load_n  sky130_fd_pr__nfet_01v8_lvt [dict merge $pnone {w 20 l 20 nf 1}]
 device gain_n  sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 11 l 2 nf 1}]
 device park_n  sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 1 l 1 nf 1}]
 
+set y 1.0
+# Bias bank
+if {$part ne "ota_part"} {
+say "drawing the bank's resistor strings"
+device rstr sky130_fd_pr__res_high_po_0p35 {w 0.35 l 200 nx 22 guard 0}
+device rref sky130_fd_pr__res_high_po_0p35 {w 0.35 l 120 nx 4 guard 0}
+set rdx 0.83
+# tap string: dummy, 20 units, dummy, turned to run along x
+lassign [dict get $geo(rstr) box] a b c d
+set rs_x1 2.0
+set rs_y1 1.0
+set s_end [expr {(200 - 0.16) / 2.0 + 1.985}]
+set s_xc [expr {$rs_x1 + 1.5 + $d}]
+set s_yc [expr {$rs_y1 + 1.5 + $c}]
+place_turned rstr $s_xc $s_yc
+set sxl [expr {$s_xc - $s_end}]
+set sxr [expr {$s_xc + $s_end}]
+set rs_x2 [expr {$s_xc + $d + 1.5}]
+proc s_y {i} { global s_yc rdx; return [expr {$s_yc + ($i - 10.5) * $rdx}] }
+# reference resistor: dummy, two halves, dummy, left ends aligned with the string's
+lassign [dict get $geo(rref) box] a2 b2 c2 d2
+set r_end [expr {(120 - 0.16) / 2.0 + 1.985}]
+set r_xc [expr {$sxl + $r_end}]
+set r_yc [expr {$s_yc + $c + 1.0 + $c2}]
+place_turned rref $r_xc $r_yc
+set rxr [expr {$r_xc + $r_end}]
+proc r_y {i} { global r_yc rdx; return [expr {$r_yc + ($i - 1.5) * $rdx}] }
+set rs_y2 [expr {$r_yc + $c2 + 1.5}]
+ring p $rs_x1 $rs_y1 $rs_x2 $rs_y2
+# series joins on first metal, inside the contact heads
+proc join_ends {x ya yb} { rect m1 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb }
+for {set i 1} {$i < 20} {incr i} {
+    set x [expr {$i % 2 ? $sxr - 0.6 : $sxl + 0.6}]
+    join_ends $x [s_y $i] [s_y [expr {$i + 1}]]
+}
+join_ends [expr {$rxr - 0.6}] [r_y 1] [r_y 2]
+# dummies: both ends to the ring
+foreach yd [list [s_y 0] [s_y 21] [r_y 0] [r_y 3]] xe [list $sxr $sxr $rxr $rxr] {
+    rect m1 $rs_x1 [expr {$yd - 0.15}] [expr {$sxl + 1.0}] [expr {$yd + 0.15}]
+    rect m1 [expr {$xe - 1.0}] [expr {$yd - 0.15}] $rs_x2 [expr {$yd + 0.15}]
+    mcon $rs_x1 $yd
+    mcon $rs_x2 $yd
+}
+# resistor ends onto second metal, to the trunk at x
+proc res_pin {xp yp x} {
+    rect m1 [expr {$xp - 0.25}] [expr {$yp - 0.2}] [expr {$xp + 0.25}] [expr {$yp + 0.2}]
+    via1 $xp $yp
+    rect m2 [expr {min($xp,$x) - 0.15}] [expr {$yp - 0.15}] [expr {max($xp,$x) + 0.15}] [expr {$yp + 0.15}]
+}
+set x_vref [expr {$sxl + 3.0}]
+set x_ibias [expr {$sxl + 4.2}]
+set x_vbn [expr {$sxl + 5.4}]
+set x_tap [expr {$sxr - 3.0}]
+res_pin [expr {$sxl + 1.2}] [s_y 20] $x_vref
+res_pin [expr {$sxl + 1.2}] [r_y 1] $x_ibias
+res_pin [expr {$sxl + 1.2}] [r_y 2] $x_vbn
+res_pin [expr {$sxr - 1.2}] [s_y 11] $x_tap
+rect m1 [expr {$sxl + 0.95}] [expr {[s_y 1] - 0.2}] [expr {$sxl + 1.45}] [expr {[s_y 1] + 0.2}]
+set y [expr {$rs_y2 + 1.0}]
+
+say "drawing the bank's transistors"
+device bn_m sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 4 l 8 nf 1}]
+device bn_c sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 4 l 1 nf 1}]
+device bn_r sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 8 l 1 nf 8}]
+device bn_p sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 1}]
+device bn_s sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 0.5 l 20 nf 1}]
+device bp_s sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 1}]
+device bp_1 sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 1 l 1 nf 1}]
+device bp_d sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 1 l 4 nf 1}]
+device bp_r sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 20 nf 1}]
+device bp_f sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 20 nf 2}]
+device gl_d sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 32}]
+device gl_a sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 5}]
+
+# NMOS: reference, mirror and cascode bias, sink reference, loop sinks, parks
+set b1_y0 $y
+set y [channel sdB1 $y {vss nx0 nx1 vbn vcp vbp pr_ref vpr vpn pm nm}]
+set yb1 [expr {$y + 0.3}]
+set y [channel gB1 [expr {$yb1 + [top bn_r] + 0.3}] {vss vbn ibias pr_ref pd}]
+set b1_x1 2.0
+set xs [row [expr {$b1_x1 + 1.0}] $yb1 gB1 sdB1 {
+    {bn_m vss {vss vss}}
+    {bn_m vbn {nx0 vss}}
+    {bn_m vbn {nx1 vss}}
+    {bn_m vbn {vcp vss}}
+    {bn_m vss {vss vss}}
+    {bn_c ibias {vbn nx0}}
+    {bn_c ibias {vbp nx1}}
+    {bn_r pr_ref {vss pr_ref vss pr_ref vss pr_ref vss pr_ref vss}}
+    {bn_p pd {vbn vss}}
+    {bn_p pd {vcp vss}}
+    {bn_p pd {pr_ref vss}}
+    {bn_s pr_ref {vpr vss}}
+    {bn_p pd {vpr vss}}
+    {bn_p pd {pm vss}}
+    {bn_s pr_ref {vpn vss}}
+    {bn_p pd {vpn vss}}
+    {bn_p pd {nm vss}}
+} 0.8]
+set b1_x2 [expr {[lindex $xs end] + [width bn_p] / 2.0 + 1.0}]
+ring p $b1_x1 [expr {$b1_y0 + 0.1}] $b1_x2 [expr {$yb1 + [top bn_r] + 0.6}]
+tie $b1_x1 [lindex [track sdB1 vss] 1] sdB1 vss
+
+# PMOS on VDDA: park, power-down switch, cascode-bias diode, sink reference, loop followers
+set b2_y0 $y
+set y [channel sdB2 $y {vdda vbp px2 vcp pr_ref pt nt}]
+set yb2 [expr {$y + 0.3}]
+set y [channel gB2 [expr {$yb2 + [top bp_1] + 0.3}] {pdb pd vcp vbp}]
+set b2_x1 2.0
+set xs [row [expr {$b2_x1 + 1.0}] $yb2 gB2 sdB2 {
+    {bp_s pdb {vbp vdda}}
+    {bp_1 pd {px2 vdda}}
+    {bp_d vcp {vcp px2}}
+    {bp_r vbp {pr_ref vdda}}
+    {bp_f vbp {vdda - pt}}
+    {bp_f vbp {vdda - nt}}
+} 0.8]
+set b2_x2 [expr {[lindex $xs end] + [width bp_f] / 2.0 + 1.0}]
+ring n $b2_x1 [expr {$b2_y0 + 0.1}] $b2_x2 [expr {$yb2 + [top bp_1] + 0.6}]
+tie $b2_x1 [lindex [track sdB2 vdda] 1] sdB2 vdda
+
+# gate loops, each well on its own node
+say "drawing the two gate loops"
+set b3_y0 $y
+set y [channel sdB3 $y {vss pt pm vpr nt nm vpn}]
+set yb3 [expr {$y + 0.3}]
+set y [channel gB3 [expr {$yb3 + [top gl_d] + 0.3}] {vref tap pm vpr nm vpn}]
+set x 2.0
+foreach follow {vref tap} tnode {pt nt} mid {pm nm} gate {vpr vpn} {
+    # well on the loop's top node: 32 follower fingers and the first loop diode
+    set x1 $x
+    set dcols {}
+    for {set k 0} {$k <= 32} {incr k} { lappend dcols [expr {$k % 2 ? "vss" : $tnode}] }
+    set acols {}
+    for {set k 0} {$k <= 5} {incr k} { lappend acols [expr {$k % 2 ? $mid : $tnode}] }
+    set xs [row [expr {$x1 + 1.0}] $yb3 gB3 sdB3 [list [list gl_d $follow $dcols] [list gl_a $mid $acols]] 0.8]
+    set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
+    ring n $x1 [expr {$b3_y0 + 0.1}] $x2 [expr {$yb3 + [top gl_d] + 0.6}]
+    tie $x1 [lindex [track sdB3 $tnode] 1] sdB3 $tnode
+    # well on the loop's middle node: the second loop diode
+    set x3 [expr {$x2 + 2.5}]
+    set ccols {}
+    for {set k 0} {$k <= 5} {incr k} { lappend ccols [expr {$k % 2 ? $gate : $mid}] }
+    set xs [row [expr {$x3 + 1.0}] $yb3 gB3 sdB3 [list [list gl_a $gate $ccols]] 0.8]
+    set x4 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
+    ring n $x3 [expr {$b3_y0 + 0.1}] $x4 [expr {$yb3 + [top gl_d] + 0.6}]
+    tie $x4 [lindex [track sdB3 $mid] 1] sdB3 $mid
+    set x [expr {$x4 + 2.5}]
+}
+set y [expr {$y + 0.5}]
+
+# trunks inside the bank
+trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
+trunk ibias $x_ibias {gB1} [r_y 1]
+trunk tap $x_tap {gB3} [s_y 11]
+trunk pr_ref 60.0 {sdB1 gB1 sdB2}
+trunk vpr 61.2 {sdB1 sdB3 gB3}
+trunk vpn 62.4 {sdB1 sdB3 gB3}
+trunk pm 63.6 {sdB1 sdB3 gB3}
+trunk nm 64.8 {sdB1 sdB3 gB3}
+trunk pt 66.0 {sdB2 sdB3}
+trunk nt 67.2 {sdB2 sdB3}
+set vss_ring_y $rs_y2
+}
+
 # Amplifier
 say "drawing the input pair, its cascodes and the shared mirror rows"
-set y 1.0
 
 # pair: dummy row, two rows ABBA and BAAB, dummy row
 set wcas [width cas]
@@ -418,7 +592,7 @@ proc pin_track {net name} {
     global span
     lassign [track $name $net] k ty
     lassign $span($name,$k) a b
-    pin $net $a $ty m2
+    pin $net [expr {$a - 0.2}] $ty m2
 }
 
 proc finish {ports} {
@@ -439,3 +613,20 @@ if {$part eq "ota_part"} {
     finish {inp g1 inn g1 vdda g1 vss sdL out sdL vref sdL vbp g1 vcp g2 pd gL px1 sd1}
     quit -noprompt
 }
+
+# bank to amplifier
+say "joining the bank to the amplifier"
+trunk vbp 52.0 {sdB1 sdB2 gB2 g1}
+trunk vcp 53.2 {sdB1 sdB2 gB2 g2}
+trunk pd 54.4 {gB1 gB2 gL}
+trunk vref $x_vref {gB3 sdL} [s_y 20]
+mcon [expr {$load_x1 + 0.6}] $vss_ring_y
+via1 [expr {$load_x1 + 0.6}] $vss_ring_y
+trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 sdB3 sdL} $vss_ring_y
+trunk vdda [expr {$pair_x1 + 0.5}] {sdB2 sd0}
+
+# ports, and the inner nets that benches probe
+pin sense [expr {$sxl + 1.2}] [s_y 1] m1
+finish {inp g1 inn g1 out sdL vref gB3 vpr sdB3 vpn sdB3 vbp g1 ibias gB1 pd gL pdb gB2 vdda g1 vss sdL
+        vcp g2 vbn sdB1 pr_ref sdB1 tail sd1}
+quit -noprompt
