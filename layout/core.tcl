@@ -564,7 +564,6 @@ set bar_y [expr {$yMc + 17.0}]
 for {set k 1} {$k <= 4} {incr k} {
     rect m4 [expr {$xm($k) - 1}] [expr {$yMc + 14}] [expr {$xm($k) + 1}] [expr {$bar_y + 0.5}]
 }
-set comp_x [expr {$rn_x1 - 0.0}]
 set comp_x [expr {[rn_x 1]}]
 rect m4 [expr {$comp_x - 0.3}] [expr {$bar_y - 0.5}] [expr {$xm(4) + 1}] [expr {$bar_y + 0.5}]
 via3 $comp_x $bar_y
