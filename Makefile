@@ -8,7 +8,7 @@ BENCHES := ac noise cmrr wakeup recovery function power powerdown stability star
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown
 CORNER ?= tt
 
-.PHONY: all build rtl cells channel blocks test check clean
+.PHONY: all build rtl cells channel blocks test check clean layout layout-plot
 
 all: build channel
 
@@ -27,6 +27,18 @@ cells:
 	@$(PYTHON) tools/capacitor_array.py --output build/capacitor_array.spice
 	@cmp -s build/capacitor_array.spice cells/capacitor_array.spice || \
 		{ echo "cells/capacitor_array.spice differs from its generator"; exit 1; }
+
+# the drawn core, from its one script
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	@test -s build/layout/core.gds || { echo "layout/core.tcl wrote no build/layout/core.gds"; exit 1; }
+
+# a small picture of the core for the datasheet
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/plot.py
 
 # every bench once at the typical corner
 channel: build

@@ -595,7 +595,11 @@ proc pin_track {net name} {
 }
 
 proc finish {ports} {
-    global out
+    global out span
+    # inputs and their shields: one length, from the left edge to the farthest gate
+    set b 0
+    for {set k 0} {$k < 5} {incr k} { set b [expr {max($b, [lindex $span(g1,$k) 1])}] }
+    foreach net {vdda inp inn} { extend g1 $net 0.3 $b }
     say "drawing the channel tracks"
     draw_tracks
     foreach {net name} $ports { pin_track $net $name }
