@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 BENCHES := ac noise cmrr wakeup recovery function power powerdown stability startup
-BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown
+BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown overload_detector_check
 CORNER ?= tt
 
 .PHONY: all build rtl cells channel blocks test check clean
