@@ -4,22 +4,29 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
-BENCHES := ac noise cmrr wakeup recovery function power powerdown stability startup
+# every configuration in signoff/, whose locked limits files are only included
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise cmrr wakeup recovery overload function power powerdown stability startup
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown overload_detector_check
 CORNER ?= tt
 
-.PHONY: all build rtl cells channel blocks test check clean layout layout-plot
+.PHONY: all build rtl cells channel blocks test check clean layout layout-plot overload-full
 
 all: build channel
 
-build: rtl cells
+build: rtl cells layout
 
 # sequencer for cosimulation
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_restore64.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# short restore count for the transistor overload benches
+build/rtl/sequencer_restore64.vvp: rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Psequencer.RESTORE_CYCLES=64 -o $@ $<
 
 # generated netlists must equal their generator's output
 cells:
@@ -44,7 +51,7 @@ layout-plot: layout
 channel: build
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # every block bench once at one corner
@@ -58,16 +65,27 @@ blocks: build
 test:
 	$(PYTHON) -m pytest -v tests
 
-# build, test and sign off; only PASS and OPEN are accepted
+# build, test and sign off every configuration; only PASS and OPEN are accepted
 check: build test
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config 2>&1 | tee build/signoff.$$name.log; \
 		status=$${PIPESTATUS[0]}; \
-		verdict=$$(tail -n 1 build/signoff.log); \
+		verdict=$$(tail -n 1 build/signoff.$$name.log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0 ;; \
-			*) echo "sign-off verdict: $$verdict (exit $$status)"; exit 1 ;; \
-		esac
+			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
+			*) echo "sign-off verdict of $$config: $$verdict (exit $$status)"; exit 1 ;; \
+		esac; \
+	done
+
+# the overload restore at the shipped count, every corner, recorded in doc/
+overload-full: build
+	$(SIGNOFF) sim benches/long.toml overload_full --samples 0 | tee build/overload_full.log
+	$(PYTHON) tools/record_run.py --title "Overload restore at the shipped count" \
+		--command "make overload-full" --table build/signoff/long.sim.overload_full/spec/table.md \
+		--log build/overload_full.log --output doc/overload_full.md
 
 clean:
 	rm -rf build

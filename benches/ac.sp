@@ -1,5 +1,6 @@
 Channel ac response
-* Differential ac from 1 nHz to 1 MHz, and the input nodes' DC offsets.
+* Differential ac from 1 nHz to 1 MHz, and the DC offsets of the input nodes
+* and of OUT.
 .include channel.inc
 
 * differential input at 0.6 V
@@ -21,6 +22,8 @@ let xp_offset_mv = 1000 * abs(v(xfrontend.xp) - v(vref))
 let xn_offset_mv = 1000 * abs(v(xfrontend.xn) - v(out))
 echo "xp_offset_mv = $&xp_offset_mv"
 echo "xn_offset_mv = $&xn_offset_mv"
+let out_offset_mv = 1000 * abs(v(out) - v(vref))
+echo "out_offset_mv = $&out_offset_mv"
 * Vsg of the pseudo-resistor elements from their gate lines
 let gate_p_mv = 1000 * (v(vref) - v(xfrontend.vpr))
 let gate_n_mv = 1000 * (v(out) - v(xfrontend.vpn))

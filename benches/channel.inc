@@ -5,5 +5,5 @@
 .include ../cells/frontend.spice
 
 * channel and load
-xfrontend inp inn out vref ibias pd fs vdda 0 frontend
+xfrontend inp inn out vref ibias pd fs ovl vdda 0 frontend
 cload out 0 5p

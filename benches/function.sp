@@ -10,7 +10,7 @@ vinn inn_source 0 sin(0.6 -0.5m 100 1m)
 vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0)
 
 .control
-save out ready vddd
+save out ready ovl vddd
 tran 5u 31m
 let half = v(vddd)[0] / 2
 
@@ -30,5 +30,9 @@ meas tran mean_before avg v(out) from = 0.7m to = 1m
 meas tran mean_during avg v(out) from = 11m to = 31m
 let mean_shift_mv = 1000 * (mean_during - mean_before)
 echo "mean_shift_mv = $&mean_shift_mv"
+
+* OVL quiet after READY
+meas tran ovl_peak_v max v(ovl) from = $&ready_time to = 31m
+echo "ovl_peak_v = $&ovl_peak_v"
 .endc
 .end

@@ -3,7 +3,8 @@ Recovery after a wake-up at an input peak
 * input nodes at VREF, and FS falls at the input's positive peak. The input
 * capacitors then keep that 2.5 mV, so OUT starts 250 mV low and returns into
 * its swing only through the pseudo-resistors. The post step also prints the
-* shift of OUT's mean from VREF over the last second, with the input still on.
+* shift of OUT's mean from VREF and the peak of OVL over the last second, with
+* the input still on.
 .include channel.inc
 
 * 10 Hz, 5 mVpp differential, positive peak at 25 ms
@@ -18,8 +19,8 @@ rfs fs_source fs 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save out fs vref
+save out fs vref ovl
 tran 0.5m 10 0 1m
-wrdata recovery.dat out fs vref
+wrdata recovery.dat out fs vref ovl
 .endc
 .end

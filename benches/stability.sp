@@ -12,6 +12,7 @@ xfeedback_p xp vref vref vpr fs_high fs_low vdda 0 feedback
 xfeedback_n xn out vref vpn fs_high fs_low vdda 0 feedback
 xdriver pd fs pd_high pd_low fs_high fs_low vdda 0 switch_driver
 xcore xp xn core_out out vref vpr vpn vbp ibias pd_high pd_low vdda 0 core
+xdetector out vbp pd_high pd_low ovl vdda 0 overload_detector
 vprobe out core_out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 cload out 0 5p

@@ -13,7 +13,7 @@ vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0 4.3m 0 4.300005m {vddd} 4.32
 .control
 set wr_singlescale
 set wr_vecnames
-save out pd ready vddd
+save out pd ready ovl vddd
 tran 2u 8.4m
 let half = v(vddd)[0] / 2
 wrdata wakeup.dat out pd
@@ -23,5 +23,11 @@ let ready_first_ms = 1000 * (ready_first - 100u)
 let ready_second_ms = 1000 * (ready_second - 4.32m)
 echo "ready_ms = $&ready_first_ms"
 echo "ready_ms = $&ready_second_ms"
+
+* OVL quiet while READY is high
+meas tran ovl_first max v(ovl) from = $&ready_first to = 4.3m
+meas tran ovl_second max v(ovl) from = $&ready_second to = 8.4m
+let ovl_peak_v = max(ovl_first, ovl_second)
+echo "ovl_peak_v = $&ovl_peak_v"
 .endc
 .end

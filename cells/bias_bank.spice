@@ -40,8 +40,10 @@ xgate_p vref vpr vbp pr_ref pd vdda vss gate_loop
 * OUT. A stack whose gate stays put while one end swings conducts more one
 * way than the other and pumps the inverting input: 5 mVpp at 10 Hz moved
 * OUT's mean by -190 mV. With the gate following 0.45 of OUT the mean moves
-* by +3 to +172 mV over the corners, inside the swing, and a large offset of
-* OUT lowers the gate and clears itself within 0.3 s.
+* by +3 to +172 mV over the corners, inside the swing. An offset of OUT below
+* VREF lowers the gate and clears within 0.3 s. Above VREF the gate rises
+* with OUT and the first element turns off, so a railed-high OUT stays railed
+* until the overload restore re-zeroes the inputs.
 * tap: 11 + 9 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
 * which moves VREF behind 5 kOhm by 0.14 % of OUT
 xrtop1 sense tap1 vss sky130_fd_pr__res_high_po w=0.35 l=200

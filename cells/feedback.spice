@@ -11,6 +11,9 @@ xm1 a gate n1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 xm2 n1 gate n2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, drain shared with xm1
 xm3 n2 gate n3 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, drain shared with xm2
 xm4 n3 gate b b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same element in its own well
+* The kit has no model of a well's junction to the substrate. Its p+ to
+* n-well diode model (pd2nw), with each well's area and perimeter, stands in,
+* because a few femtoamperes of well leakage matter on these nodes.
 * well of the first three elements, 4.3 x 1.4 um
 xwell1 vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=11.4
 * well of the last element, 2.3 x 1.4 um

@@ -1,5 +1,5 @@
 * Front end
-.subckt frontend inp inn out vref ibias pd fs vdda vss
+.subckt frontend inp inn out vref ibias pd fs ovl vdda vss
 
 * input and feedback capacitors
 xcapacitors inp inn xp xn out vref capacitor_array
@@ -13,4 +13,7 @@ xdriver pd fs pd_high pd_low fs_high fs_low vdda vss switch_driver
 
 * amplifier and bias
 xcore xp xn out out vref vpr vpn vbp ibias pd_high pd_low vdda vss core
+
+* output window
+xdetector out vbp pd_high pd_low ovl vdda vss overload_detector
 .ends

@@ -4,9 +4,10 @@ import argparse
 import os
 import sys
 
-from measure.table import column, read_table
+from measure.table import column, read_table, read_transient
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, tail_mean, window_time, worst)
+                              settle_time, tail_mean, value_at_time,
+                              window_time, worst)
 
 
 def _path(name):
@@ -50,7 +51,7 @@ def loop(arguments):
 
 def wakeup(arguments):
     path = _path(arguments.table)
-    table = read_table(path)
+    table = read_transient(path)
     time = column(table, "time", path)
     output = column(table, "out", path)
     releases = _falling_edges(time, column(table, "pd", path))
@@ -64,7 +65,7 @@ def wakeup(arguments):
 def _one_release(name, signal, what):
     """The table, its time axis and the one falling edge of a control signal."""
     path = _path(name)
-    table = read_table(path)
+    table = read_transient(path)
     time = column(table, "time", path)
     releases = _falling_edges(time, column(table, signal, path))
     if len(releases) != 1:
@@ -76,12 +77,10 @@ def startup(arguments):
     path, table, time, release = _one_release(arguments.table, "pd", "power-down")
     branches = [name for name in table if name.startswith("branch_")]
     if not branches:
-        raise MeasurementError(f"{path}: no branch currents")
+        raise MeasurementError(f"{path}: no branch lines")
     settles = []
     for name in branches:
-        current = table[name]
-        band_amps = arguments.share * abs(current[-1])
-        settles.append(settle_time(time, current, release, band_amps, time[-1]))
+        settles.append(settle_time(time, table[name], release, arguments.band, time[-1]))
         print(f"{name}_us = {settles[-1] * 1e6:.6g}")
     print(f"settle_us = {worst(settles) * 1e6:.6g}")
 
@@ -93,6 +92,45 @@ def recovery(arguments):
     print(f"recovery_s = {settle:.6g}")
     shift = [out - reference for out, reference in zip(output, column(table, "vref", path))]
     print(f"mean_shift_mv = {tail_mean(time, shift, arguments.average) * 1e3:.6g}")
+    overload = column(table, "ovl", path)
+    print(f"ovl_peak_v = {max(v for t, v in zip(time, overload) if t >= time[-1] - arguments.average):.6g}")
+
+
+def overload(arguments):
+    path = _path(arguments.table)
+    table = read_transient(path)
+    time = column(table, "time", path)
+    output = column(table, "out", path)
+    ready = column(table, "ready", path)
+    steps = sorted(arguments.steps)
+    # each step's record ends just before the next step
+    ends = [moment - arguments.edge for moment in steps[1:]] + [time[-1]]
+    seen = set()
+    for step, end in zip(steps, ends):
+        # name each step by the sign of the input's change across it
+        change = (value_at_time(time, column(table, "input", path), step + arguments.edge)
+                  - value_at_time(time, column(table, "input", path), step - arguments.edge))
+        if abs(change) < arguments.least:
+            raise MeasurementError(f"the input changes by {change * 1e3:.3g} mV at {step} s")
+        polarity = "positive" if change > 0 else "negative"
+        if polarity in seen:
+            raise MeasurementError(f"two {polarity} steps")
+        seen.add(polarity)
+
+        # READY must be high at the step and fall after it
+        if value_at_time(time, ready, step) < (max(ready) + min(ready)) / 2:
+            raise MeasurementError(f"READY is low at the {polarity} step")
+        inside = [index for index, moment in enumerate(time) if moment <= end]
+        segment_time = [time[index] for index in inside]
+        falls = [edge for edge in _falling_edges(segment_time, [ready[index] for index in inside])
+                 if edge > step]
+        if not falls:
+            raise MeasurementError(f"READY never falls after the {polarity} step")
+
+        settle = window_time(segment_time, [output[index] for index in inside], step,
+                             arguments.low, arguments.high)
+        print(f"{polarity}_ready_fall_ms = {(falls[0] - step) * 1e3:.6g}")
+        print(f"{polarity}_recovery_s = {settle:.6g}")
 
 
 def main(argv=None):
@@ -115,17 +153,26 @@ def main(argv=None):
     command.add_argument("--after", type=float, default=4e-3)
     command.set_defaults(run=wakeup)
 
-    command = commands.add_parser("startup", help="settling of every bias branch")
+    command = commands.add_parser("startup", help="settling of every bias line")
     command.add_argument("table")
-    command.add_argument("--share", type=float, default=0.02)
+    command.add_argument("--band", type=float, required=True, help="band of each line about its final value, V")
     command.set_defaults(run=startup)
 
     command = commands.add_parser("recovery", help="return of OUT into its swing after fast-settle")
     command.add_argument("table")
     command.add_argument("--low", type=float, default=0.3)
     command.add_argument("--high", type=float, default=1.3)
-    command.add_argument("--average", type=float, default=1.0, help="span of the final mean, s")
+    command.add_argument("--average", type=float, default=1.0, help="span of the final mean and OVL peak, s")
     command.set_defaults(run=recovery)
+
+    command = commands.add_parser("overload", help="READY's fall and OUT's return after input steps")
+    command.add_argument("table")
+    command.add_argument("--steps", type=float, nargs="+", required=True, help="step times, s")
+    command.add_argument("--low", type=float, default=0.3)
+    command.add_argument("--high", type=float, default=1.3)
+    command.add_argument("--edge", type=float, default=20e-6, help="span either side of a step, s")
+    command.add_argument("--least", type=float, default=10e-3, help="smallest input change, V")
+    command.set_defaults(run=overload)
 
     arguments = parser.parse_args(argv)
     try:

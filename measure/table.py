@@ -37,3 +37,22 @@ def column(table, name, path="table"):
     if name not in table:
         raise MeasurementError(f"{path}: no column '{name}' (has {', '.join(table)})")
     return table[name]
+
+
+def read_transient(path):
+    """A wrdata table of a transient, with repeated time points merged.
+
+    ngspice writes some time points twice where d_cosim events fall; the
+    last row of each repeated time point is kept. Time that runs backwards
+    is an error.
+    """
+    table = read_table(path)
+    time = column(table, "time", path)
+    keep = []
+    for index in range(len(time)):
+        if index + 1 < len(time) and time[index + 1] < time[index]:
+            raise MeasurementError(f"{path}: time runs backwards at row {index + 3}")
+        if index + 1 < len(time) and time[index + 1] == time[index]:
+            continue
+        keep.append(index)
+    return {name: [values[index] for index in keep] for name, values in table.items()}

@@ -122,6 +122,18 @@ def settle_time(time, values, start, band, reference_time):
     return last_outside - start
 
 
+def value_at_time(time, values, moment):
+    """Value interpolated linearly in time."""
+    _check_series(time, values, "value_at_time")
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"value_at_time: {moment} s lies outside the record")
+    for index in range(len(time) - 1):
+        if time[index] <= moment <= time[index + 1]:
+            share = (moment - time[index]) / (time[index + 1] - time[index])
+            return values[index] + share * (values[index + 1] - values[index])
+    raise MeasurementError(f"value_at_time: {moment} s not bracketed")
+
+
 def window_time(time, values, start, low, high):
     """Time after start until the values stay within [low, high] to the end of the record."""
     _check_series(time, values, "window_time")

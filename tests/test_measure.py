@@ -6,7 +6,7 @@ import math
 import pytest
 
 from measure.__main__ import main
-from measure.table import read_table
+from measure.table import read_table, read_transient
 from measure.waveform import (MeasurementError, band_edges, phase_margin,
                               settle_time, tail_mean, window_time, worst)
 
@@ -227,21 +227,27 @@ def test_wakeup_command_two_releases(tmp_path, monkeypatch, capsys):
     assert main(["wakeup", "wakeup.dat", "--releases", "1"]) == 1
 
 
-def test_startup_command_picks_slowest_branch(tmp_path, monkeypatch, capsys):
+def test_startup_command_picks_slowest_line(tmp_path, monkeypatch, capsys):
+    print("start-up: two gate lines with unequal settling, in both orders")
     step = 1e-7
     time = [index * step for index in range(int(1e-3 / step) + 1)]
     pd = [1.8 if t < 100e-6 else 0.0 for t in time]
-    fast = [0.0 if t < 100e-6 else 1e-6 * (1 - math.exp(-(t - 100e-6) / 5e-6)) for t in time]
-    slow = [0.0 if t < 100e-6 else 4e-6 * (1 - math.exp(-(t - 100e-6) / 20e-6)) for t in time]
+    fast = [1.8 if t < 100e-6 else 1.2 + 0.6 * math.exp(-(t - 100e-6) / 5e-6) for t in time]
+    slow = [0.0 if t < 100e-6 else 0.4 * (1 - math.exp(-(t - 100e-6) / 20e-6)) for t in time]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for order in (["fast", "slow"], ["slow", "fast"]):
         columns = {"fast": fast, "slow": slow}
         names = ["time", "pd"] + [f"branch_{name}" for name in order]
         rows = zip(time, pd, *(columns[name] for name in order))
         write_table(tmp_path / "startup.dat", names, rows)
-        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-        assert main(["startup", "startup.dat"]) == 0
-        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-        assert float(figures["settle_us"]) == pytest.approx(20 * math.log(50), rel=0.02)
+        assert main(["startup", "startup.dat", "--band", "0.5e-3"]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                       if " = " in line)
+        # the slow line starts 0.4 V away and must come within 0.5 mV
+        assert float(figures["settle_us"]) == pytest.approx(20 * math.log(0.4 / 0.5e-3), rel=0.02)
+        assert float(figures["branch_fast_us"]) == pytest.approx(5 * math.log(0.6 / 0.5e-3), rel=0.02)
+    write_table(tmp_path / "nobranch.dat", ["time", "pd"], zip(time, pd))
+    assert main(["startup", "nobranch.dat", "--band", "0.5e-3"]) == 1
 
 
 # recovery into the output swing
@@ -296,7 +302,10 @@ def test_recovery_command(tmp_path, monkeypatch, capsys):
     time, out = recovering(0.2, 0.5, 1e-4, 4.0, -1)
     fs = [1.8 if t < 0.2 else 0.0 for t in time]
     vref = [0.6 for t in time]
-    write_table(tmp_path / "recovery.dat", ["time", "out", "fs", "vref"], zip(time, out, fs, vref))
+    # OVL high while OUT is railed, and a 0.05 V ripple in the last second
+    ovl = [1.8 if t < 0.5 else (0.05 if 3.5 < t < 3.6 else 0.0) for t in time]
+    write_table(tmp_path / "recovery.dat", ["time", "out", "fs", "vref", "ovl"],
+                zip(time, out, fs, vref, ovl))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["recovery", "recovery.dat"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -304,10 +313,105 @@ def test_recovery_command(tmp_path, monkeypatch, capsys):
     # mean of 0.2 - 0.7 exp(-(t - 0.2) / 0.5) over the last second, 3 to 4 s
     mean_shift = 0.2 - 0.7 * 0.5 * (math.exp(-2.8 / 0.5) - math.exp(-3.8 / 0.5))
     assert float(figures["mean_shift_mv"]) == pytest.approx(mean_shift * 1e3, abs=0.05)
-    write_table(tmp_path / "nofs.dat", ["time", "out", "vref"], zip(time, out, vref))
+    assert float(figures["ovl_peak_v"]) == pytest.approx(0.05)
+    write_table(tmp_path / "nofs.dat", ["time", "out", "vref", "ovl"], zip(time, out, vref, ovl))
     assert main(["recovery", "nofs.dat"]) == 1
-    write_table(tmp_path / "novref.dat", ["time", "out", "fs"], zip(time, out, fs))
+    write_table(tmp_path / "novref.dat", ["time", "out", "fs", "ovl"], zip(time, out, fs, ovl))
     assert main(["recovery", "novref.dat"]) == 1
+    write_table(tmp_path / "noovl.dat", ["time", "out", "fs", "vref"], zip(time, out, fs, vref))
+    assert main(["recovery", "noovl.dat"]) == 1
     twice = [1.8 if t < 0.2 or 1.0 < t < 1.1 else 0.0 for t in time]
-    write_table(tmp_path / "twice.dat", ["time", "out", "fs", "vref"], zip(time, out, twice, vref))
+    write_table(tmp_path / "twice.dat", ["time", "out", "fs", "vref", "ovl"],
+                zip(time, out, twice, vref, ovl))
     assert main(["recovery", "twice.dat"]) == 1
+
+
+# overload steps
+
+def overload_record(first_tau, second_tau, ready_delays, order=(1, -1)):
+    """OUT railed by two input steps and restored, READY falling after each."""
+    step = 5e-6
+    time = [index * step for index in range(int(11e-3 / step) + 1)]
+    steps = (1e-3, 6e-3)
+    out, ready, input_level = [], [], []
+    for t in time:
+        level = 0.0
+        value = 0.6
+        high = 1.8
+        for number, (moment, sign, tau, delay) in enumerate(
+                zip(steps, order, (first_tau, second_tau), ready_delays)):
+            if t >= moment:
+                level = 0.025 * sign if number == 0 else 0.0
+                rail = 1.79 if sign > 0 else 0.01
+                restored = moment + 2.5e-3
+                if t < restored:
+                    value = rail
+                else:
+                    value = 0.6 + (rail - 0.6) * math.exp(-(t - restored) / tau)
+                high = 0.0 if moment + delay <= t < restored + 0.6e-3 else 1.8
+        out.append(value)
+        ready.append(high)
+        input_level.append(level)
+    return time, out, ready, input_level
+
+
+def test_overload_command_both_polarities(tmp_path, monkeypatch, capsys):
+    print("overload: unequal recoveries and READY delays, both orders of polarity")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for order in ((1, -1), (-1, 1)):
+        time, out, ready, level = overload_record(50e-6, 100e-6, (90e-6, 60e-6), order)
+        write_table(tmp_path / "overload.dat", ["time", "out", "ready", "input"],
+                    zip(time, out, ready, level))
+        assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                       if " = " in line)
+        first, second = ("positive", "negative") if order[0] > 0 else ("negative", "positive")
+        # OUT rails 1.19 V above or 0.59 V below 0.6 V and enters the window
+        # 0.3 to 1.3 V when that distance falls below 0.7 V or 0.3 V
+        expected = {"positive": math.log(1.19 / 0.7), "negative": math.log(0.59 / 0.3)}
+        assert float(figures[f"{first}_recovery_s"]) == pytest.approx(
+            2.5e-3 + 50e-6 * expected[first], rel=0.005)
+        assert float(figures[f"{second}_recovery_s"]) == pytest.approx(
+            2.5e-3 + 100e-6 * expected[second], rel=0.005)
+        assert float(figures[f"{first}_ready_fall_ms"]) == pytest.approx(0.09, abs=0.006)
+        assert float(figures[f"{second}_ready_fall_ms"]) == pytest.approx(0.06, abs=0.006)
+
+
+def test_overload_command_rejects_bad_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, out, ready, level = overload_record(50e-6, 100e-6, (90e-6, 60e-6))
+    names = ["time", "out", "ready", "input"]
+    write_table(tmp_path / "good.dat", names, zip(time, out, ready, level))
+    # a step time where the input does not move
+    assert main(["overload", "good.dat", "--steps", "1e-3", "4e-3"]) == 1
+    # OUT still railed at the end of a segment
+    railed = [1.79 if 1e-3 <= t < 6e-3 else value for t, value in zip(time, out)]
+    write_table(tmp_path / "railed.dat", names, zip(time, railed, ready, level))
+    assert main(["overload", "railed.dat", "--steps", "1e-3", "6e-3"]) == 1
+    # READY that never falls
+    write_table(tmp_path / "ready.dat", names, zip(time, out, [1.8] * len(time), level))
+    assert main(["overload", "ready.dat", "--steps", "1e-3", "6e-3"]) == 1
+    # two steps of one sign
+    same = [0.025 if 1e-3 <= t < 6e-3 else (0.05 if t >= 6e-3 else 0.0) for t in time]
+    write_table(tmp_path / "same.dat", names, zip(time, out, ready, same))
+    assert main(["overload", "same.dat", "--steps", "1e-3", "6e-3"]) == 1
+    # no READY column
+    write_table(tmp_path / "noready.dat", ["time", "out", "input"], zip(time, out, level))
+    assert main(["overload", "noready.dat", "--steps", "1e-3", "6e-3"]) == 1
+
+
+def test_read_transient_merges_repeated_time(tmp_path):
+    print("transient table: a repeated time point keeps its last row")
+    path = tmp_path / "repeat.dat"
+    write_table(path, ["time", "out"], [(0.0, 1.0), (1.0, 2.0), (1.0, 3.0), (2.0, 4.0)])
+    table = read_transient(path)
+    assert table["time"] == [0.0, 1.0, 2.0]
+    assert table["out"] == [1.0, 3.0, 4.0]
+    backwards = tmp_path / "backwards.dat"
+    write_table(backwards, ["time", "out"], [(0.0, 1.0), (2.0, 2.0), (1.0, 3.0), (3.0, 4.0)])
+    with pytest.raises(MeasurementError):
+        read_transient(backwards)
+    untimed = tmp_path / "untimed.dat"
+    write_table(untimed, ["frequency", "out"], [(0.0, 1.0), (1.0, 2.0), (2.0, 3.0)])
+    with pytest.raises(MeasurementError):
+        read_transient(untimed)
