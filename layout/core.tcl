@@ -38,9 +38,13 @@ proc device {cell kind params} {
     set geo($cell) [dict merge $p [dict create kind $kind box [lmap v $b {expr {$v / $S}}]]]
     load $::part -silent
 }
-proc place {cell x y} {
+proc place {cell x y {orient 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $x] [u $y]
+    if {$orient eq "v"} {
+        getcell $cell v child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    }
 }
 
 proc place_turned {cell x y} {
@@ -61,6 +65,13 @@ proc channel {name y nets} {
     global chan pitch
     set chan($name) [list $y $nets]
     return [expr {$y + [llength $nets] * $pitch}]
+}
+# mirror image of a channel about the line y0, with nets exchanged by swaps
+proc mirror_channel {name from y0 swaps} {
+    global chan pitch
+    lassign $chan($from) y nets
+    set top [expr {$y + [llength $nets] * $pitch}]
+    set chan($name) [list [expr {2 * $y0 - $top}] [lmap n [lreverse $nets] {expr {[dict exists $swaps $n] ? [dict get $swaps $n] : $n}}]]
 }
 proc track {name net} {
     global chan pitch
@@ -126,23 +137,52 @@ proc trunk {net x names {from {}}} {
 
 # transistor with its gates strapped up and its diffusion strapped down
 # gates: one net per finger; cols: one net per diffusion column
-proc mos {cell x ybot gch sdch gates cols} {
+# flip: upside down, gates strapped down and diffusion up
+proc mos {cell x ybot gch sdch gates cols {flip 0}} {
     global geo
     set g $geo($cell)
     set w [dict get $g w]; set l [dict get $g l]; set nf [dict get $g nf]
     set gtp [expr {[string match *pfet* [dict get $g kind]] ? 0.32 : 0.275}]
     set y [expr {$ybot + $w/2.0}]
     # the generator centres the cell on its box, which the top gate contact lifts
-    place $cell $x [expr {$y + ($gtp + 0.035) / 2.0}]
+    set lift [expr {($gtp + 0.035) / 2.0}]
+    if {$flip} {
+        place $cell $x [expr {$y - $lift}] v
+        set yg [expr {$y - $w/2.0 - $gtp}]
+    } else {
+        place $cell $x [expr {$y + $lift}]
+        set yg [expr {$y + $w/2.0 + $gtp}]
+    }
     set dx [expr {$l + 0.29}]
     if {[llength $gates] == 1} { set gates [lrepeat $nf [lindex $gates 0]] }
     for {set k 0} {$k < $nf} {incr k} {
         set xf [expr {$x + ($k - ($nf - 1) / 2.0) * $dx}]
-        strap $xf [expr {$y + $w/2.0 + $gtp}] $gch [lindex $gates $k]
+        strap $xf $yg $gch [lindex $gates $k]
     }
+    # a column net marked ^ goes to the gate channel instead, past the gate
+    # contacts: joined to them where the gates on both sides are the same net,
+    # else stepped outward round the end of the row
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [expr {$x + ($k - $nf / 2.0) * $dx}]
-        strap $xc $y $sdch [lindex $cols $k]
+        set net [lindex $cols $k]
+        if {[string index $net 0] ne "^"} {
+            strap $xc $y $sdch $net
+            continue
+        }
+        set net [string range $net 1 end]
+        set sides {}
+        if {$k > 0} { lappend sides [lindex $gates [expr {$k - 1}]] }
+        if {$k < $nf} { lappend sides [lindex $gates $k] }
+        if {[lsort -unique $sides] eq [list $net]} {
+            rect m1 [expr {$xc - 0.2}] $y [expr {$xc + 0.2}] [expr {$yg + ($flip ? -0.35 : 0.35)}]
+            strap $xc $y $gch $net
+        } elseif {$k == 0 || $k == $nf} {
+            set xo [expr {$xc + ($k == 0 ? -0.4 : 0.4)}]
+            rect m1 $xc [expr {$y - 0.115}] $xo [expr {$y + 0.115}]
+            strap $xo $y $gch $net
+        } else {
+            error "column $k of $cell cannot reach the gate channel"
+        }
     }
 }
 # width of a transistor cell and the height of its top gate contact
@@ -156,14 +196,14 @@ proc top {cell} {
 
 # a row: cells side by side from x0 with their bottoms on ybot
 # items: {cell gates cols} ... ; returns the x centre of each item
-proc row {x0 ybot gch sdch items {gap 0.7}} {
+proc row {x0 ybot gch sdch items {gap 0.7} {flip 0}} {
     set xs {}
     set x $x0
     foreach item $items {
         lassign $item cell gates cols
         set wd [width $cell]
         set xc [expr {$x + $wd / 2.0}]
-        mos $cell $xc $ybot $gch $sdch $gates $cols
+        mos $cell $xc $ybot $gch $sdch $gates $cols $flip
         lappend xs $xc
         set x [expr {$x + $wd + $gap}]
     }
@@ -284,9 +324,9 @@ device bp_f sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 20 nf 2}]
 device gl_d sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 32}]
 device gl_a sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 5}]
 
-# NMOS: reference, mirror and cascode bias, sink reference, loop sinks, parks
+# NMOS: reference, mirror and cascode bias, sink reference, parks
 set b1_y0 $y
-set y [channel sdB1 $y {vss nx0 nx1 vbn vcp vbp pr_ref vpr vpn pm nm}]
+set y [channel sdB1 $y {vss nx0 nx1 vbn vcp vbp pr_ref}]
 set yb1 [expr {$y + 0.3}]
 set y [channel gB1 [expr {$yb1 + [top bn_r] + 0.3}] {vss vbn ibias pr_ref pd}]
 set b1_x1 2.0
@@ -302,12 +342,6 @@ set xs [row [expr {$b1_x1 + 1.0}] $yb1 gB1 sdB1 {
     {bn_p pd {vbn vss}}
     {bn_p pd {vcp vss}}
     {bn_p pd {pr_ref vss}}
-    {bn_s pr_ref {vpr vss}}
-    {bn_p pd {vpr vss}}
-    {bn_p pd {pm vss}}
-    {bn_s pr_ref {vpn vss}}
-    {bn_p pd {vpn vss}}
-    {bn_p pd {nm vss}}
 } 0.8]
 set b1_x2 [expr {[lindex $xs end] + [width bn_p] / 2.0 + 1.0}]
 ring p $b1_x1 [expr {$b1_y0 + 0.1}] $b1_x2 [expr {$yb1 + [top bn_r] + 0.6}]
@@ -331,66 +365,114 @@ set b2_x2 [expr {[lindex $xs end] + [width bp_f] / 2.0 + 1.0}]
 ring n $b2_x1 [expr {$b2_y0 + 0.1}] $b2_x2 [expr {$yb2 + [top bp_1] + 0.6}]
 tie $b2_x1 [lindex [track sdB2 vdda] 1] sdB2 vdda
 
-# gate loops, each well on its own node
+# gate loops
+# Left to right: loop p, the sinks and parks of both loops in one p+ ring,
+# loop n drawn as loop p's mirror image. Each gate line runs only in the gate
+# channel between VSS tracks, from its loop's second diode to its sink, and
+# the sinks and parks are drawn upside down so that their gates meet their
+# lines below the row: the gate line crosses no other net.
 say "drawing the two gate loops"
 set b3_y0 $y
-set y [channel sdB3 $y {vss pt pm vpr nt nm vpn}]
+set y [channel sdB3p $y {pt pm vss pd pr_ref}]
+channel sdB3n $b3_y0 {nt nm vss pd pr_ref}
 set yb3 [expr {$y + 0.3}]
-set y [channel gB3 [expr {$yb3 + [top gl_d] + 0.3}] {vref tap pm vpr nm vpn}]
-set x 2.0
-foreach follow {vref tap} tnode {pt nt} mid {pm nm} gate {vpr vpn} {
-    # well on the loop's top node: 32 follower fingers and the first loop diode
-    set x1 $x
-    set dcols {}
-    for {set k 0} {$k <= 32} {incr k} { lappend dcols [expr {$k % 2 ? "vss" : $tnode}] }
-    set acols {}
-    for {set k 0} {$k <= 5} {incr k} { lappend acols [expr {$k % 2 ? $mid : $tnode}] }
-    set xs [row [expr {$x1 + 1.0}] $yb3 gB3 sdB3 [list [list gl_d $follow $dcols] [list gl_a $mid $acols]] 0.8]
-    set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
-    ring n $x1 [expr {$b3_y0 + 0.1}] $x2 [expr {$yb3 + [top gl_d] + 0.6}]
-    tie $x1 [lindex [track sdB3 $tnode] 1] sdB3 $tnode
-    # well on the loop's middle node: the second loop diode
-    set x3 [expr {$x2 + 2.5}]
-    set ccols {}
-    for {set k 0} {$k <= 5} {incr k} { lappend ccols [expr {$k % 2 ? $gate : $mid}] }
-    set xs [row [expr {$x3 + 1.0}] $yb3 gB3 sdB3 [list [list gl_a $gate $ccols]] 0.8]
-    set x4 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
-    ring n $x3 [expr {$b3_y0 + 0.1}] $x4 [expr {$yb3 + [top gl_d] + 0.6}]
-    tie $x4 [lindex [track sdB3 $mid] 1] sdB3 $mid
-    set x [expr {$x4 + 2.5}]
+set gB3_y [expr {$yb3 + [top gl_d] + 0.3}]
+set y [channel gB3p $gB3_y {vref pm vss vpr vss}]
+channel gB3n $gB3_y {tap nm vss vpn vss}
+set b3_y1 [expr {$b3_y0 + 0.1}]
+set b3_y2 [expr {$yb3 + [top gl_d] + 0.6}]
+# the second diode's well stops above the channel
+set b3_y3 [expr {$yb3 - 0.6}]
+# diffusion bottom of the upside-down NMOS, whose gate contact is below it
+set yf3 [expr {$yb3 + 0.39}]
+proc loop_cols {n a b} {
+    set cols {}
+    for {set k 0} {$k <= $n} {incr k} { lappend cols [expr {$k % 2 ? $b : $a}] }
+    return $cols
 }
+# loop p: follower and first diode in the well on top, second diode in the well on mid
+set x1 2.0
+set xs [row [expr {$x1 + 1.0}] $yb3 gB3p sdB3p [list \
+    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 5 pt pm]]] 0.8]
+set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
+ring n $x1 $b3_y1 $x2 $b3_y2
+tie $x1 [lindex [track sdB3p pt] 1] sdB3p pt
+set x_pm [expr {$x2 + 1.25}]
+set x3 [expr {$x2 + 2.5}]
+set xs [row [expr {$x3 + 1.0}] $yb3 gB3p sdB3p [list [list gl_a vpr [loop_cols 5 pm ^vpr]]] 0.8]
+set x4 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
+ring n $x3 $b3_y3 $x4 $b3_y2
+tie $x3 $yb3 sdB3p pm
+# sinks and parks of both loops, upside down
+set x5 [expr {$x4 + 2.5}]
+set xs [row [expr {$x5 + 1.0}] $yf3 sdB3p gB3p {
+    {bn_p pd {^pm vss}}
+    {bn_p pd {vpr vss}}
+    {bn_s pr_ref {vpr vss}}
+} 0.8 1]
+set x_mid [expr {[lindex $xs end] + [width bn_s] / 2.0 + 0.4}]
+set xs [row [expr {$x_mid + 0.4}] $yf3 sdB3n gB3n {
+    {bn_s pr_ref {vss vpn}}
+    {bn_p pd {vss vpn}}
+    {bn_p pd {vss ^nm}}
+} 0.8 1]
+set x6 [expr {[lindex $xs end] + [width bn_p] / 2.0 + 1.0}]
+ring p $x5 $b3_y1 $x6 $b3_y2
+tie $x5 [lindex [track sdB3p vss] 1] sdB3p vss
+# loop n, mirrored
+set x7 [expr {$x6 + 2.5}]
+set xs [row [expr {$x7 + 1.0}] $yb3 gB3n sdB3n [list [list gl_a vpn [loop_cols 5 ^vpn nm]]] 0.8]
+set x8 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
+ring n $x7 $b3_y3 $x8 $b3_y2
+tie $x8 $yb3 sdB3n nm
+set x_nm [expr {$x8 + 1.25}]
+set x9 [expr {$x8 + 2.5}]
+set xs [row [expr {$x9 + 1.0}] $yb3 gB3n sdB3n [list \
+    [list gl_a nm [loop_cols 5 nm nt]] [list gl_d tap [loop_cols 32 nt vss]]] 0.8]
+set x10 [expr {[lindex $xs end] + [width gl_d] / 2.0 + 1.0}]
+ring n $x9 $b3_y1 $x10 $b3_y2
+tie $x10 [lindex [track sdB3n nt] 1] sdB3n nt
 set y [expr {$y + 0.5}]
+
+# shields as long as the gate lines, joined to VSS in the middle
+foreach side {p n} {
+    foreach ch {sdB3 gB3} { extend $ch$side vss $x_mid $x_mid }
+    foreach net {pd pr_ref} { extend sdB3$side $net $x_mid $x_mid }
+}
+extend gB3p vss [expr {$x3 + 1.0}] $x_mid
+extend gB3n vss $x_mid [expr {$x8 - 1.0}]
+trunk pm $x_pm {sdB3p gB3p}
+trunk nm $x_nm {sdB3n gB3n}
+trunk vss [expr {$x_mid - 1.2}] {sdB3p gB3p}
+trunk pr_ref $x_mid {sdB1 gB1 sdB2 sdB3p}
+trunk pd [expr {$x_mid + 1.2}] {gB1 gB2 sdB3p}
+trunk pt [expr {$x1 + 28.0}] {sdB2 sdB3p}
+trunk nt [expr {$x10 - 28.0}] {sdB2 sdB3n}
 
 # trunks inside the bank
 trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
 trunk ibias $x_ibias {gB1} [r_y 1]
-trunk tap $x_tap {gB3} [s_y 11]
-trunk pr_ref 60.0 {sdB1 gB1 sdB2}
-trunk vpr 61.2 {sdB1 sdB3 gB3}
-trunk vpn 62.4 {sdB1 sdB3 gB3}
-trunk pm 63.6 {sdB1 sdB3 gB3}
-trunk nm 64.8 {sdB1 sdB3 gB3}
-trunk pt 66.0 {sdB2 sdB3}
-trunk nt 67.2 {sdB2 sdB3}
+trunk tap $x_tap {gB3n} [s_y 11]
+# bias lines up to the amplifier, beside loop n's follower
+set x_vbp [expr {$x9 + 6.0}]
 set vss_ring_y $rs_y2
 }
 
 # Amplifier
 say "drawing the input pair, its cascodes and the shared mirror rows"
 
-# pair: dummy row, two rows ABBA and BAAB, dummy row
+# pair: dummy row, two rows AABB and BBAA, dummy row
+# The upper half is the lower half's mirror image about the n-tap strip, with
+# inp and inn exchanged, so the two inputs see the same wiring. The cascodes
+# sit on the left, one in each half.
 set wcas [width cas]
 set wrow [expr {2 * [width pair_e] + [width pair_f] + 1.4}]
 set casp_x1 2.0
 set casp_x2 [expr {$casp_x1 + $wcas + 2.0}]
 set pair_x1 [expr {$casp_x2 + 2.5}]
 set pair_x2 [expr {$pair_x1 + $wrow + 2.0}]
-set casn_x1 [expr {$pair_x2 + 2.5}]
-set casn_x2 [expr {$casn_x1 + $wcas + 2.0}]
-set mir_x1 [expr {$casn_x2 + 2.5}]
-set wunit [expr {[width unit_m] + 0.7}]
-set mir_x2 [expr {$mir_x1 + 10 * $wunit + 1.3}]
 set pair_xc [expr {($pair_x1 + $pair_x2) / 2.0}]
+set swaps {inp inn inn inp drain_p drain_n drain_n drain_p stage1 mirror mirror stage1}
 
 # finger nets of one pair row from its order of finger pairs
 proc pair_nets {order} {
@@ -405,80 +487,103 @@ proc pair_nets {order} {
 }
 set dummy18 [lrepeat 19 vdda]
 
+# lower half
+set sd0_y $y
 set y [channel sd0 $y {vdda}]
 set yd0 [expr {$y + 0.3}]
 set y [channel g0 [expr {$yd0 + [top pair_r] + 0.3}] {vdda}]
-mos pair_r $pair_xc $yd0 g0 sd0 vdda $dummy18
-
 set sd1_y $y
-set y [channel sd1 $y {vdda tail drain_p drain_n stage1 mirror tail_mid load2_mid px1}]
+set y [channel sd1 $y {vdda tail drain_p drain_n stage1}]
 set y1 [expr {$y + 0.3}]
-set y [channel g1 [expr {$y1 + [top pair_f] + 0.3}] {vdda inp vdda inn vdda vbp}]
-lassign [pair_nets ABBAABBA] gates cols
-row [expr {$pair_x1 + 1.0}] $y1 g1 sd1 [list \
-    {pair_e vdda {vdda vdda}} [list pair_f $gates $cols] {pair_e vdda {vdda vdda}}]
-mos cas [expr {$casp_x1 + 1.0 + $wcas / 2.0}] $y1 g1 sd1 inp {stage1 drain_p stage1 drain_p stage1 drain_p}
-mos cas [expr {$casn_x1 + 1.0 + $wcas / 2.0}] $y1 g1 sd1 inn {drain_n mirror drain_n mirror drain_n mirror}
-# mirror units: tail T, second-stage load L, bank reference M, common centroid
-set order {D T L T L M T L T D}
-array set unit_d {D vdda T tail_mid L load2_mid M px1}
-array set unit_cd {D vdda T tail L out M vbp}
-set items {}
-foreach k $order {
-    lappend items [list unit_m [expr {$k eq "D" ? "vdda" : "vbp"}] [list $unit_d($k) vdda]]
-}
-set unit_x [row [expr {$mir_x1 + 1.0}] $y1 g1 sd1 $items]
-set g1_y1 $y
-
-# n-tap strip between the two pair rows, shared by the two halves of the ring
+set y [channel g1 [expr {$y1 + [top pair_f] + 0.3}] {vdda inp vdda inn vdda}]
+# n-tap strip between the halves, shared by their rings
 set ymid [expr {$y + 0.4}]
-set y [expr {$ymid + 0.4}]
-set y [channel sd2 $y {vdda tail drain_p drain_n tail_mid load2_mid px1 out vbp}]
-set y2 [expr {$y + 0.3}]
-set y [channel g2 [expr {$y2 + [top pair_f] + 0.3}] {vdda inp vdda inn vdda vcp}]
-lassign [pair_nets BAABBAAB] gates cols
-row [expr {$pair_x1 + 1.0}] $y2 g2 sd2 [list \
-    {pair_e vdda {vdda vdda}} [list pair_f $gates $cols] {pair_e vdda {vdda vdda}}]
-foreach k $order x $unit_x {
-    mos unit_c $x $y2 g2 sd2 [expr {$k eq "D" ? "vdda" : "vcp"}] [list $unit_cd($k) $unit_d($k)]
-}
+# upper half, mirrored
+foreach {to from} {g2 g1 sd2 sd1 g3 g0 sd3 sd0} { mirror_channel $to $from $ymid $swaps }
+set y2 [expr {2 * $ymid - $y1 - 10}]
+set yd3 [expr {2 * $ymid - $yd0 - 2}]
+set pair_top [expr {2 * $ymid - $sd0_y}]
 
-set y [channel sd3 $y {vdda}]
-set yd3 [expr {$y + 0.3}]
-set y [channel g3 [expr {$yd3 + [top pair_r] + 0.3}] {vdda}]
-mos pair_r $pair_xc $yd3 g3 sd3 vdda $dummy18
-set pair_top $y
+mos pair_r $pair_xc $yd0 g0 sd0 vdda $dummy18
+mos pair_r $pair_xc $yd3 g3 sd3 vdda $dummy18 1
+foreach order {AABBAABB BBAABBAA} yr [list $y1 $y2] gch {g1 g2} sdch {sd1 sd2} flip {0 1} {
+    lassign [pair_nets $order] gates cols
+    row [expr {$pair_x1 + 1.0}] $yr $gch $sdch [list \
+        {pair_e vdda {vdda vdda}} [list pair_f $gates $cols] {pair_e vdda {vdda vdda}}] 0.7 $flip
+}
+set xcas [expr {$casp_x1 + 1.0 + $wcas / 2.0}]
+mos cas $xcas $y1 g1 sd1 inp {stage1 drain_p stage1 drain_p stage1 drain_p}
+mos cas $xcas $y2 g2 sd2 inn {mirror drain_n mirror drain_n mirror drain_n} 1
 
 # wells and guard rings
 set ry1 [expr {$yd0 - 0.8}]
-set ry2 [expr {$yd3 + [top pair_r] + 0.6}]
+set ry2 [expr {2 * $ymid - $ry1}]
 ring n $pair_x1 $ry1 $pair_x2 $ymid
 ring n $pair_x1 $ymid $pair_x2 $ry2
 tie $pair_x1 [lindex [track sd1 vdda] 1] sd1 vdda
+tie $pair_x1 [lindex [track sd2 vdda] 1] sd2 vdda
 set cy1 [expr {$sd1_y + 1.2}]
 set cy2 [expr {$y1 + [top cas] + 0.6}]
 ring n $casp_x1 $cy1 $casp_x2 $cy2
 tie $casp_x1 [lindex [track sd1 drain_p] 1] sd1 drain_p
-ring n $casn_x1 $cy1 $casn_x2 $cy2
-tie $casn_x2 [lindex [track sd1 drain_n] 1] sd1 drain_n
-ring n $mir_x1 [expr {$sd1_y + 0.1}] $mir_x2 [expr {$y2 + [top unit_c] + 0.6}]
-tie $mir_x1 [lindex [track sd1 vdda] 1] sd1 vdda
+ring n $casp_x1 [expr {2 * $ymid - $cy2}] $casp_x2 [expr {2 * $ymid - $cy1}]
+tie $casp_x1 [lindex [track sd2 drain_n] 1] sd2 drain_n
 
-# inputs enter from the left edge on shielded, equal second-metal tracks
-foreach net {vdda inp inn} { extend g1 $net 0.3 [expr {$pair_x2 + 0.5}] }
-
-# trunks of the pair block
+# inputs and their shields enter from the left edge; each input joins its two
+# halves right of the last finger, and all four input tracks have one length
 trunk vdda [expr {$pair_x1 + 0.5}] {sd0 g0 sd1 g1 sd2 g2 sd3 g3}
-trunk inp [expr {$pair_x2 - 0.5}] {g1 g2}
-trunk inn [expr {$pair_x2 + 0.7}] {g1 g2}
-trunk tail [expr {$pair_xc - 2.0}] {sd1 sd2}
-trunk drain_p [expr {$pair_xc}] {sd1 sd2}
-trunk drain_n [expr {$pair_xc + 2.0}] {sd1 sd2}
-trunk tail_mid [expr {$mir_x1 + 3.0}] {sd1 sd2}
-trunk load2_mid [expr {$mir_x1 + 4.5}] {sd1 sd2}
-trunk px1 [expr {$mir_x1 + 6.0}] {sd1 sd2}
-trunk vbp [expr {$mir_x1 + 7.5}] {g1 sd2}
-trunk vdda [expr {$mir_x2 - 1.0}] {sd1 g1 sd2 g2}
+set x_last 0
+foreach name {g1 g2} {
+    foreach k {1 3} { set x_last [expr {max($x_last, [lindex $span($name,$k) 1])}] }
+}
+set in_x2 [expr {$x_last + 2.4}]
+trunk inp [expr {$x_last + 1.2}] {g1 g2}
+trunk inn $in_x2 {g1 g2}
+foreach name {g1 g2} {
+    foreach net {vdda inp inn} { extend $name $net 0.3 $in_x2 }
+}
+
+# pair nodes leave on the right, beyond the 8 um reach of Magic's side
+# coupling from the input wiring
+set x [expr {$in_x2 + 8.5}]
+foreach net {drain_p drain_n} {
+    trunk $net $x {sd1 sd2}
+    set x [expr {$x + 1.2}]
+}
+set x_tail $x
+set x_stage1 [expr {$x + 1.2}]
+set x_mirror [expr {$x + 2.4}]
+
+# mirror units: tail T, second-stage load L, bank reference M, common centroid
+set mir_x1 [expr {max($pair_x2 + 2.5, $x_mirror + 1.5)}]
+set wunit [expr {[width unit_m] + 0.7}]
+set mir_x2 [expr {$mir_x1 + 10 * $wunit + 1.3}]
+set order {D T L T L M T L T D}
+array set unit_d {D vdda T tail_mid L load2_mid M px1}
+array set unit_cd {D vdda T tail L out M vbp}
+set y $sd1_y
+set y [channel sdM1 $y {vdda tail_mid load2_mid px1}]
+set yM1 [expr {$y + 0.3}]
+set y [channel gM1 [expr {$yM1 + [top unit_m] + 0.3}] {vdda vbp}]
+set y [channel sdM2 [expr {$y + 0.4}] {vdda tail tail_mid load2_mid px1 out vbp}]
+set yM2 [expr {$y + 0.3}]
+set y [channel gM2 [expr {$yM2 + [top unit_c] + 0.3}] {vdda vcp}]
+set items {}
+foreach k $order {
+    lappend items [list unit_m [expr {$k eq "D" ? "vdda" : "vbp"}] [list $unit_d($k) vdda]]
+}
+set unit_x [row [expr {$mir_x1 + 1.0}] $yM1 gM1 sdM1 $items]
+foreach k $order x $unit_x {
+    mos unit_c $x $yM2 gM2 sdM2 [expr {$k eq "D" ? "vdda" : "vcp"}] [list $unit_cd($k) $unit_d($k)]
+}
+ring n $mir_x1 [expr {$sd1_y + 0.1}] $mir_x2 [expr {$yM2 + [top unit_c] + 0.6}]
+tie $mir_x1 [lindex [track sdM1 vdda] 1] sdM1 vdda
+# the units' supply joins the pair's on the same height
+extend sdM1 vdda [expr {$pair_x2 - 1.5}] $mir_x1
+trunk tail_mid [expr {$mir_x1 + 3.0}] {sdM1 sdM2}
+trunk load2_mid [expr {$mir_x1 + 4.5}] {sdM1 sdM2}
+trunk px1 [expr {$mir_x1 + 6.0}] {sdM1 sdM2}
+trunk vdda [expr {$mir_x2 - 1.0}] {sdM1 gM1 sdM2 gM2}
 
 say "drawing the mirror load, the second stage and the park switches"
 set yL [expr {$pair_top + 0.5}]
@@ -513,9 +618,10 @@ tie $load_x1 [lindex [track sdL vss] 1] sdL vss
 ring p $gp_x1 [expr {$yL + 0.1}] $gp_x2 $lring_y2
 tie $gp_x2 [lindex [track sdL vss] 1] sdL vss
 
-trunk stage1 [expr {$casp_x2 + 1.0}] {sd1 sdL gL}
-trunk mirror [expr {$casn_x1 - 1.0}] {sd1 sdL gL}
-trunk tail [expr {$pair_xc - 4.0}] {sd1 sd2 sdL}
+trunk stage1 $x_stage1 {sd1 sdL gL}
+trunk mirror $x_mirror {sd2 sdL gL}
+trunk tail $x_tail {sd1 sd2 sdL}
+trunk tail [expr {$mir_x1 + 10.5}] {sdM2 sdL}
 trunk vss [expr {$load_x1 + 0.6}] {sdL gL}
 trunk vss [expr {$gp_x2 - 0.6}] {sdL gL}
 
@@ -582,7 +688,7 @@ via2 $st_x $ty
 use gL $k $st_x
 # OUT from the load band up to the plate
 set out_x [expr {$mir_x1 + 9.0}]
-trunk out $out_x {sd2 sdL}
+trunk out $out_x {sdM2 sdL}
 rect m3 [expr {$out_x - 0.2}] [lindex [track sdL out] 1] [expr {$out_x + 0.2}] [expr {$yMc - 14}]
 set core_top [expr {$bar_y + 1.5}]
 
@@ -596,10 +702,6 @@ proc pin_track {net name} {
 
 proc finish {ports} {
     global out span
-    # inputs and their shields: one length, from the left edge to the farthest gate
-    set b 0
-    for {set k 0} {$k < 5} {incr k} { set b [expr {max($b, [lindex $span(g1,$k) 1])}] }
-    foreach net {vdda inp inn} { extend g1 $net 0.3 $b }
     say "drawing the channel tracks"
     draw_tracks
     foreach {net name} $ports { pin_track $net $name }
@@ -613,23 +715,24 @@ proc finish {ports} {
 if {$part eq "ota_part"} {
     rect m2 0.3 -1.5 1.3 -1.0
     pin pdb 0.8 -1.25 m2
-    finish {inp g1 inn g1 vdda g1 vss sdL out sdL vref sdL vbp g1 vcp g2 pd gL px1 sd1}
+    finish {inp g1 inn g2 vdda g1 vss sdL out sdL vref sdL vbp gM1 vcp gM2 pd gL px1 sdM1}
     quit -noprompt
 }
 
 # bank to amplifier
 say "joining the bank to the amplifier"
-trunk vbp 52.0 {sdB1 sdB2 gB2 g1}
-trunk vcp 53.2 {sdB1 sdB2 gB2 g2}
-trunk pd 54.4 {gB1 gB2 gL}
-trunk vref $x_vref {gB3 sdL} [s_y 20]
+trunk vbp [expr {$mir_x1 + 7.5}] {gM1 sdM2}
+trunk vbp $x_vbp {sdB1 sdB2 gB2 gM1}
+trunk vcp [expr {$x_vbp + 1.5}] {sdB1 sdB2 gB2 gM2}
+trunk pd [expr {$gp_x2 + 1.0}] {gB1 gB2 gL}
+trunk vref $x_vref {gB3p sdL} [s_y 20]
 mcon [expr {$load_x1 + 0.6}] $vss_ring_y
 via1 [expr {$load_x1 + 0.6}] $vss_ring_y
-trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 sdB3 sdL} $vss_ring_y
+trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 sdB3p sdL} $vss_ring_y
 trunk vdda [expr {$pair_x1 + 0.5}] {sdB2 sd0}
 
 # ports, and the inner nets that benches probe
 pin sense [expr {$sxl + 1.2}] [s_y 1] m1
-finish {inp g1 inn g1 out sdL vref gB3 vpr sdB3 vpn sdB3 vbp g1 ibias gB1 pd gL pdb gB2 vdda g1 vss sdL
-        vcp g2 vbn sdB1 pr_ref sdB1 tail sd1}
+finish {inp g1 inn g2 out sdL vref gB3p vpr gB3p vpn gB3n vbp gM1 ibias gB1 pd gL pdb gB2 vdda g1 vss sdL
+        vcp gM2 vbn sdB1 pr_ref sdB1 tail sd1}
 quit -noprompt
