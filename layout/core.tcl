@@ -453,8 +453,6 @@ trunk nt [expr {$x10 - 28.0}] {sdB2 sdB3n}
 trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
 trunk ibias $x_ibias {gB1} [r_y 1]
 trunk tap $x_tap {gB3n} [s_y 11]
-# bias lines up to the amplifier, beside loop n's follower
-set x_vbp [expr {$x9 + 6.0}]
 set vss_ring_y $rs_y2
 }
 
@@ -555,7 +553,7 @@ set x_stage1 [expr {$x + 1.2}]
 set x_mirror [expr {$x + 2.4}]
 
 # mirror units: tail T, second-stage load L, bank reference M, common centroid
-set mir_x1 [expr {max($pair_x2 + 2.5, $x_mirror + 1.5)}]
+set mir_x1 [expr {max($pair_x2 + 2.5, $x_mirror + 3.9)}]
 set wunit [expr {[width unit_m] + 0.7}]
 set mir_x2 [expr {$mir_x1 + 10 * $wunit + 1.3}]
 set order {D T L T L M T L T D}
@@ -584,27 +582,51 @@ trunk tail_mid [expr {$mir_x1 + 3.0}] {sdM1 sdM2}
 trunk load2_mid [expr {$mir_x1 + 4.5}] {sdM1 sdM2}
 trunk px1 [expr {$mir_x1 + 6.0}] {sdM1 sdM2}
 trunk vdda [expr {$mir_x2 - 1.0}] {sdM1 gM1 sdM2 gM2}
+set mir_top $y
 
 say "drawing the mirror load, the second stage and the park switches"
-set yL [expr {$pair_top + 0.5}]
-set y [channel sdL $yL {vss load_d load_o mirror stage1 out vref tail}]
-set yl [expr {$y + 0.3}]
-set y [channel gL [expr {$yl + [top load_n] + 0.3}] {vss mirror stage1 pd}]
-set gL_top $y
+# The mirror load stands right of the amplifier in two rows, clear by 8 um of
+# loop n's gate line below it; the second stage and the park switches sit
+# above the mirror units. One channel above the pair joins them.
 set load_x1 2.0
-set wload [expr {6 * [width load_n] + 5 * 1.0}]
-set load_x2 [expr {$load_x1 + $wload + 2.0}]
+set xL1 [expr {$mir_x2 + 3.0}]
+if {[info exists x8]} { set xL1 [expr {max($xL1, $x8 + 8.5)}] }
+set xL2 [expr {$xL1 + 3 * [width load_n] + 2 * 1.0 + 2.0}]
+set y [channel sdLA $sd0_y {vss load_d load_o stage1 mirror}]
+set ylA [expr {$y + 0.3}]
+set y [channel gLA [expr {$ylA + [top load_n] + 0.3}] {vss mirror}]
+set y [channel sdLB [expr {$y + 0.4}] {vss load_d load_o}]
+set ylB [expr {$y + 0.3}]
+set y [channel gLB [expr {$ylB + [top load_n] + 0.3}] {vss mirror}]
+set load_top $y
 # matched pairs share orientation: drains on the left, sources on the right
-row [expr {$load_x1 + 1.0}] $yl gL sdL {
+row [expr {$xL1 + 1.0}] $ylA gLA sdLA {
     {load_n vss {vss vss}}
     {load_n mirror {mirror load_d}}
     {load_n mirror {stage1 load_o}}
+} 1.0
+row [expr {$xL1 + 1.0}] $ylB gLB sdLB {
     {load_n mirror {load_o vss}}
     {load_n mirror {load_d vss}}
     {load_n vss {vss vss}}
 } 1.0
-set gp_x1 [expr {$load_x2 + 2.0}]
-set gp_xs [row [expr {$gp_x1 + 1.0}] $yl gL sdL {
+ring p $xL1 [expr {$sd0_y + 0.1}] $xL2 [expr {$ylA + [top load_n] + 0.6}]
+tie $xL1 [lindex [track sdLA vss] 1] sdLA vss
+ring p $xL1 [expr {[lindex $chan(sdLB) 0] + 0.1}] $xL2 [expr {$ylB + [top load_n] + 0.6}]
+tie $xL1 [lindex [track sdLB vss] 1] sdLB vss
+
+# the joining channel
+set yL [expr {max($pair_top, $load_top) + 0.5}]
+set y [channel sdL $yL {vss vref mirror stage1 out tail pd}]
+set gL_top $y
+
+# second stage and park switches, gates up into the joining channel
+set yg [expr {$yL - 0.3 - [top gain_n]}]
+set y_sdG [expr {$yg - 0.3 - 6 * $pitch}]
+if {[info exists mir_top] && $y_sdG < $mir_top + 0.5} { error "no room above the mirror units" }
+channel sdG $y_sdG {vss out vref stage1 mirror tail}
+set gp_x1 [expr {$mir_x1 + 13.0}]
+set gp_xs [row [expr {$gp_x1 + 1.0}] $yg sdL sdG {
     {gain_n stage1 {out vss}}
     {park_n pd {out vref}}
     {park_n pd {stage1 vss}}
@@ -612,18 +634,25 @@ set gp_xs [row [expr {$gp_x1 + 1.0}] $yl gL sdL {
     {park_n pd {tail vss}}
 } 1.0]
 set gp_x2 [expr {[lindex $gp_xs end] + [width park_n] / 2.0 + 1.0}]
-set lring_y2 [expr {$yl + [top load_n] + 0.6}]
-ring p $load_x1 [expr {$yL + 0.1}] $load_x2 $lring_y2
-tie $load_x1 [lindex [track sdL vss] 1] sdL vss
-ring p $gp_x1 [expr {$yL + 0.1}] $gp_x2 $lring_y2
-tie $gp_x2 [lindex [track sdL vss] 1] sdL vss
+ring p $gp_x1 [expr {$y_sdG + 0.1}] $gp_x2 [expr {$yg + [top gain_n] + 0.6}]
+tie $gp_x1 [lindex [track sdG vss] 1] sdG vss
 
-trunk stage1 $x_stage1 {sd1 sdL gL}
-trunk mirror $x_mirror {sd2 sdL gL}
+trunk stage1 $x_stage1 {sd1 sdL}
+trunk mirror $x_mirror {sd2 sdL}
 trunk tail $x_tail {sd1 sd2 sdL}
-trunk tail [expr {$mir_x1 + 10.5}] {sdM2 sdL}
-trunk vss [expr {$load_x1 + 0.6}] {sdL gL}
-trunk vss [expr {$gp_x2 - 0.6}] {sdL gL}
+trunk tail [expr {$mir_x1 + 10.5}] {sdM2 sdG sdL}
+set x $gp_x2
+foreach net {stage1 mirror vref vss} {
+    set x [expr {$x + 1.2}]
+    trunk $net $x {sdG sdL}
+}
+set x $xL1
+foreach {net chans} {load_d {sdLA sdLB} load_o {sdLA sdLB} mirror {sdLA gLA gLB sdL} stage1 {sdLA sdL}
+        vss {sdLA gLA sdLB gLB sdL}} {
+    set x [expr {$x + 1.5}]
+    trunk $net $x $chans
+}
+trunk vss [expr {$load_x1 + 0.6}] {sdL}
 
 say "drawing the Miller capacitor and its nulling resistor"
 device mim sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
@@ -680,15 +709,15 @@ via2 $comp_x $ylo
 rect m3 [expr {$comp_x - 0.2}] [expr {$ylo - 0.2}] [expr {$comp_x + 0.2}] $bar_y
 # stage1 from the lower end of the second half down to the second stage's gate channel
 set st_x [rn_x 2]
-lassign [track gL stage1] k ty
+lassign [track sdL stage1] k ty
 via1 $st_x $ylo
 via2 $st_x $ylo
 rect m3 [expr {$st_x - 0.2}] $ty [expr {$st_x + 0.2}] $ylo
 via2 $st_x $ty
-use gL $k $st_x
+use sdL $k $st_x
 # OUT from the load band up to the plate
 set out_x [expr {$mir_x1 + 9.0}]
-trunk out $out_x {sdM2 sdL}
+trunk out $out_x {sdM2 sdG sdL}
 rect m3 [expr {$out_x - 0.2}] [lindex [track sdL out] 1] [expr {$out_x + 0.2}] [expr {$yMc - 14}]
 set core_top [expr {$bar_y + 1.5}]
 
@@ -715,16 +744,16 @@ proc finish {ports} {
 if {$part eq "ota_part"} {
     rect m2 0.3 -1.5 1.3 -1.0
     pin pdb 0.8 -1.25 m2
-    finish {inp g1 inn g2 vdda g1 vss sdL out sdL vref sdL vbp gM1 vcp gM2 pd gL px1 sdM1}
+    finish {inp g1 inn g2 vdda g1 vss sdL out sdL vref sdL vbp gM1 vcp gM2 pd sdL px1 sdM1}
     quit -noprompt
 }
 
 # bank to amplifier
 say "joining the bank to the amplifier"
 trunk vbp [expr {$mir_x1 + 7.5}] {gM1 sdM2}
-trunk vbp $x_vbp {sdB1 sdB2 gB2 gM1}
-trunk vcp [expr {$x_vbp + 1.5}] {sdB1 sdB2 gB2 gM2}
-trunk pd [expr {$gp_x2 + 1.0}] {gB1 gB2 gL}
+trunk vbp [expr {$x_mirror + 1.2}] {sdB1 sdB2 gB2 gM1}
+trunk vcp [expr {$x_mirror + 2.4}] {sdB1 sdB2 gB2 gM2}
+trunk pd [expr {$xL1 - 1.5}] {gB1 sdL}
 trunk vref $x_vref {gB3p sdL} [s_y 20]
 mcon [expr {$load_x1 + 0.6}] $vss_ring_y
 via1 [expr {$load_x1 + 0.6}] $vss_ring_y
@@ -733,6 +762,6 @@ trunk vdda [expr {$pair_x1 + 0.5}] {sdB2 sd0}
 
 # ports, and the inner nets that benches probe
 pin sense [expr {$sxl + 1.2}] [s_y 1] m1
-finish {inp g1 inn g2 out sdL vref gB3p vpr gB3p vpn gB3n vbp gM1 ibias gB1 pd gL pdb gB2 vdda g1 vss sdL
+finish {inp g1 inn g2 out sdL vref gB3p vpr gB3p vpn gB3n vbp gM1 ibias gB1 pd sdL pdb gB2 vdda g1 vss sdL
         vcp gM2 vbn sdB1 pr_ref sdB1 tail sd1}
 quit -noprompt
