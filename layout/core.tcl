@@ -348,11 +348,14 @@ ring p $b1_x1 [expr {$b1_y0 + 0.1}] $b1_x2 [expr {$yb1 + [top bn_r] + 0.6}]
 tie $b1_x1 [lindex [track sdB1 vss] 1] sdB1 vss
 
 # PMOS on VDDA: park, power-down switch, cascode-bias diode, sink reference, loop followers
-set b2_y0 $y
-set y [channel sdB2 $y {vdda vbp px2 vcp pr_ref pt nt}]
-set yb2 [expr {$y + 0.3}]
-set y [channel gB2 [expr {$yb2 + [top bp_1] + 0.3}] {pdb pd vcp vbp}]
-set b2_x1 2.0
+# Beside the NMOS row, its gate channel raised so that the two PD tracks meet.
+set gB1_y [lindex $chan(gB1) 0]
+set gB2_y [expr {$gB1_y + 2.1}]
+set yb2 [expr {$gB2_y - 0.3 - [top bp_1]}]
+set b2_y0 [expr {$yb2 - 0.3 - 7 * $pitch}]
+channel sdB2 $b2_y0 {vdda vbp px2 vcp pr_ref pt nt}
+set y [channel gB2 $gB2_y {pdb pd vcp vbp}]
+set b2_x1 [expr {$b1_x2 + 2.5}]
 set xs [row [expr {$b2_x1 + 1.0}] $yb2 gB2 sdB2 {
     {bp_s pdb {vbp vdda}}
     {bp_1 pd {px2 vdda}}
@@ -364,6 +367,9 @@ set xs [row [expr {$b2_x1 + 1.0}] $yb2 gB2 sdB2 {
 set b2_x2 [expr {[lindex $xs end] + [width bp_f] / 2.0 + 1.0}]
 ring n $b2_x1 [expr {$b2_y0 + 0.1}] $b2_x2 [expr {$yb2 + [top bp_1] + 0.6}]
 tie $b2_x1 [lindex [track sdB2 vdda] 1] sdB2 vdda
+extend gB1 pd [expr {$b2_x1 + 0.5}] [expr {$b2_x1 + 0.5}]
+extend gB2 pd [expr {$b1_x2 - 0.5}] [expr {$b1_x2 - 0.5}]
+trunk pr_ref [expr {$b1_x2 - 0.6}] {sdB1 gB1}
 
 # gate loops
 # Left to right: loop p, the sinks and parks of both loops in one p+ ring,
@@ -444,9 +450,9 @@ extend gB3n vss $x_mid [expr {$x8 - 1.0}]
 trunk pm $x_pm {sdB3p gB3p}
 trunk nm $x_nm {sdB3n gB3n}
 trunk vss [expr {$x_mid - 1.2}] {sdB3p gB3p}
-trunk pr_ref $x_mid {sdB1 gB1 sdB2 sdB3p}
-trunk pd [expr {$x_mid + 1.2}] {gB1 gB2 sdB3p}
-trunk pt [expr {$x1 + 28.0}] {sdB2 sdB3p}
+trunk pr_ref $x_mid {sdB1 sdB2 sdB3p}
+trunk pd [expr {$x_mid + 1.2}] {gB2 sdB3p}
+trunk pt [expr {$x_mid + 3.6}] {sdB2 sdB3p}
 trunk nt [expr {$x10 - 28.0}] {sdB2 sdB3n}
 
 # trunks inside the bank
@@ -753,12 +759,12 @@ say "joining the bank to the amplifier"
 trunk vbp [expr {$mir_x1 + 7.5}] {gM1 sdM2}
 trunk vbp [expr {$x_mirror + 1.2}] {sdB1 sdB2 gB2 gM1}
 trunk vcp [expr {$x_mirror + 2.4}] {sdB1 sdB2 gB2 gM2}
-trunk pd [expr {$xL1 - 1.5}] {gB1 sdL}
+trunk pd [expr {$xL1 - 1.5}] {gB2 sdL}
 trunk vref $x_vref {gB3p sdL} [s_y 20]
 mcon [expr {$load_x1 + 0.6}] $vss_ring_y
 via1 [expr {$load_x1 + 0.6}] $vss_ring_y
 trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 sdB3p sdL} $vss_ring_y
-trunk vdda [expr {$pair_x1 + 0.5}] {sdB2 sd0}
+trunk vdda [expr {$x_mirror + 5.0}] {sdB2 sd0}
 
 # ports, and the inner nets that benches probe
 pin sense [expr {$sxl + 1.2}] [s_y 1] m1
