@@ -7,8 +7,9 @@ CONFIG := signoff/channel.toml
 BENCHES := ac noise cmrr wakeup recovery function power powerdown stability startup
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks test check clean
+.PHONY: all build rtl cells channel blocks crossings test check clean
 
 all: build channel
 
@@ -41,6 +42,10 @@ blocks: build
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# every short bench once at each crossing of the specification's ranges
+crossings: build
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # the project's own tests
 test:
