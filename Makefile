@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise cmrr wakeup recovery overload function power powerdown stability startup
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown overload_detector_check
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks test check clean layout layout-plot overload-full
+.PHONY: all build rtl cells channel blocks crossings test check clean layout layout-plot overload-full
 
 all: build channel
 
@@ -60,6 +61,10 @@ blocks: build
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# every short bench once at each crossing of the specification's ranges
+crossings: build
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # the project's own tests
 test:

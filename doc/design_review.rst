@@ -5,11 +5,16 @@ This table keeps every failing case that the reviews of the front-end plan
 found, with its severity, its fix and the bench, row or test that covers it.
 The first nine came from the first review of the plan, rows 10 to 12 from a
 second review, which read the plan and the specification without simulating,
-and the later rows from the project's own runs.
+rows 13 and 14 from the project's own runs, rows 15 to 22 from the review after
+the first cut, which ran the channel on input steps and corner crossings, and
+the later rows from the project's own runs on the drawn core.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
-reviews' own, from the plan; every other figure is from the schematic, from
-the bench named in its row at ``signoff run signoff/channel.toml``.
+reviews' own, from the plan, and those of rows 15 to 22 are that review's
+own runs. Every other figure names its bench in ``signoff/channel.toml``;
+rows 1 to 14 were met on the schematic, and rows 15 on are met with the core
+simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +104,9 @@ the bench named in its row at ``signoff run signoff/channel.toml``.
      - Fixed. The pseudo-resistor's gates come from a translinear loop in the
        bias bank, so the lower edge spans 0.09 Hz (ss_cold) to 0.28 Hz
        (ff_hot) in ``ac``. The inverting side's gate line follows 0.45 of OUT, which
-       keeps a 5 mVpp input from pumping the inverting input and clears a
-       large offset of OUT within a fraction of a second.
+       keeps a 5 mVpp input from pumping the inverting input and clears an
+       offset of OUT below VREF within a fraction of a second. An offset
+       above VREF does not clear by itself (row 15).
      - The own row ``recovery`` (at most 3 s, every corner), from the bench
        ``recovery``; ``band_low`` at every corner.
    * - 11
@@ -117,12 +123,12 @@ the bench named in its row at ``signoff run signoff/channel.toml``.
        leakage of pseudo-resistor wells that sit on xp, xn or inner nodes is
        missing from every run.
      - serious
-     - Every well that is not on a supply carries the kit's nwell junction
-       model (``sky130_fd_pr__model__parasitic__diode_pd2nw``) with its
-       planned area and perimeter: the pseudo-resistor's wells, the
-       fast-settle switch's well, the OTA's cascode wells and the wells of
-       the bias bank's gate loops. The pseudo-resistor's wells sit on VREF
-       and on the driven end b, so no well current flows through the stack.
+     - The wells of the feedback block carry the kit's p+ to n-well diode
+       model (``sky130_fd_pr__model__parasitic__diode_pd2nw``) with each
+       well's area and perimeter, standing in for the missing junction to
+       the substrate. The pseudo-resistor's wells sit on VREF and on the
+       driven end b, so no well current flows through the stack. The drawn
+       core's floating wells carry none (row 21).
      - ``band_low`` and the offset rows at ff_hot (0.28 Hz and 0.29 mV).
    * - 13
      - A pseudo-resistor whose gates stay fixed while OUT swings conducts
@@ -146,3 +152,117 @@ the bench named in its row at ``signoff run signoff/channel.toml``.
        probe between the OTA's output and the OUT net that holds the tap.
      - ``stability_amplify`` and ``stability_settle`` at every corner, with
        the sweep from 1 mHz so that it starts below the lower edge.
+   * - 15
+     - Awake at tt with FS open, a +50 mV differential step at the
+       electrodes held OUT at 1.79 V for a whole 20 s record, and +15 mV for
+       more than 5 s; ff_hot behaved the same. With OUT railed the loop is
+       open, xp decays only through (Cin + Cf) Rp, and the inverting gate
+       line follows OUT upward, so the stack turns off. A -50 mV step
+       recovered.
+     - serious
+     - Overload restore. A window detector on OUT
+       (``cells/overload_detector.spice``) raises OVL below about 0.15 V and
+       above about VDDA - 0.18 V. The sequencer synchronises OVL and, after
+       RESTORE_CYCLES (4096) consecutive cycles, runs the 16-cycle
+       fast-settle hold again, which re-zeroes the input capacitors.
+     - Own rows ``overload_positive`` and ``overload_negative`` at every
+       corner, on the channel with its sequencer built with
+       RESTORE_CYCLES = 64; ``overload_positive_mismatch`` and
+       ``overload_negative_mismatch`` over 40 samples at tt;
+       ``make overload-full`` at the shipped count, recorded in
+       ``doc/overload_full.md``.
+   * - 16
+     - The documents said that a large offset of OUT clears itself. That
+       holds only below VREF: above VREF the inverting gate line rises with
+       OUT and the stack turns off (row 15).
+     - serious
+     - The README, the design notes and the bias bank's comments state the
+       behaviour of each polarity.
+     - ``overload_positive`` and ``overload_negative``.
+   * - 17
+     - A restore after 4096 cycles needs about 126 ms of the channel with
+       its sequencer, about 7 minutes a corner for each polarity, against
+       2 minutes a bench.
+     - serious
+     - RESTORE_CYCLES is a parameter of ``rtl/sequencer.sv``. The CI bench
+       ``overload`` uses a build with 64 cycles; ``make overload-full`` runs
+       the shipped count at every corner outside CI.
+     - The overload rows; ``doc/overload_full.md``. The proof of the full
+       count in Icarus belongs to the sequencer's bench, not built yet
+       (pending key ``logic``).
+   * - 18
+     - With READY high, a +50 mV step rails OUT at once, but READY would
+       stay high until the restore starts 125 ms later, and the host would
+       take railed samples as valid.
+     - serious
+     - READY falls at the clock edge after the synchronised OVL rises, and
+       the count decides only when the restore starts.
+     - ``overload`` prints ``positive_ready_fall_ms`` and
+       ``negative_ready_fall_ms``, 0.078 and 0.083 ms at tt. The directed
+       cases belong to the sequencer's bench (pending key ``logic``).
+   * - 19
+     - With OVL random in each cycle, 4096 highs in a row never occur, so a
+       cycle model never predicts a restore, and a wrong restore (READY left
+       high, a hold one cycle short, a counter one short) would pass.
+     - serious
+     - Directed cases: OVL for RESTORE_CYCLES - 1, RESTORE_CYCLES and
+       RESTORE_CYCLES + 1 cycles, OVL across the fall of FS, PD during the
+       count and during a restore's hold, and a planted fault on the
+       restore counter.
+     - Not built yet (pending keys ``logic`` and ``fault_logic``).
+   * - 20
+     - VREF is 0.6 V, and a legal 5 mVpp input at 41 dB with the release
+       step and frozen noise reaches 0.30 V. A threshold at the plan's swing
+       floor of 0.3 V would raise OVL, and lower READY, on a legal input.
+     - minor
+     - Each side of the detector is a pair in weak inversion with one gate
+       on OUT and one on a rail, so its threshold lies a fixed multiple of
+       n UT from the rail. The own offset rows are tightened from 50 to
+       20 mV.
+     - Own rows ``detector_low_window``, ``detector_low_floor``,
+       ``detector_high_window``, ``detector_high_floor`` and
+       ``detector_supply`` at every corner; ``quiet_function``,
+       ``quiet_recovery`` and ``quiet_wakeup``, which hold OVL low while
+       READY is high and under a 5 mVpp, 10 Hz input; ``doc/crossings.md``.
+   * - 21
+     - The schematics modelled each floating well with
+       ``sky130_fd_pr__model__parasitic__diode_pd2nw``, which is the p+ to
+       n-well junction, and called it the well-to-substrate diode. Magic
+       extracts no well-to-substrate device in this kit, so such a diode in
+       the drawn core has no partner in LVS.
+     - minor
+     - Comments name the model for what it is. The diodes on the core's
+       floating wells (pair cascodes, gate loops) left its schematic after a
+       run without them moved no row beyond the noise of the run (the
+       record is in ``doc/design_notes.md``). The feedback block keeps its
+       diodes.
+     - LVS of the core in ``signoff/core.toml``; the recorded run.
+   * - 22
+     - The plan's power budget listed 10.3 uA of branches and called it
+       10 uA.
+     - minor
+     - The budget reads 10.3 uA (18.5 uW at 1.8 V), and the detector adds
+       0.14 uA.
+     - ``power`` at tt.
+   * - 23
+     - On the first drawing of the core the two OTA input nodes differed by
+       3.7 fF of wiring capacitance, and CMRR at 50 Hz fell from 143 dB on
+       the schematic to 78 dB at tt.
+     - serious
+     - The pair's two halves are mirror images about the n-tap strip, and
+       both inputs run on matched, shielded metal-2 tracks with every other
+       connection at least 8.5 um away. The inputs now differ by 0.016 fF.
+     - ``cmrr`` and ``cmrr_mismatch`` at every corner on the extracted core.
+   * - 24
+     - On the first drawing, wiring coupled the pseudo-resistor gate lines
+       to the gate loops' inner nodes (14 fF from vpn to its loop's mid).
+       Those nodes rise by about 1 V at power-down release, the gate lines
+       overshot by up to 100 mV, and only the loop's 50 pA sink pulled them
+       back: the bank took 450 us to settle against 200 us.
+     - serious
+     - Each gate line runs alone between VSS tracks from its loop to its
+       sink, and the second loop is drawn as the first one's mirror image.
+       The coupling to the loop's own mid is 2.3 fF, that of its second
+       diode, and below 0.06 fF to every other net.
+     - ``startup`` at every corner, which reads the bank's lines by their
+       labelled names in the extracted core.

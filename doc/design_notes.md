@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the channel, with its cause and its fix. Figures are from the schematic and name the bench and corner that showed them. Trials of the feedback network ran in a scratch copy of `benches/blocks/feedback_dc.sp`, which feeds the network from the bias bank and closes it with an ideal amplifier; trials of the gate loop ran in a copy of `benches/blocks/bias_dc.sp`.
+Each entry is a design failure met while building the channel, with its cause and its fix. Figures name the bench and corner that showed them. They are from the schematic, except in the drawn core's section and later, where the core is simulated from its extracted layout (capacitance only) and the other blocks from their schematics. Trials of the feedback network ran in a scratch copy of `benches/blocks/feedback_dc.sp`, which feeds the network from the bias bank and closes it with an ideal amplifier; trials of the gate loop ran in a copy of `benches/blocks/bias_dc.sp`.
 
 ## OTA
 
@@ -22,7 +22,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Lower edge of 1e-8 Hz at ss_cold, 0.004 Hz at tt and 0.5 Hz at ff_hot** (`ac`) with each element's gate on its own terminal. Its conductance followed the off-current of a regular-Vt PMOS, eight decades over the corners, and an input present when FS fell left OUT clipped for hours (at tt, more than a minute to return into the swing). Fix: the elements' gates on a line from the bias bank, set by a translinear loop of four devices of the element's geometry, so that each element carries a fixed current density: 0.09 to 0.28 Hz over the corners.
 - **Lower edge floor of 0.49 Hz at ff_hot from junctions** (feedback network trials). Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF.
 - **Input-node offsets of -145 mV at ff_hot** (feedback network trials) with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
-- **OUT's mean moved by -190 mV at tt under a 5 mVpp, 10 Hz input** (`recovery`, with its record lengthened to 30 s for these trials), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +2.5, +27.5 and +172.9 mV at tt, ss_cold and ff_hot (`recovery` as committed, figure `mean_shift_mv`), and a large offset lowers the gate and clears within 0.16 s (`recovery_s`).
+- **OUT's mean moved by -190 mV at tt under a 5 mVpp, 10 Hz input** (`recovery`, with its record lengthened to 30 s for these trials), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +2.5, +27.5 and +172.9 mV at tt, ss_cold and ff_hot (`recovery` as committed, figure `mean_shift_mv`), and an offset of OUT below VREF lowers the gate and clears within 0.16 s (`recovery_s`). An offset above VREF raises the gate with OUT, turns the stack off and does not clear by itself (see Overload restore).
 
 ## Bias bank (pseudo-resistor gate loop)
 
@@ -30,9 +30,31 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Lower edge 50 times higher at ff_hot than at tt** (feedback network trials) with the loop's follower at 11 nA per square, in moderate inversion, where the translinear relation no longer holds. Fix: the follower has 32 fingers and runs at 0.6 nA per square.
 - **Loop fingers written as one kit device with m=**. ngspice can drop m on a subcircuit instance without a word, and every finger then shares one mismatch draw. Fix: each finger is its own instance, in `cells/gate_loop.spice`, one loop subcircuit that the bank places twice. The figures of `ac` did not move, so m had been applied.
 
+## Overload restore
+
+- **A railed-high OUT never returned** (a channel run at tt outside CI, with FS open: +50 mV at the electrodes held OUT at 1.79 V for 20 s). With OUT at a rail the loop is open, and the inverting gate line follows OUT upward and turns its stack off. Fix: the window detector and the restore in the sequencer, held by `overload_positive` and `overload_negative`.
+- **A current comparator on OUT could not hold a 0.15 V threshold** (`benches/blocks/overload_detector_check.sp`). At 10 nA the Vgs of an nfet_01v8 spread from 0.40 to 0.53 V over the corners, and the Vsg of a low-Vt pfet from 0.09 to 0.57 V. Fix: each side is a pair in weak inversion with one gate on OUT and one on a rail; its threshold lies n UT ln(k) from the rail, where k is a current ratio.
+- **No model for a pfet longer than 20 um**, and no operating point at ss for an nfet_01v8 of W = 0.42 um and L = 20 um in a series stack. Fix: long devices are stacks of L = 20 um, 0.5 um wide.
+- **OVL stuck high at fs_hot**. The low-Vt mirror of the high side, with its diode at zero current, leaked over 1 nA through its copy at zero Vsg, more than the sub-nanoampere load. Fix: a standing current through the diode.
+- **A 100 mV lag between the rising and falling sweeps**, from a large mirror copy (W = 16 um, L = 4 um, about 0.5 pF) charged by tens of picoamperes. Fix: small mirror devices.
+- **Comparator nodes took 12 mV of OUT to cross mid-rail**. Fix: switched hysteresis and a longer copy; the band from 30 to 70 % of VDDA is now 2.6 to 6.2 mV of OUT.
+- **Note**: a DC sweep at tt still holds a comparator node between 20 and 80 % of VDDA over about 7 mV of OUT, where the detector's logic draws up to 1.4 uA at tt and 4.4 uA at ff_hot. OUT passes through that band only on its way into or out of an overload.
+
+## Drawn core
+
+- **Rows with and without the core's well diodes** (`signoff run signoff/channel.toml`, schematic, before the core was drawn). The pd2nw diodes on the pair cascodes' wells and the gate loops' top and mid wells were removed in a copy and the whole configuration rerun. Against the run with them: gain 39.985 dB and lower edge 0.2838 Hz against 0.2835 Hz at ff_hot, upper edge 6431 Hz against 6431 Hz at ss_cold, noise 3.5022 uVrms at ff_hot in both, CMRR 97.6 against 96.9 dB at ff_hot, CMRR over mismatch 75.5 against 75.4 dB, phase margin with FS closed 51.5 against 51.4 deg, start-up 88 against 96 us. Fix: the diodes left the core's schematic.
+- **CMRR of 78 dB at tt on the first drawing** (`cmrr`, extracted core). The two input nodes carried 94.8 and 98.5 fF of wiring. Fix: the pair's halves are mirror images, the inputs run on matched shielded tracks, and every other pair connection stays 8.5 um away, because Magic counts side coupling out to 8 um. The inputs now differ by 0.016 fF and CMRR is 123 dB at tt.
+- **Bias start-up of 450 us on the first drawing** (`startup`, extracted core). Wiring coupled each gate line to its loop's inner nodes (14 fF from vpn to mid), which rise by about 1 V after the release, and only the loop's 50 pA sink pulled the line back from its overshoot. Fix: each gate line runs alone between VSS tracks; 124 us at tt.
+- **Gate straps missed their contacts**. With gate contacts on top only, Magic's generator centres the device on its box, which sits (gtp + 0.035)/2 above the diffusion. Fix: each placement is offset by that amount.
+- **Metal-2 notches between via pads** on 0.3 um tracks, and **poly.9** where the nulling resistor met its ring. Fix: 0.4 um tracks, and the ring moved out.
+- **LU.2 and LU.3 latch-up errors** in the 66 um pair rows and in two load rows inside one ring. Fix: an n-tap strip between the pair's rows, and a ring for each load row.
+- **Pin labels moved onto via 2** when placed at a track's end, and **no cell found by extraction** when the GDS top cell was not named `core`. Fix: labels on plain track, and the top cell named after the configured cell.
+
 ## Benches
 
 - **Start-up figure 0.5 to 1 % off on settled branches**. Trapezoidal integration rang on the held nodes. Fix: `startup` integrates with gear.
 - **False operating point in the feedback block bench** (`benches/blocks/feedback_dc.sp`). A node set on OUT and a pivot tolerance of 1e-30 left the gate loop 50 pA out of balance, with the gate 110 mV off and a lower edge of 1e-4 Hz. Fix: both removed; the bench now agrees with `ac`.
 - **Loop phase of -179 deg at DC in `stability`**. The tap's current through VREF's 5 kOhm reaches the non-inverting input, a local loop that the probe between the core and OUT did not break, so Tian's method read a return ratio of -714. Fix: the core senses OUT on its own pin, which the bench ties to the far side of the probe, and the sweep starts at 1 mHz, below the lower edge, where a phase of -125 deg at 0.1 Hz had come from the edge itself.
 - **Parameters such as `{vdd}` are not expanded inside `.control`**, so measure thresholds and power sums failed. Fix: the benches read the supply from its node after the analysis.
+- **A mismatch sample of `overload` failed with time that did not rise**. ngspice writes some time points twice where d_cosim events fall. Fix: the transient measurements merge repeated time points and keep the last row.
+- **OVL rose for a few microseconds after each power-down release** (`wakeup`), while the bias bank started and OUT moved with FS still closed. The sequencer ignores OVL while FS is high, and READY is low then. Fix: `wakeup` and `function` take OVL's peak only while READY is high.
