@@ -22,15 +22,16 @@ xmp1c vbp vcp px1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * pmos cascode bias
 * W=4 L=8: copy of mn0 with no cascode, because vcp falls to 0.25 V at 1.6 V, slow, cold
 xmn2 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W=1 L=4: W/L 1/32 of the cascode unit, so its Vsg is the cascode's Vsg plus 0.25 to 0.3 V for the mirror unit
-xmpd vcp vcp px2 vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=1 L=2: W/L 1/16 of the cascode unit, so its Vsg is the cascode's Vsg plus the mirror unit's
+* margin. L=4 left the tail cascode in triode at sf, 1.6 V, 0 C, where the pair's body lifts the tail.
+xmpd vcp vcp px2 vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W=1 L=1: opens the diode in power-down, drops at most 25 mV at 1 uA
 xmps px2 pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pseudo-resistor gate lines
 * W=0.42 L=20: 1/95 of the unit, about 37 nA into the sink reference
 xmpr pr_ref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* W=64 L=1: wide diode, deep in weak inversion, so each loop sink copies about 1/700
+* W=64 L=1: wide diode, deep in weak inversion, so each loop sink unit copies about 1/700
 xmnr pr_ref pr_ref vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * non-inverting side, referred to VREF
 xgate_p vref vpr vbp pr_ref pd vdda vss gate_loop

@@ -47,22 +47,39 @@ xmd30 vss follow top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 xmd31 vss follow top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd32 vss follow top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* loop diodes, 5 fingers each: 10 pA per square, about 50 fA in each element
+* loop diodes, 10 fingers each: 10 pA per square, about 50 fA in each element
+* At power-down release mid rises by about 0.8 V and couples into the gate
+* line through the xmc fingers' gate-to-well capacitance, and only the sink
+* pulls the line back. Ten fingers with twice the sink keep every density
+* and the lower edge, and settle the line twice as fast where the loop's
+* own gm limits it (fs, 1.95 V, 70 C: 225 us with five).
 xma1 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma2 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma3 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma4 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma5 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma6 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma7 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma8 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma9 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma10 mid mid top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc1 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc2 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc3 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc4 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc5 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc6 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc7 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc8 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc9 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc10 gate gate mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loop sink
-* W=0.5 L=20 on the bank's sink reference: about 50 pA. The W=0.42 L=20 bin
-* gives no operating point at ss_cold, so this sink is 0.5 um wide.
-xms gate sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Two W=0.5 L=20 units on the bank's sink reference: about 100 pA. The
+* W=0.42 L=20 bin gives no operating point at ss_cold, so each unit is 0.5 um
+* wide, and one W=1 device would not copy exactly twice a unit.
+xms1 gate sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2 gate sink vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * power-down park
 * W=0.42 L=1: leaks picoamperes when open. The gate line parks low, so the

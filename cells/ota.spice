@@ -40,9 +40,10 @@ xload_o1 stage1 mirror load_o vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 a
 xload_o2 load_o mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * second stage
-* Weak inversion for gm2, L=2 for gain. W=11 sets Vgs at 3 uA equal to the mirror diode's within 12 mV,
-* so both cascodes see the same drain voltage and their residual common-mode error cancels.
-xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* Weak inversion for gm2, L=2 for gain. W=9 sets Vgs at 3 uA near the lvt mirror diode's, so both
+* cascodes see nearly the same drain voltage and their residual common-mode error cancels. The two
+* flavours drift apart with temperature; W=11 left stage1 15 mV below the mirror at fs, 1.95 V, 70 C.
+xgain out stage1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * second stage load units
 xload2_m1 load2_mid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shared mirror unit, 1 uA each

@@ -13,8 +13,8 @@ import tomllib
 CHANNEL_CONFIG = "benches/crossings.toml"
 BLOCK_CONFIG = "benches/blocks/crossings.toml"
 
-# channel benches, longest first, without function and recovery
-CHANNEL_BENCHES = ["wakeup", "power", "powerdown", "startup", "stability", "ac", "noise", "cmrr"]
+# channel benches, longest first, without function
+CHANNEL_BENCHES = ["overload", "wakeup", "recovery", "power", "powerdown", "startup", "stability", "ac", "noise", "cmrr", "detector"]
 
 # name, process, supply, temperature, passives, corner, moved settings
 CROSSINGS = [
