@@ -315,14 +315,14 @@ device bn_m sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 4 l 8 nf 1}]
 device bn_c sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 4 l 1 nf 1}]
 device bn_r sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 8 l 1 nf 8}]
 device bn_p sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 1}]
-device bn_s sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 0.5 l 20 nf 1}]
+device bn_s sky130_fd_pr__nfet_01v8 [dict merge $pnone {w 0.5 l 20 nf 2}]
 device bp_s sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 1}]
 device bp_1 sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 1 l 1 nf 1}]
 device bp_d sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 1 l 2 nf 1}]
 device bp_r sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 20 nf 1}]
 device bp_f sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 20 nf 2}]
 device gl_d sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 32}]
-device gl_a sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 5}]
+device gl_a sky130_fd_pr__pfet_01v8 [dict merge $pnone {w 0.42 l 1 nf 10}]
 
 # NMOS: reference, mirror and cascode bias, sink reference, parks
 set b1_y0 $y
@@ -399,13 +399,13 @@ proc loop_cols {n a b} {
 # loop p: follower and first diode in the well on top, second diode in the well on mid
 set x1 2.0
 set xs [row [expr {$x1 + 1.0}] $yb3 gB3p sdB3p [list \
-    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 5 pt pm]]] 0.8]
+    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 10 pt pm]]] 0.8]
 set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
 ring n $x1 $b3_y1 $x2 $b3_y2
 tie $x1 [lindex [track sdB3p pt] 1] sdB3p pt
 set x_pm [expr {$x2 + 1.25}]
 set x3 [expr {$x2 + 2.5}]
-set xs [row [expr {$x3 + 1.0}] $yb3 gB3p sdB3p [list [list gl_a vpr [loop_cols 5 pm ^vpr]]] 0.8]
+set xs [row [expr {$x3 + 1.0}] $yb3 gB3p sdB3p [list [list gl_a vpr [loop_cols 10 pm ^vpr]]] 0.8]
 set x4 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
 ring n $x3 $b3_y3 $x4 $b3_y2
 tie $x3 $yb3 sdB3p pm
@@ -414,11 +414,11 @@ set x5 [expr {$x4 + 2.5}]
 set xs [row [expr {$x5 + 1.0}] $yf3 sdB3p gB3p {
     {bn_p pd {^pm vss}}
     {bn_p pd {vpr vss}}
-    {bn_s pr_ref {vpr vss}}
+    {bn_s pr_ref {vss vpr vss}}
 } 0.8 1]
 set x_mid [expr {[lindex $xs end] + [width bn_s] / 2.0 + 0.4}]
 set xs [row [expr {$x_mid + 0.4}] $yf3 sdB3n gB3n {
-    {bn_s pr_ref {vss vpn}}
+    {bn_s pr_ref {vss vpn vss}}
     {bn_p pd {vss vpn}}
     {bn_p pd {vss ^nm}}
 } 0.8 1]
@@ -427,14 +427,14 @@ ring p $x5 $b3_y1 $x6 $b3_y2
 tie $x5 [lindex [track sdB3p vss] 1] sdB3p vss
 # loop n, mirrored
 set x7 [expr {$x6 + 2.5}]
-set xs [row [expr {$x7 + 1.0}] $yb3 gB3n sdB3n [list [list gl_a vpn [loop_cols 5 ^vpn nm]]] 0.8]
+set xs [row [expr {$x7 + 1.0}] $yb3 gB3n sdB3n [list [list gl_a vpn [loop_cols 10 nm ^vpn]]] 0.8]
 set x8 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
 ring n $x7 $b3_y3 $x8 $b3_y2
 tie $x8 $yb3 sdB3n nm
 set x_nm [expr {$x8 + 1.25}]
 set x9 [expr {$x8 + 2.5}]
 set xs [row [expr {$x9 + 1.0}] $yb3 gB3n sdB3n [list \
-    [list gl_a nm [loop_cols 5 nm nt]] [list gl_d tap [loop_cols 32 nt vss]]] 0.8]
+    [list gl_a nm [loop_cols 10 nt nm]] [list gl_d tap [loop_cols 32 nt vss]]] 0.8]
 set x10 [expr {[lindex $xs end] + [width gl_d] / 2.0 + 1.0}]
 ring n $x9 $b3_y1 $x10 $b3_y2
 tie $x10 [lindex [track sdB3n nt] 1] sdB3n nt
