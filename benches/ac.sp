@@ -31,8 +31,15 @@ echo "gate_p_mv = $&gate_p_mv"
 echo "gate_n_mv = $&gate_n_mv"
 
 * response for the edge search
-ac dec 20 1n 1meg
-let gain_db = vdb(out)
-wrdata ac.dat gain_db
+* An operating point with OUT at a rail is the second DC solution that only
+* an overload reaches, and its response would give false edges, so none is
+* written and the edge search fails.
+if out_offset_mv < 300
+  ac dec 20 1n 1meg
+  let gain_db = vdb(out)
+  wrdata ac.dat gain_db
+else
+  echo "ac: the operating point has OUT at a rail; no response is written"
+end
 .endc
 .end

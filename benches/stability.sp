@@ -17,6 +17,11 @@ vprobe out core_out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 cload out 0 5p
 
+* start the operating point where fast-settle leaves the inputs, as in channel.inc
+.nodeset v(xp)=0.6 v(xn)=0.6 v(out)=0.6
++ v(xfeedback_p.n1)=0.6 v(xfeedback_p.n2)=0.6 v(xfeedback_p.n3)=0.6
++ v(xfeedback_n.n1)=0.6 v(xfeedback_n.n2)=0.6 v(xfeedback_n.n3)=0.6
+
 * electrodes at 0.6 V
 vinp inp_source 0 0.6
 vinn inn_source 0 0.6

@@ -35,17 +35,19 @@ xhigh_b2 high_b vdda high_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 
 * high side gain
 * A standing current keeps the low-Vt mirror biased, so that its copy does
-* not leak nanoamperes at zero Vsg when the fast PMOS is hot.
-xhigh_diode high_drain high_drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; low Vt leaves xhigh_a at least 0.1 V of drain headroom
-xhigh_copy high_over high_drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; the same as the diode
-xhigh_stand1 high_stand1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xhigh_stand2 and 3, two thirds of the load
+* not leak nanoamperes at zero Vsg when the fast PMOS is hot. Its copy must
+* stay well below the load, or the side latches in overload: with the load
+* at 1.5 times the standing current, 5 of 40 mismatch samples at tt held OVL
+* high after OUT had returned to VREF.
+xhigh_diode high_drain high_drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; low Vt leaves xhigh_a at least 0.1 V of drain headroom; 6.7 um2 for matching
+xhigh_copy high_over high_drain vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; the same as the diode
+xhigh_stand1 high_stand1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xhigh_stand2 and 3, a third of the load
 xhigh_stand2 high_stand2 nbias high_stand1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the kit bins end at L=20, so three in series
 xhigh_stand3 high_drain nbias high_stand2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xhigh_stand2
-xhigh_load1 high_load nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xhigh_load2 about 1/100 of the sink diode; less the standing current it sets k
-xhigh_load2 high_over nbias high_load vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the kit bins end at L=20, so two in series
+xhigh_load high_over nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 1/50 of the sink diode; less the standing current it sets k
 
 * high side hysteresis
-xhigh_hyst1 high_hyst1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xhigh_hyst2 and 3, twice the load less the standing current while OUT is in range
+xhigh_hyst1 high_hyst1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xhigh_hyst2 and 3, a third of the load more while OUT is in range
 xhigh_hyst2 high_hyst2 nbias high_hyst1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the kit bins end at L=20, so three in series
 xhigh_hyst3 high_hyst nbias high_hyst2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xhigh_hyst2
 xhigh_hyst_switch high_over high_ok high_hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch

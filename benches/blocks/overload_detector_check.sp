@@ -71,17 +71,18 @@ meas tran high_a_vs find v(xsweep.high_source) when v(ovl_s)=half rise=1 td=0.2m
 let high_headroom_v = high_a_vds-high_a_vs
 print high_headroom_v
 
-* OVL at both rails and in the middle, and the peak supply of the sweep
+* OVL at both rails and in the middle of each sweep, and the peak supply
 meas tran ovl_bottom_v find v(ovl_s) at=0.15m
 meas tran ovl_middle_v find v(ovl_s) at=4.2m
 meas tran ovl_top_v find v(ovl_s) at=8.3m
+meas tran ovl_return_v find v(ovl_s) at=12.4m
 meas tran sweep_min min i(vdda_s) from=0.2m to=16.4m
 let sweep_peak_ua = -sweep_min*1e6
 meas tran bottom_avg avg i(vdda_s) from=0.1m to=0.2m
 meas tran top_avg avg i(vdda_s) from=8.25m to=8.35m
 let overload_bottom_ua = -bottom_avg*1e6
 let overload_top_ua = -top_avg*1e6
-print ovl_bottom_v ovl_middle_v ovl_top_v sweep_peak_ua overload_bottom_ua overload_top_ua
+print ovl_bottom_v ovl_middle_v ovl_top_v ovl_return_v sweep_peak_ua overload_bottom_ua overload_top_ua
 
 * awake supply and power-down leakage, averaged after the start
 meas tran awake_avg avg i(vdda_a) from=1m to=16.6m
