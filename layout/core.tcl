@@ -354,7 +354,7 @@ set gB2_y [expr {$gB1_y + 2.1}]
 set yb2 [expr {$gB2_y - 0.3 - [top bp_1]}]
 set b2_y0 [expr {$yb2 - 0.3 - 7 * $pitch}]
 channel sdB2 $b2_y0 {vdda vbp px2 vcp pr_ref pt nt}
-set y [channel gB2 $gB2_y {pdb pd vcp vbp}]
+set y [channel gB2 $gB2_y {pdb pd vcp vbp vss tap}]
 set b2_x1 [expr {$b1_x2 + 2.5}]
 set xs [row [expr {$b2_x1 + 1.0}] $yb2 gB2 sdB2 {
     {bp_s pdb {vbp vdda}}
@@ -372,19 +372,21 @@ extend gB2 pd [expr {$b1_x2 - 0.5}] [expr {$b1_x2 - 0.5}]
 trunk pr_ref [expr {$b1_x2 - 0.6}] {sdB1 gB1}
 
 # gate loops
-# Left to right: loop p, the sinks and parks of both loops in one p+ ring,
-# loop n drawn as loop p's mirror image. Each gate line runs only in the gate
-# channel between VSS tracks, from its loop's second diode to its sink, and
-# the sinks and parks are drawn upside down so that their gates meet their
-# lines below the row: the gate line crosses no other net.
+# Loop n stands on loop p as its mirror image about a line between their gate
+# channels. Each gate line runs only in its gate channel between VSS tracks,
+# from its loop's second diode to its sink, and the sinks and parks are drawn
+# upside down so that their gates meet their lines beside the row: the gate
+# line crosses no other net. The wires to the bank leave right of the loops.
 say "drawing the two gate loops"
 set b3_y0 $y
 set y [channel sdB3p $y {pt pm vss pd pr_ref}]
-channel sdB3n $b3_y0 {nt nm vss pd pr_ref}
 set yb3 [expr {$y + 0.3}]
 set gB3_y [expr {$yb3 + [top gl_d] + 0.3}]
-set y [channel gB3p $gB3_y {vref pm vss vpr vss}]
-channel gB3n $gB3_y {tap nm vss vpn vss}
+set y [channel gB3p $gB3_y {vref pm vss gap vpr gap vss}]
+set y3m [expr {$y + 0.15}]
+set swaps3 {pt nt pm nm vref tap vpr vpn}
+mirror_channel gB3n gB3p $y3m $swaps3
+mirror_channel sdB3n sdB3p $y3m $swaps3
 set b3_y1 [expr {$b3_y0 + 0.1}]
 set b3_y2 [expr {$yb3 + [top gl_d] + 0.6}]
 # the second diode's well stops above the channel
@@ -396,69 +398,86 @@ proc loop_cols {n a b} {
     for {set k 0} {$k <= $n} {incr k} { lappend cols [expr {$k % 2 ? $b : $a}] }
     return $cols
 }
-# loop p: follower and first diode in the well on top, second diode in the well on mid
+# loop p's net as loop n's
+proc loop_n {net} {
+    global swaps3
+    set mark [expr {[string index $net 0] eq "^" ? "^" : ""}]
+    set net [string trimleft $net ^]
+    return $mark[expr {[dict exists $swaps3 $net] ? [dict get $swaps3 $net] : $net}]
+}
+# a row of loop p, and its mirror image in loop n with each device's diffusion
+# edge mirrored
+proc loop_row {x0 ybot gch sdch items flip} {
+    global y3m geo
+    set xs [row $x0 $ybot ${gch}p ${sdch}p $items 0.8 $flip]
+    foreach item $items x $xs {
+        lassign $item cell gates cols
+        set w [dict get $geo($cell) w]
+        mos $cell $x [expr {2 * $y3m - $ybot - $w}] ${gch}n ${sdch}n \
+            [lmap n $gates {loop_n $n}] [lmap n $cols {loop_n $n}] [expr {!$flip}]
+    }
+    return $xs
+}
+proc loop_ring {type xa ya xb yb} {
+    global y3m
+    ring $type $xa $ya $xb $yb
+    ring $type $xa [expr {2 * $y3m - $yb}] $xb [expr {2 * $y3m - $ya}]
+}
+proc loop_tie {x y name net} {
+    global y3m
+    tie $x $y ${name}p $net
+    tie $x [expr {2 * $y3m - $y}] ${name}n [loop_n $net]
+}
+# follower and first diode in the well on top, second diode in the well on mid
 set x1 2.0
-set xs [row [expr {$x1 + 1.0}] $yb3 gB3p sdB3p [list \
-    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 10 pt pm]]] 0.8]
+set xs [loop_row [expr {$x1 + 1.0}] $yb3 gB3 sdB3 [list \
+    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 10 pt pm]]] 0]
 set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
-ring n $x1 $b3_y1 $x2 $b3_y2
-tie $x1 [lindex [track sdB3p pt] 1] sdB3p pt
+loop_ring n $x1 $b3_y1 $x2 $b3_y2
+loop_tie $x1 [lindex [track sdB3p pt] 1] sdB3 pt
 set x_pm [expr {$x2 + 1.25}]
 set x3 [expr {$x2 + 2.5}]
-set xs [row [expr {$x3 + 1.0}] $yb3 gB3p sdB3p [list [list gl_a vpr [loop_cols 10 pm ^vpr]]] 0.8]
+set xs [loop_row [expr {$x3 + 1.0}] $yb3 gB3 sdB3 [list [list gl_a vpr [loop_cols 10 pm ^vpr]]] 0]
 set x4 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
-ring n $x3 $b3_y3 $x4 $b3_y2
-tie $x3 $yb3 sdB3p pm
-# sinks and parks of both loops, upside down
+loop_ring n $x3 $b3_y3 $x4 $b3_y2
+loop_tie $x3 $yb3 sdB3 pm
+# sink and parks, upside down
 set x5 [expr {$x4 + 2.5}]
-set xs [row [expr {$x5 + 1.0}] $yf3 sdB3p gB3p {
+set xs [loop_row [expr {$x5 + 1.0}] $yf3 sdB3 gB3 {
     {bn_p pd {^pm vss}}
     {bn_p pd {vpr vss}}
     {bn_s pr_ref {vss vpr vss}}
-} 0.8 1]
-set x_mid [expr {[lindex $xs end] + [width bn_s] / 2.0 + 0.4}]
-set xs [row [expr {$x_mid + 0.4}] $yf3 sdB3n gB3n {
-    {bn_s pr_ref {vss vpn vss}}
-    {bn_p pd {vss vpn}}
-    {bn_p pd {vss ^nm}}
-} 0.8 1]
-set x6 [expr {[lindex $xs end] + [width bn_p] / 2.0 + 1.0}]
-ring p $x5 $b3_y1 $x6 $b3_y2
-tie $x5 [lindex [track sdB3p vss] 1] sdB3p vss
-# loop n, mirrored
-set x7 [expr {$x6 + 2.5}]
-set xs [row [expr {$x7 + 1.0}] $yb3 gB3n sdB3n [list [list gl_a vpn [loop_cols 10 nm ^vpn]]] 0.8]
-set x8 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
-ring n $x7 $b3_y3 $x8 $b3_y2
-tie $x8 $yb3 sdB3n nm
-set x_nm [expr {$x8 + 1.25}]
-set x9 [expr {$x8 + 2.5}]
-set xs [row [expr {$x9 + 1.0}] $yb3 gB3n sdB3n [list \
-    [list gl_a nm [loop_cols 10 nt nm]] [list gl_d tap [loop_cols 32 nt vss]]] 0.8]
-set x10 [expr {[lindex $xs end] + [width gl_d] / 2.0 + 1.0}]
-ring n $x9 $b3_y1 $x10 $b3_y2
-tie $x10 [lindex [track sdB3n nt] 1] sdB3n nt
-set y [expr {$y + 0.5}]
+} 1]
+set x6 [expr {[lindex $xs end] + [width bn_s] / 2.0 + 1.0}]
+loop_ring p $x5 $b3_y1 $x6 $b3_y2
+loop_tie $x5 [lindex [track sdB3p vss] 1] sdB3 vss
+# the wells of loop n and of the pair stay 1.27 um apart
+set y [expr {2 * $y3m - $b3_y0 + 1.9}]
 
-# shields as long as the gate lines, joined to VSS in the middle
-foreach side {p n} {
-    foreach ch {sdB3 gB3} { extend $ch$side vss $x_mid $x_mid }
-    foreach net {pd pr_ref} { extend sdB3$side $net $x_mid $x_mid }
-}
-extend gB3p vss [expr {$x3 + 1.0}] $x_mid
-extend gB3n vss $x_mid [expr {$x8 - 1.0}]
+# shields as long as the gate lines, joined to VSS right of the sinks
+set x [expr {$x6 + 1.2}]
+foreach side {p n} { extend gB3$side vss [expr {$x3 + 1.0}] $x }
+trunk vss $x {sdB3p gB3p gB3n sdB3n}
 trunk pm $x_pm {sdB3p gB3p}
-trunk nm $x_nm {sdB3n gB3n}
-trunk vss [expr {$x_mid - 1.2}] {sdB3p gB3p}
-trunk pr_ref $x_mid {sdB1 sdB2 sdB3p}
-trunk pd [expr {$x_mid + 1.2}] {gB2 sdB3p}
-trunk pt [expr {$x_mid + 3.6}] {sdB2 sdB3p}
-trunk nt [expr {$x10 - 28.0}] {sdB2 sdB3n}
+trunk nm $x_pm {sdB3n gB3n}
+# wires to the bank, in a band right of the loops
+set x_pd [expr {$x + 1.2}]
+trunk pd $x_pd {gB2 sdB3p sdB3n}
+trunk pr_ref [expr {$x + 2.4}] {sdB1 sdB2 sdB3p sdB3n}
+trunk pt [expr {$x + 3.6}] {sdB2 sdB3p}
+trunk nt [expr {$x + 4.8}] {sdB2 sdB3n}
+set x_bvbp [expr {$x + 6.0}]
+set x_bvcp [expr {$x + 7.2}]
+set x_bvdda [expr {$x + 8.4}]
+set band_x2 [expr {$x + 8.4}]
 
 # trunks inside the bank
 trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
 trunk ibias $x_ibias {gB1} [r_y 1]
-trunk tap $x_tap {gB3n} [s_y 11]
+# the tap comes round the bank's left end, shielded from vbp
+trunk tap $x_tap {gB2} [s_y 11]
+extend gB2 vss 2.6 $x_tap
+trunk tap 1.0 {gB2 gB3n}
 set vss_ring_y $rs_y2
 }
 
@@ -591,14 +610,18 @@ trunk vdda [expr {$mir_x2 - 1.0}] {sdM1 gM1 sdM2 gM2}
 set mir_top $y
 
 say "drawing the mirror load, the second stage and the park switches"
-# The mirror load stands right of the amplifier in two rows, clear by 8 um of
-# loop n's gate line below it; the second stage and the park switches sit
-# above the mirror units. One channel above the pair joins them.
+# The mirror load stands in two rows right of the amplifier and the gate
+# loops, beyond the band of wires to the bank; the second stage and the park
+# switches sit above the mirror units. One channel above the pair joins them.
 set load_x1 2.0
 set xL1 [expr {$mir_x2 + 3.0}]
-if {[info exists x8]} { set xL1 [expr {max($xL1, $x8 + 8.5)}] }
+set load_y0 $sd0_y
+if {[info exists band_x2]} {
+    set xL1 [expr {max($xL1, $band_x2 + 1.7)}]
+    set load_y0 $b3_y0
+}
 set xL2 [expr {$xL1 + 3 * [width load_n] + 2 * 1.0 + 2.0}]
-set y [channel sdLA $sd0_y {vss load_d load_o stage1 mirror}]
+set y [channel sdLA $load_y0 {vss load_d load_o stage1 mirror}]
 set ylA [expr {$y + 0.3}]
 set y [channel gLA [expr {$ylA + [top load_n] + 0.3}] {vss mirror}]
 set y [channel sdLB [expr {$y + 0.4}] {vss load_d load_o}]
@@ -616,7 +639,7 @@ row [expr {$xL1 + 1.0}] $ylB gLB sdLB {
     {load_n mirror {load_d vss}}
     {load_n vss {vss vss}}
 } 1.0
-ring p $xL1 [expr {$sd0_y + 0.1}] $xL2 [expr {$ylA + [top load_n] + 0.6}]
+ring p $xL1 [expr {$load_y0 + 0.1}] $xL2 [expr {$ylA + [top load_n] + 0.6}]
 tie $xL1 [lindex [track sdLA vss] 1] sdLA vss
 ring p $xL1 [expr {[lindex $chan(sdLB) 0] + 0.1}] $xL2 [expr {$ylB + [top load_n] + 0.6}]
 tie $xL1 [lindex [track sdLB vss] 1] sdLB vss
@@ -757,14 +780,14 @@ if {$part eq "ota_part"} {
 # bank to amplifier
 say "joining the bank to the amplifier"
 trunk vbp [expr {$mir_x1 + 7.5}] {gM1 sdM2}
-trunk vbp [expr {$x_mirror + 1.2}] {sdB1 sdB2 gB2 gM1}
-trunk vcp [expr {$x_mirror + 2.4}] {sdB1 sdB2 gB2 gM2}
-trunk pd [expr {$xL1 - 1.5}] {gB2 sdL}
+trunk vbp $x_bvbp {sdB1 sdB2 gB2 gM1}
+trunk vcp $x_bvcp {sdB1 sdB2 gB2 gM2}
+trunk pd $x_pd {sdB3n sdL}
 trunk vref $x_vref {gB3p sdL} [s_y 20]
 mcon [expr {$load_x1 + 0.6}] $vss_ring_y
 via1 [expr {$load_x1 + 0.6}] $vss_ring_y
-trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 sdB3p sdL} $vss_ring_y
-trunk vdda [expr {$x_mirror + 5.0}] {sdB2 sd0}
+trunk vss [expr {$load_x1 + 0.6}] {sdB1 gB1 gB2 sdB3p sdL} $vss_ring_y
+trunk vdda $x_bvdda {sdB2 gM1}
 
 # ports, and the inner nets that benches probe
 pin sense [expr {$sxl + 1.2}] [s_y 1] m1
