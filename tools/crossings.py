@@ -147,8 +147,9 @@ def write_page(path, results, crossings, benches, command, date, commit, wall, j
         "The sign-off corners hold supply, temperature, process and passives together (tt; ss_cold at "
         "1.6 V and 0 C with high resistance and capacitance; ff_hot at 1.95 V and 70 C with low). Before "
         "the corners count as closed, every block bench and the channel's short benches also run once at "
-        "the crossings of those ranges listed below. The crossings are not part of CI, and their figures "
-        "are from the schematic, because the core has no layout yet.",
+        "the crossings of those ranges listed below. The crossings are not part of CI. The channel's "
+        "figures are simulated with the core from its extracted layout (capacitance only) and every other "
+        "block from its schematic; the block benches' figures are from the schematic.",
         "",
         f"You run them with `{command}`, which calls `tools/crossings.py`. Each run is `signoff sim` on "
         f"`{CHANNEL_CONFIG}` or `{BLOCK_CONFIG}` with one thread, no mismatch samples and its own folder "
