@@ -3,7 +3,8 @@ Channel overload restore
 * differential step at its electrodes and, 5 ms later, a -50 mV step back.
 * Each step rails OUT, OVL lowers READY, and the restore re-zeroes the input
 * capacitors. The sequencer is built with RESTORE_CYCLES = 64, so a restore
-* starts about 2 ms after a step; the shipped count is proven in Icarus.
+* starts about 2 ms after a step; benches/overload_full.sp runs the shipped
+* count outside CI.
 .include channel.inc
 .include sequencer_cosim.inc
 .include sequencer_clock.inc

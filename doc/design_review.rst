@@ -266,3 +266,69 @@ from their schematics.
        diode, and below 0.06 fF to every other net.
      - ``startup`` at every corner, which reads the bank's lines by their
        labelled names in the extracted core.
+   * - 25
+     - At the crossing fs, 1.95 V, 70 C (``cmrr`` on the schematic) CMRR was
+       78 dB. The regular-Vt second stage did not track the lvt mirror
+       diode over temperature, so stage1 sat 15 mV below the mirror node
+       and the two pair cascodes saw unequal drains.
+     - serious
+     - The second stage is 9 um wide instead of 11 um; 90 dB at fs_hot on the
+       extracted core.
+     - ``doc/crossings.md``; ``cmrr`` at every corner.
+   * - 26
+     - At the crossing sf, 1.6 V, 0 C (``ota_open_loop``) the tail cascode
+       had -28 mV of saturation margin: the cascode bias fell to 0.19 V
+       while the pair's body lifted the tail, so the low-voltage cascode
+       had stopped working at the low end of the supply.
+     - serious
+     - The cascode-bias diode is L = 2 um instead of 4 um, which gives the
+       cascode at least 51 mV and the mirror unit at least 66 mV of margin
+       over the corners and crossings.
+     - ``doc/crossings.md``, block bench ``bias_dc`` and ``ota_open_loop``.
+   * - 27
+     - At the crossing fs, 1.95 V, 70 C the bias bank took 225 us to settle
+       on the extracted core, where the gate loops' 50 pA sink set the gm
+       that settles the gate lines.
+     - serious
+     - Each loop has twice the sink (two units) and twice the diode
+       fingers, so every current density and the lower edge stay as they
+       were.
+     - ``startup`` at every corner; ``doc/crossings.md``.
+   * - 28
+     - In 5 of 40 mismatch samples at tt the overload detector's high side
+       stayed in overload after OUT had returned to VREF, so the sequencer
+       would have restored the channel without end. Its load was only 1.5
+       times the standing current that keeps its low-Vt mirror biased, and
+       that mirror was 0.42 by 4 um.
+     - serious
+     - The load is three times the standing current, and the mirror is
+       0.84 by 8 um.
+     - Own rows ``detector_return_mismatch`` and the detector's threshold
+       rows over 40 samples at every corner; ``overload_positive_mismatch``
+       and ``overload_negative_mismatch``.
+   * - 29
+     - With FS open the channel has a second DC solution, OUT at the top
+       rail with the inverting stack off (row 15). At ff_hot the ac bench's
+       operating point landed there in 15 of 40 mismatch samples, where it
+       measured a false lower edge of microhertz and passed.
+     - serious
+     - The benches start every operating point at VREF on the inputs, OUT
+       and the stacks' inner nodes, and the ac bench writes no response
+       when OUT is at a rail, so such a sample fails instead of passing.
+       Quiet 10 s transients of four of those samples from a fast-settle
+       release settle within 22.5 mV of VREF, so normal operation does not
+       reach the railed solution; an overload that does is cleared by the
+       restore.
+     - ``band_low_mismatch`` and ``output_offset_mismatch``, which stay in
+       ``signoff/pending`` until the operating point of those samples can
+       be solved.
+   * - 30
+     - At ff_hot with mismatch the DC offset of OUT reaches about 20 mV
+       (+22.5 mV in a 10 s transient of sample 10). The fast-settle
+       switch's junction from xn to VREF conducts several times more than
+       the pseudo-resistor at 70 C, so the OTA's offset reaches OUT
+       multiplied about 17 times.
+     - minor
+     - None yet. The offset moves OUT towards the low threshold by at most
+       a quarter of the 84 mV between the legal swing and that threshold.
+     - ``output_offset_mismatch``, listed in ``signoff/pending``.

@@ -1,7 +1,4 @@
 # Drawn core of the front end
-# Devices come from the kit's generators in sky130A.tcl. Every wire is drawn
-# here: first metal from a terminal to its channel, horizontal second-metal
-# tracks in the channels, vertical third-metal trunks between channels.
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/layout/core.gds"}]
 set part [expr {[info exists env(CORE_PART)] ? $env(CORE_PART) : "core"}]
@@ -20,6 +17,9 @@ proc centred {x y w h} {
 }
 
 # via stacks
+# Devices come from the kit's generators. Wires run in first metal from a
+# terminal to its channel, in horizontal second-metal tracks along the
+# channels, and in vertical third-metal trunks between channels.
 proc mcon {x y} { centred $x $y 0.17 0.17; paint mcon; centred $x $y 0.29 0.29; paint m1 }
 proc via1 {x y} { centred $x $y 0.26 0.26; sky130::via1_draw }
 proc via2 {x y} { centred $x $y 0.28 0.28; sky130::via2_draw }
