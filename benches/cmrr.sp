@@ -12,6 +12,14 @@ vfs fs_source 0 0
 rfs fs_source fs 1k
 
 .control
+* An operating point with OUT at a rail is the second DC solution that only
+* an overload reaches, so no ratio is computed there and the run fails.
+op
+let out_offset_mv = 1000 * abs(v(out) - v(vref))
+if out_offset_mv >= 300
+  echo "cmrr: the operating point has OUT at a rail; no ratio is computed"
+  quit
+end
 ac lin 1 50 50
 let differential = mag(v(out))
 

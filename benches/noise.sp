@@ -15,9 +15,17 @@ vfs fs_source 0 0
 rfs fs_source fs 1k
 
 .control
-noise v(out) vinp dec 20 0.5 1k
-setplot noise2
-let noise_uvrms = 1e6 * inoise_total
-echo "noise_uvrms = $&noise_uvrms"
+* An operating point with OUT at a rail is the second DC solution that only
+* an overload reaches, so no noise is computed there and the run fails.
+op
+let out_offset_mv = 1000 * abs(v(out) - v(vref))
+if out_offset_mv < 300
+  noise v(out) vinp dec 20 0.5 1k
+  setplot noise2
+  let noise_uvrms = 1e6 * inoise_total
+  echo "noise_uvrms = $&noise_uvrms"
+else
+  echo "noise: the operating point has OUT at a rail; no noise is computed"
+end
 .endc
 .end

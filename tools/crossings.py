@@ -14,7 +14,11 @@ CHANNEL_CONFIG = "benches/crossings.toml"
 BLOCK_CONFIG = "benches/blocks/crossings.toml"
 
 # channel benches, longest first, without function
-CHANNEL_BENCHES = ["overload", "wakeup", "recovery", "power", "powerdown", "startup", "stability", "ac", "noise", "cmrr", "detector"]
+CHANNEL_BENCHES = ["overload", "wakeup", "recovery", "power", "powerdown", "startup", "stability", "ac", "noise",
+                   "cmrr", "detector"]
+
+# channel benches whose deck is a block deck, with no sequencer supply
+BLOCK_DECKS = {"detector"}
 
 # name, process, supply, temperature, passives, corner, moved settings
 CROSSINGS = [
@@ -58,11 +62,16 @@ def figures_line(output, bench, corner):
     return {}
 
 
-def read_verdicts(folder, rows):
-    """Signoff's verdict on each row of one run, from its spec folder."""
+def read_verdicts(folder, rows, bench):
+    """Signoff's verdict on each row of one bench in one run, from its spec folder.
+
+    Every row whose figure the bench prints is listed, also one that got no
+    value, so a run whose post step failed shows as not measured. Rows over
+    mismatch samples are left out, because the crossings run no samples.
+    """
     table_path = os.path.join(folder, "spec", "table.md")
     values_path = os.path.join(folder, "spec", "values.csv")
-    if not (os.path.exists(table_path) and os.path.exists(values_path)):
+    if not os.path.exists(table_path):
         return []
     by_about = {}
     with open(table_path) as handle:
@@ -70,31 +79,34 @@ def read_verdicts(folder, rows):
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
             if len(cells) == 8 and cells[0] not in ("Row", "---"):
                 by_about[cells[0]] = {"limit": cells[1], "status": cells[7]}
-    by_name = {row["name"]: row for row in rows}
+    values = {}
+    if os.path.exists(values_path):
+        with open(values_path) as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], record)
     verdicts = []
-    with open(values_path) as handle:
-        for record in csv.DictReader(handle):
-            row = by_name.get(record["row"])
-            if row is None:
-                continue
-            judged = by_about.get(row.get("about", ""), {})
-            verdicts.append({
-                "row": record["row"],
-                "figure": row["figure"].split(".", 1)[1],
-                "value": record["value"],
-                "unit": record["unit"],
-                "limit": judged.get("limit", "not in table.md"),
-                "status": judged.get("status", "not in table.md"),
-                "corners": row.get("corners", []),
-            })
+    for row in rows:
+        if not row["figure"].startswith(bench + ".") or "samples" in row:
+            continue
+        judged = by_about.get(row.get("about", ""), {})
+        record = values.get(row["name"], {})
+        verdicts.append({
+            "row": row["name"],
+            "figure": row["figure"].split(".", 1)[1],
+            "value": record.get("value", "none"),
+            "unit": record.get("unit", row.get("unit", "")),
+            "limit": judged.get("limit", "not in table.md"),
+            "status": judged.get("status", "not in table.md"),
+            "corners": row.get("corners", []),
+        })
     return verdicts
 
 
-def moves_for(side, moves):
+def moves_for(side, moves, bench=None):
     """The moved settings that a bench's configuration accepts."""
     # Block decks have no sequencer supply, and signoff refuses a setting that
     # the deck never uses, so they move vdd alone.
-    if side == "blocks":
+    if side == "blocks" or bench in BLOCK_DECKS:
         return [move for move in moves if not move.startswith("vddd=")]
     return moves
 
@@ -106,7 +118,7 @@ def run_one(job, rows, root):
     folder = os.path.join(root, name, f"{side}.{bench}")
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--samples", "0",
                "--out", folder]
-    for move in moves_for(side, moves):
+    for move in moves_for(side, moves, bench):
         command += ["--at", move]
     start = time.monotonic()
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -118,7 +130,7 @@ def run_one(job, rows, root):
     return {
         "crossing": name, "side": side, "bench": bench, "command": " ".join(command),
         "exit": result.returncode, "seconds": seconds, "figures": figures,
-        "verdicts": read_verdicts(folder, rows) if figures else [],
+        "verdicts": read_verdicts(folder, rows, bench) if figures else [],
         "tail": tail,
     }
 

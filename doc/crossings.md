@@ -1,10 +1,10 @@
 # Crossings
 
-The sign-off corners hold supply, temperature, process and passives together (tt; ss_cold at 1.6 V and 0 C with high resistance and capacitance; ff_hot at 1.95 V and 70 C with low). Before the corners count as closed, every block bench and the channel's short benches also run once at the crossings of those ranges listed below. The crossings are not part of CI, and their figures are from the schematic, because the core has no layout yet.
+The sign-off corners hold supply, temperature, process and passives together (tt; ss_cold at 1.6 V and 0 C with high resistance and capacitance; ff_hot at 1.95 V and 70 C with low). Before the corners count as closed, every block bench and the channel's short benches also run once at the crossings of those ranges listed below. The crossings are not part of CI. The channel's figures are simulated with the core from its extracted layout (capacitance only) and every other block from its schematic; the block benches' figures are from the schematic.
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit dc6f39b. The 128 runs took 5.7 minutes of wall time, 2 at once.
+This page was written on 2026-12-25 from commit 81b234c. The 160 runs took 10.0 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -25,225 +25,360 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.51162 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| fs_hot | cmrr | cmrr_db | 78.0447 dB | cmrr | at least 80 | missed on the schematic |
+| ff_1v60_70c | detector | none | | | | failed (exit 2): SIGNOFF ERROR: the deck of bench detector never uses {vddd}, which this row or its corners set |
+| ss_1v95_0c | detector | none | | | | failed (exit 2): SIGNOFF ERROR: the deck of bench detector never uses {vddd}, which this row or its corners set |
+| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise | at most 6 | missed on the schematic |
+| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+
+## overload
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| positive_ready_fall_ms | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | not printed | 0.07812 |
+| positive_recovery_s | 0.0020028 | 0.0020084 | 0.0020034 | 0.0020033 | 0.0020042 | 0.0020037 | not printed | 0.0020035 |
+| negative_ready_fall_ms | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | not printed | 0.083003 |
+| negative_recovery_s | 0.0020083 | 0.0020105 | 0.002009 | 0.0020087 | 0.0020095 | 0.0020086 | not printed | 0.0020082 |
+| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| Error: no such vector out and 1 more; see build/crossings/sf_cold/channel.overload/spec/overload/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| ff_1v60_70c | overload | positive_recovery_s | 0.00200282 s | overload_positive | at most 3 | met on the schematic |
+| ff_1v60_70c | overload | negative_recovery_s | 0.00200828 s | overload_negative | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | positive_recovery_s | 0.00200838 s | overload_positive | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | negative_recovery_s | 0.0020105 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | positive_recovery_s | 0.00200344 s | overload_positive | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | negative_recovery_s | 0.002009 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | positive_recovery_s | 0.00200329 s | overload_positive | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | negative_recovery_s | 0.0020087 s | overload_negative | at most 3 | met on the schematic |
+| ss_low_rc | overload | positive_recovery_s | 0.00200423 s | overload_positive | at most 3 | met on the schematic |
+| ss_low_rc | overload | negative_recovery_s | 0.00200953 s | overload_negative | at most 3 | met on the schematic |
+| ff_high_rc | overload | positive_recovery_s | 0.00200369 s | overload_positive | at most 3 | met on the schematic |
+| ff_high_rc | overload | negative_recovery_s | 0.00200857 s | overload_negative | at most 3 | met on the schematic |
+| fs_hot | overload | positive_recovery_s | 0.00200348 s | overload_positive | at most 3 | met on the schematic |
+| fs_hot | overload | negative_recovery_s | 0.00200819 s | overload_negative | at most 3 | met on the schematic |
 
 ## wakeup
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
-| ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
-| ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
-| wakeup_ms | 0.006554..0.0067472 | 0.007944..0.008044 | 0.0068648..0.0072473 | 0.0070932..0.0071504 | 0.0079696..0.0083224 | 0.0060305..0.006053 | 0.010784..0.01113 | 0.0069732..0.0070071 |
+| ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | not printed | 0.00062036 |
+| ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | not printed | 0.0048623 |
+| ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | not printed | 0.52036..0.5423 |
+| ovl_first | 6.5407e-09 | 1.1879e-09 | 6.7828e-10 | 7.2777e-09 | 9.0625e-10 | 7.0499e-09 | not printed | 1.0772e-08 |
+| ovl_second | 6.5203e-09 | 9.648e-10 | 2.2587e-10 | 7.2657e-09 | 1.1371e-10 | 7.0489e-09 | not printed | 1.0772e-08 |
+| ovl_peak_v | 6.5407e-09 | 1.1879e-09 | 6.7828e-10 | 7.2777e-09 | 9.0625e-10 | 7.0499e-09 | not printed | 1.0772e-08 |
+| wakeup_ms | 0.0071064..0.0071316 | 0.0083405..0.0085342 | 0.0076..0.0078449 | 0.0075705..0.0078725 | 0.0086121..0.0089247 | 0.0064309..0.0066445 | not printed | 0.0075005..0.0075841 |
+| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| Error: no such vector out and 1 more; see build/crossings/sf_cold/channel.wakeup/spec/wakeup/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | wakeup | wakeup_ms | 0.00674724 ms | wakeup | at most 2 | met on the schematic |
-| ff_1v60_70c | wakeup | wakeup_ms | 0.00655399 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00794402 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00804404 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.00724726 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.00686483 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00709318 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00715042 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00832244 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00796964 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00603052 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00605303 ms | wakeup | at most 2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | 0.0111302 ms | wakeup | at most 2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | 0.010784 ms | wakeup | at most 2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00700707 ms | wakeup | at most 2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00697316 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.00713164 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.0071064 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | ovl_peak_v | 6.54072e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.00853422 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.00834049 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | ovl_peak_v | 1.18793e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.00784495 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.0076 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ovl_peak_v | 6.78277e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.00787253 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.00757055 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ovl_peak_v | 7.27768e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.00892473 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.00861211 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ovl_peak_v | 9.0625e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.00643092 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.00664452 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.00758414 ms | wakeup | at most 2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.00750046 ms | wakeup | at most 2 | met on the schematic |
+| fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+
+## recovery
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| recovery_s | 0.052132 | 0.058215 | 0.054013 | 0.057015 | 0.057223 | 0.054387 | 0.050371 | 0.15295 |
+| mean_shift_mv | 175.62 | 45.814 | 12.216 | 197.15 | 20.422 | 175.79 | -28.851 | 189.78 |
+| ovl_peak_v | 6.5163e-09 | 9.9574e-10 | 2.9846e-10 | 7.2649e-09 | 9.0238e-11 | 7.0489e-09 | 2.6166e-10 | 1.0877e-08 |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| ff_1v60_70c | recovery | recovery_s | 0.0521316 s | recovery | at most 3 | met on the schematic |
+| ff_1v60_70c | recovery | ovl_peak_v | 6.51626e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | recovery | recovery_s | 0.058215 s | recovery | at most 3 | met on the schematic |
+| ss_1v95_0c | recovery | ovl_peak_v | 9.95736e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | recovery | recovery_s | 0.0540133 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_0c | recovery | ovl_peak_v | 2.98462e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | recovery | recovery_s | 0.057015 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_70c | recovery | ovl_peak_v | 7.26488e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | recovery | recovery_s | 0.0572235 s | recovery | at most 3 | met on the schematic |
+| ss_low_rc | recovery | ovl_peak_v | 9.02381e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | recovery | recovery_s | 0.054387 s | recovery | at most 3 | met on the schematic |
+| ff_high_rc | recovery | ovl_peak_v | 7.04887e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | recovery | recovery_s | 0.0503714 s | recovery | at most 3 | met on the schematic |
+| sf_cold | recovery | ovl_peak_v | 2.61657e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | recovery | recovery_s | 0.152948 s | recovery | at most 3 | met on the schematic |
+| fs_hot | recovery | ovl_peak_v | 1.08769e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 
 ## power
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
-| analog_current | -8.9953e-06 | -9.0166e-06 | -9.0131e-06 | -8.9937e-06 | -9.002e-06 | -8.9995e-06 | -8.9816e-06 | -9.005e-06 |
-| digital_current | -1.0171e-09 | -4.3408e-10 | -5.0902e-10 | -7.4741e-10 | -3.5265e-10 | -2.4606e-09 | -2.7255e-10 | -2.1588e-09 |
-| analog_ua | 8.9953 | 9.0166 | 9.0131 | 8.9937 | 9.002 | 8.9995 | 8.9816 | 9.005 |
-| power_uw | 15.994 | 19.533 | 18.024 | 17.99 | 16.004 | 19.504 | 15.971 | 19.514 |
+| ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | not printed | 0.00062036 |
+| analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | not printed | -9.1593e-06 |
+| digital_current | -1.0459e-09 | -4.3951e-10 | -5.1205e-10 | -7.5201e-10 | -3.5317e-10 | -2.5158e-09 | not printed | -2.187e-09 |
+| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.147 | 9.1536 | not printed | 9.1593 |
+| power_uw | 16.235 | 19.818 | 18.288 | 18.262 | 16.236 | 19.804 | not printed | 19.815 |
+| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| Error: scale vector time | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| frequency or ?-sweep has no data. and 2 more; see build/crossings/sf_cold/channel.power/spec/power/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | power | power_uw | 15.9941 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ss_1v95_0c | power | power_uw | 19.5333 uW | power (stated at tt) | at most 22 | met on the schematic |
-| tt_1v80_0c | power | power_uw | 18.0244 uW | power (stated at tt) | at most 22 | met on the schematic |
-| tt_1v80_70c | power | power_uw | 17.99 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ss_low_rc | power | power_uw | 16.0037 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ff_high_rc | power | power_uw | 19.5038 uW | power (stated at tt) | at most 22 | met on the schematic |
-| sf_cold | power | power_uw | 15.971 uW | power (stated at tt) | at most 22 | met on the schematic |
-| fs_hot | power | power_uw | 19.514 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_1v60_70c | power | power_uw | 16.2355 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_1v95_0c | power | power_uw | 19.8178 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_0c | power | power_uw | 18.2881 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_70c | power | power_uw | 18.2622 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_low_rc | power | power_uw | 16.2358 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_high_rc | power | power_uw | 19.8044 uW | power (stated at tt) | at most 22 | met on the schematic |
+| fs_hot | power | power_uw | 19.8149 uW | power (stated at tt) | at most 22 | met on the schematic |
 
 ## powerdown
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_current | -2.2414e-11 | -2.7657e-12 | -1.3796e-12 | -2.1503e-11 | -2.7507e-13 | -2.7961e-11 | -4.7708e-13 | -2.1928e-11 |
-| ipd_na | 0.022414 | 0.0027657 | 0.0013796 | 0.021503 | 0.00027507 | 0.027961 | 0.00047708 | 0.021928 |
+| analog_current | -8.6722e-11 | -1.5447e-11 | -9.4099e-12 | -3.0398e-11 | -6.616e-12 | -9.6758e-11 | not printed | -2.6107e-10 |
+| ipd_na | 0.086722 | 0.015447 | 0.0094099 | 0.030398 | 0.006616 | 0.096758 | not printed | 0.26108 |
+| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| Error: scale vector time | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| frequency or ?-sweep has no data. and 1 more; see build/crossings/sf_cold/channel.powerdown/spec/powerdown/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | powerdown | ipd_na | 0.0224143 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.00276572 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00137963 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0215028 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00027507 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0279613 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | 0.000477077 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | ipd_na | 0.0219279 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | ipd_na | 0.0867224 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | ipd_na | 0.0154473 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.00940987 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0303977 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00661599 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0967585 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | ipd_na | 0.261075 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| branch_reference_us | 3.7877 | 4.1745 | 3.9449 | 4.056 | 3.6896 | 4.3248 | 3.978 | 4.126 |
-| branch_vbp_us | 3.7877 | 4.1745 | 3.9449 | 4.056 | 3.6896 | 4.3248 | 3.978 | 4.126 |
-| branch_vcp_us | 3.7877 | 4.1745 | 3.9449 | 4.056 | 3.6896 | 4.2918 | 3.978 | 4.0545 |
-| branch_follower_us | 7.3579 | 5.8976 | 5.8301 | 7.6233 | 5.9395 | 6.9249 | 6.1383 | 6.8549 |
-| branch_sink_reference_us | 5.1579 | 5.4976 | 5.2302 | 5.6233 | 5.3395 | 5.5249 | 5.1383 | 5.8549 |
-| branch_gate_loop_us | 51.758 | 76.098 | 67.502 | 63.423 | 80.101 | 51.925 | 70.938 | 80.455 |
-| branch_follower_inverting_us | 7.3579 | 7.2976 | 6.6302 | 7.6233 | 6.9395 | 7.3249 | 8.5383 | 7.0549 |
-| branch_gate_loop_inverting_us | 51.758 | 75.698 | 67.302 | 63.423 | 79.901 | 51.125 | 70.338 | 80.055 |
-| branch_tail_us | 3.7877 | 4.3388 | 4.0719 | 4.056 | 3.6896 | 4.3682 | 3.978 | 4.126 |
-| branch_load_us | 3.7877 | 4.3388 | 4.0719 | 4.056 | 3.6896 | 4.3682 | 3.978 | 4.126 |
-| settle_us | 51.758 | 76.098 | 67.502 | 63.423 | 80.101 | 51.925 | 70.938 | 80.455 |
+| branch_reference_us | 4.4457 | 4.8798 | 4.5507 | 4.7937 | 4.2716 | 5.2414 | 4.5391 | 4.8433 |
+| branch_mirror_us | 4.6912 | 5.102 | 4.8089 | 5.1203 | 4.4072 | 5.6164 | 4.7216 | 5.0642 |
+| branch_cascode_us | 5.0912 | 5.3684 | 5.0664 | 5.5203 | 4.6247 | 6.0164 | 5.057 | 5.6318 |
+| branch_sink_reference_us | 7.8912 | 7.6586 | 7.4532 | 8.5203 | 7.5679 | 8.0164 | 7.4278 | 8.4318 |
+| branch_gate_line_us | 122.49 | 132.86 | 118.59 | 145.92 | 134.97 | 121.42 | 118.03 | 173.43 |
+| branch_gate_line_inverting_us | 123.49 | 133.06 | 118.79 | 147.32 | 134.97 | 122.62 | 118.03 | 174.83 |
+| branch_tail_us | 8.6912 | 11.659 | 8.3857 | 8.3203 | 9.9679 | 8.2164 | 15.828 | 9.0318 |
+| settle_us | 123.49 | 133.06 | 118.79 | 147.32 | 134.97 | 122.62 | 118.03 | 174.83 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | startup | settle_us | 51.7579 us | startup | at most 200 | met on the schematic |
-| ss_1v95_0c | startup | settle_us | 76.0976 us | startup | at most 200 | met on the schematic |
-| tt_1v80_0c | startup | settle_us | 67.5017 us | startup | at most 200 | met on the schematic |
-| tt_1v80_70c | startup | settle_us | 63.4233 us | startup | at most 200 | met on the schematic |
-| ss_low_rc | startup | settle_us | 80.101 us | startup | at most 200 | met on the schematic |
-| ff_high_rc | startup | settle_us | 51.9249 us | startup | at most 200 | met on the schematic |
-| sf_cold | startup | settle_us | 70.9383 us | startup | at most 200 | met on the schematic |
-| fs_hot | startup | settle_us | 80.4549 us | startup | at most 200 | met on the schematic |
+| ff_1v60_70c | startup | settle_us | 123.491 us | startup | at most 200 | met on the schematic |
+| ss_1v95_0c | startup | settle_us | 133.059 us | startup | at most 200 | met on the schematic |
+| tt_1v80_0c | startup | settle_us | 118.786 us | startup | at most 200 | met on the schematic |
+| tt_1v80_70c | startup | settle_us | 147.32 us | startup | at most 200 | met on the schematic |
+| ss_low_rc | startup | settle_us | 134.968 us | startup | at most 200 | met on the schematic |
+| ff_high_rc | startup | settle_us | 122.616 us | startup | at most 200 | met on the schematic |
+| sf_cold | startup | settle_us | 118.028 us | startup | at most 200 | met on the schematic |
+| fs_hot | startup | settle_us | 174.832 us | startup | at most 200 | met on the schematic |
 
 ## stability
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| pm_amplify_deg | 93.992 | 95.326 | 94.994 | 94.337 | 94.63 | 94.632 | 94.956 | 94.35 |
-| pm_settle_deg | 51.208 | 65.368 | 60.699 | 57.08 | 53.846 | 64.701 | 58.944 | 57.592 |
+| pm_amplify_deg | 93.761 | 95.077 | 94.738 | 94.112 | 94.357 | 94.423 | 94.706 | 94.144 |
+| pm_settle_deg | 50.598 | 64.635 | 60.046 | 56.471 | 53.012 | 64.181 | 58.055 | 56.973 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | stability | pm_amplify_deg | 93.9916 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_1v60_70c | stability | pm_settle_deg | 51.2081 deg | stability_settle | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_amplify_deg | 95.3255 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_settle_deg | 65.3684 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_amplify_deg | 94.9941 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_settle_deg | 60.6986 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_amplify_deg | 94.337 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_settle_deg | 57.0799 deg | stability_settle | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_amplify_deg | 94.6303 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_settle_deg | 53.8456 deg | stability_settle | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_amplify_deg | 94.6324 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_settle_deg | 64.7009 deg | stability_settle | at least 45 | met on the schematic |
-| sf_cold | stability | pm_amplify_deg | 94.9559 deg | stability_amplify | at least 45 | met on the schematic |
-| sf_cold | stability | pm_settle_deg | 58.9444 deg | stability_settle | at least 45 | met on the schematic |
-| fs_hot | stability | pm_amplify_deg | 94.3499 deg | stability_amplify | at least 45 | met on the schematic |
-| fs_hot | stability | pm_settle_deg | 57.5916 deg | stability_settle | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_amplify_deg | 93.7609 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_settle_deg | 50.5984 deg | stability_settle | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_amplify_deg | 95.0774 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_settle_deg | 64.6345 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_amplify_deg | 94.7382 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_settle_deg | 60.0456 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_amplify_deg | 94.1125 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_settle_deg | 56.4713 deg | stability_settle | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_amplify_deg | 94.3574 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_settle_deg | 53.0123 deg | stability_settle | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_amplify_deg | 94.4231 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_settle_deg | 64.1813 deg | stability_settle | at least 45 | met on the schematic |
+| sf_cold | stability | pm_amplify_deg | 94.7057 deg | stability_amplify | at least 45 | met on the schematic |
+| sf_cold | stability | pm_settle_deg | 58.0549 deg | stability_settle | at least 45 | met on the schematic |
+| fs_hot | stability | pm_amplify_deg | 94.1442 deg | stability_amplify | at least 45 | met on the schematic |
+| fs_hot | stability | pm_settle_deg | 56.9726 deg | stability_settle | at least 45 | met on the schematic |
 
 ## ac
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| xp_offset_mv | 2.3471e-05 | 0.00012411 | 0.00010233 | 1.9678e-07 | 9.7698e-05 | 2.804e-05 | 1.7854e-05 | 3.4951e-06 |
-| xn_offset_mv | 0.33259 | 0.030825 | 0.027345 | 0.74811 | 0.040767 | 0.28507 | 0.013153 | 2.2195 |
-| gate_p_mv | 147.34 | 320.87 | 330.84 | 140.23 | 321.24 | 147.48 | 420.52 | 54.038 |
-| gate_n_mv | 147.14 | 320.89 | 330.87 | 139.8 | 321.27 | 147.31 | 420.54 | 52.788 |
-| gain_db | 39.981 | 39.992 | 39.992 | 39.987 | 39.987 | 39.987 | 39.981 | 39.981 |
-| f_low_hz | 0.28169 | 0.09123 | 0.20005 | 0.11095 | 0.12078 | 0.21808 | 0.52392 | 0.040563 |
-| f_high_hz | 7329.2 | 6553.6 | 7279.9 | 6601.6 | 8122.5 | 5897.4 | 7219.5 | 6564 |
+| xp_offset_mv | 2.2349e-05 | not printed | 9.2738e-05 | 6.1949e-05 | 0.00023388 | 6.2159e-05 | 7.305e-05 | 8.2761e-05 |
+| xn_offset_mv | 0.019161 | not printed | 0.052286 | 0.1788 | 0.085622 | 0.014747 | 0.027342 | 0.39219 |
+| out_offset_mv | 0.020864 | not printed | 0.098749 | 0.18728 | 0.13405 | 0.016117 | 0.080753 | 0.40039 |
+| gate_p_mv | 146.4 | not printed | 332.95 | 140.99 | 324.87 | 146.56 | 420.78 | 57.287 |
+| gate_n_mv | 146.39 | not printed | 333.01 | 140.89 | 324.94 | 146.55 | 420.82 | 57.066 |
+| gain_db | 39.979 | not printed | 39.989 | 39.985 | 39.985 | 39.985 | 39.979 | 39.975 |
+| f_low_hz | 0.26909 | not printed | 0.21928 | 0.11343 | 0.14299 | 0.2084 | 0.52945 | 0.045366 |
+| f_high_hz | 6973.5 | not printed | 6965.9 | 6322.1 | 7716.9 | 5675.8 | 6904.2 | 6285.5 |
+| the post of bench ac exited with 1: measure: /work/main/build/crossings/ss_1v95_0c/channel.ac/spec/ac/ss_cold_vdd_1.95_vddd_1.95/ac.dat: No such file or directory; see build/crossings/ss_1v95_0c/channel.ac/spec/ac/ss_cold_vdd_1.95_vddd_1.95/post.log | not printed |  | not printed | not printed | not printed | not printed | not printed | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | ac | gain_db | 39.9812 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_1v60_70c | ac | f_low_hz | 0.281693 Hz | band_low | at most 1 | met on the schematic |
-| ff_1v60_70c | ac | f_high_hz | 7329.19 Hz | band_high | at least 1000 | met on the schematic |
-| ff_1v60_70c | ac | xp_offset_mv | 2.34711e-05 mV | offset_xp | at most 50 | met on the schematic |
-| ff_1v60_70c | ac | xn_offset_mv | 0.332589 mV | offset_xn | at most 50 | met on the schematic |
-| ss_1v95_0c | ac | gain_db | 39.9924 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_1v95_0c | ac | f_low_hz | 0.0912299 Hz | band_low | at most 1 | met on the schematic |
-| ss_1v95_0c | ac | f_high_hz | 6553.64 Hz | band_high | at least 1000 | met on the schematic |
-| ss_1v95_0c | ac | xp_offset_mv | 0.000124109 mV | offset_xp | at most 50 | met on the schematic |
-| ss_1v95_0c | ac | xn_offset_mv | 0.0308251 mV | offset_xn | at most 50 | met on the schematic |
-| tt_1v80_0c | ac | gain_db | 39.9921 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_0c | ac | f_low_hz | 0.200053 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_0c | ac | f_high_hz | 7279.9 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_0c | ac | xp_offset_mv | 0.000102327 mV | offset_xp | at most 50 | met on the schematic |
-| tt_1v80_0c | ac | xn_offset_mv | 0.0273447 mV | offset_xn | at most 50 | met on the schematic |
-| tt_1v80_70c | ac | gain_db | 39.9867 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_70c | ac | f_low_hz | 0.11095 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_70c | ac | f_high_hz | 6601.59 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_70c | ac | xp_offset_mv | 1.96777e-07 mV | offset_xp | at most 50 | met on the schematic |
-| tt_1v80_70c | ac | xn_offset_mv | 0.748108 mV | offset_xn | at most 50 | met on the schematic |
-| ss_low_rc | ac | gain_db | 39.9868 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_low_rc | ac | f_low_hz | 0.120779 Hz | band_low | at most 1 | met on the schematic |
-| ss_low_rc | ac | f_high_hz | 8122.52 Hz | band_high | at least 1000 | met on the schematic |
-| ss_low_rc | ac | xp_offset_mv | 9.76976e-05 mV | offset_xp | at most 50 | met on the schematic |
-| ss_low_rc | ac | xn_offset_mv | 0.0407671 mV | offset_xn | at most 50 | met on the schematic |
-| ff_high_rc | ac | gain_db | 39.9868 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_high_rc | ac | f_low_hz | 0.218078 Hz | band_low | at most 1 | met on the schematic |
-| ff_high_rc | ac | f_high_hz | 5897.39 Hz | band_high | at least 1000 | met on the schematic |
-| ff_high_rc | ac | xp_offset_mv | 2.80396e-05 mV | offset_xp | at most 50 | met on the schematic |
-| ff_high_rc | ac | xn_offset_mv | 0.285069 mV | offset_xn | at most 50 | met on the schematic |
-| sf_cold | ac | gain_db | 39.9806 dB | gain | at least 39, at most 41 | met on the schematic |
-| sf_cold | ac | f_low_hz | 0.523922 Hz | band_low | at most 1 | met on the schematic |
-| sf_cold | ac | f_high_hz | 7219.52 Hz | band_high | at least 1000 | met on the schematic |
-| sf_cold | ac | xp_offset_mv | 1.78537e-05 mV | offset_xp | at most 50 | met on the schematic |
-| sf_cold | ac | xn_offset_mv | 0.0131533 mV | offset_xn | at most 50 | met on the schematic |
-| fs_hot | ac | gain_db | 39.9806 dB | gain | at least 39, at most 41 | met on the schematic |
-| fs_hot | ac | f_low_hz | 0.0405628 Hz | band_low | at most 1 | met on the schematic |
-| fs_hot | ac | f_high_hz | 6563.98 Hz | band_high | at least 1000 | met on the schematic |
-| fs_hot | ac | xp_offset_mv | 3.49506e-06 mV | offset_xp | at most 50 | met on the schematic |
-| fs_hot | ac | xn_offset_mv | 2.21946 mV | offset_xn | at most 50 | met on the schematic |
+| ff_1v60_70c | ac | gain_db | 39.9786 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_1v60_70c | ac | f_low_hz | 0.269087 Hz | band_low | at most 1 | met on the schematic |
+| ff_1v60_70c | ac | f_high_hz | 6973.49 Hz | band_high | at least 1000 | met on the schematic |
+| ff_1v60_70c | ac | xp_offset_mv | 2.2349e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | xn_offset_mv | 0.0191614 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | gain_db | 39.9895 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_0c | ac | f_low_hz | 0.219278 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_0c | ac | f_high_hz | 6965.87 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_0c | ac | xp_offset_mv | 9.27377e-05 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | xn_offset_mv | 0.0522861 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | gain_db | 39.985 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_70c | ac | f_low_hz | 0.113434 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_70c | ac | f_high_hz | 6322.13 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_70c | ac | xp_offset_mv | 6.19485e-05 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | xn_offset_mv | 0.178801 mV | offset_xn | at most 20 | met on the schematic |
+| ss_low_rc | ac | gain_db | 39.9849 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_low_rc | ac | f_low_hz | 0.142986 Hz | band_low | at most 1 | met on the schematic |
+| ss_low_rc | ac | f_high_hz | 7716.94 Hz | band_high | at least 1000 | met on the schematic |
+| ss_low_rc | ac | xp_offset_mv | 0.000233882 mV | offset_xp | at most 20 | met on the schematic |
+| ss_low_rc | ac | xn_offset_mv | 0.0856215 mV | offset_xn | at most 20 | met on the schematic |
+| ff_high_rc | ac | gain_db | 39.9851 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_high_rc | ac | f_low_hz | 0.208403 Hz | band_low | at most 1 | met on the schematic |
+| ff_high_rc | ac | f_high_hz | 5675.8 Hz | band_high | at least 1000 | met on the schematic |
+| ff_high_rc | ac | xp_offset_mv | 6.21592e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_high_rc | ac | xn_offset_mv | 0.0147466 mV | offset_xn | at most 20 | met on the schematic |
+| sf_cold | ac | gain_db | 39.9787 dB | gain | at least 39, at most 41 | met on the schematic |
+| sf_cold | ac | f_low_hz | 0.52945 Hz | band_low | at most 1 | met on the schematic |
+| sf_cold | ac | f_high_hz | 6904.23 Hz | band_high | at least 1000 | met on the schematic |
+| sf_cold | ac | xp_offset_mv | 7.30503e-05 mV | offset_xp | at most 20 | met on the schematic |
+| sf_cold | ac | xn_offset_mv | 0.0273415 mV | offset_xn | at most 20 | met on the schematic |
+| fs_hot | ac | gain_db | 39.9754 dB | gain | at least 39, at most 41 | met on the schematic |
+| fs_hot | ac | f_low_hz | 0.045366 Hz | band_low | at most 1 | met on the schematic |
+| fs_hot | ac | f_high_hz | 6285.49 Hz | band_high | at least 1000 | met on the schematic |
+| fs_hot | ac | xp_offset_mv | 8.27615e-05 mV | offset_xp | at most 20 | met on the schematic |
+| fs_hot | ac | xn_offset_mv | 0.392185 mV | offset_xn | at most 20 | met on the schematic |
 
 ## noise
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_uvrms | 3.5116 | 3.1999 | 3.2095 | 3.4811 | 3.2219 | 3.4743 | 3.203 | 3.4926 |
+| noise_uvrms | 3.5211 | 18.96 | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.51162 uVrms | noise | at most 6 | met on the schematic |
-| ff_1v60_70c | noise | noise_uvrms | 3.51162 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | 3.19992 uVrms | noise | at most 6 | met on the schematic |
-| ss_1v95_0c | noise | noise_uvrms | 3.19992 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_0c | noise | noise_uvrms | 3.20947 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_0c | noise | noise_uvrms | 3.20947 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_70c | noise | noise_uvrms | 3.48115 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_70c | noise | noise_uvrms | 3.48115 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ss_low_rc | noise | noise_uvrms | 3.2219 uVrms | noise | at most 6 | met on the schematic |
-| ss_low_rc | noise | noise_uvrms | 3.2219 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ff_high_rc | noise | noise_uvrms | 3.47425 uVrms | noise | at most 6 | met on the schematic |
-| ff_high_rc | noise | noise_uvrms | 3.47425 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| sf_cold | noise | noise_uvrms | 3.20296 uVrms | noise | at most 6 | met on the schematic |
-| sf_cold | noise | noise_uvrms | 3.20296 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| fs_hot | noise | noise_uvrms | 3.49262 uVrms | noise | at most 6 | met on the schematic |
-| fs_hot | noise | noise_uvrms | 3.49262 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise | at most 6 | met on the schematic |
+| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise | at most 6 | missed on the schematic |
+| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_70c | noise | noise_uvrms | 3.49097 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_70c | noise | noise_uvrms | 3.49097 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ss_low_rc | noise | noise_uvrms | 3.23424 uVrms | noise | at most 6 | met on the schematic |
+| ss_low_rc | noise | noise_uvrms | 3.23424 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise | at most 6 | met on the schematic |
+| ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| sf_cold | noise | noise_uvrms | 3.21218 uVrms | noise | at most 6 | met on the schematic |
+| sf_cold | noise | noise_uvrms | 3.21218 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise | at most 6 | met on the schematic |
+| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
 
 ## cmrr
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 94.241 | 146.53 | 115.32 | 107.24 | 103.14 | 96.054 | 98.487 | 78.045 |
+| cmrr_db | 114.4 | 115.07 | 124.69 | 111.24 | 96.249 | 115.57 | 94.43 | 91.219 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | cmrr | cmrr_db | 94.2407 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | 146.53 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_0c | cmrr | cmrr_db | 115.32 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_70c | cmrr | cmrr_db | 107.24 dB | cmrr | at least 80 | met on the schematic |
-| ss_low_rc | cmrr | cmrr_db | 103.142 dB | cmrr | at least 80 | met on the schematic |
-| ff_high_rc | cmrr | cmrr_db | 96.0539 dB | cmrr | at least 80 | met on the schematic |
-| sf_cold | cmrr | cmrr_db | 98.4873 dB | cmrr | at least 80 | met on the schematic |
-| fs_hot | cmrr | cmrr_db | 78.0447 dB | cmrr | at least 80 | missed on the schematic |
+| ff_1v60_70c | cmrr | cmrr_db | 114.402 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | 115.071 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_0c | cmrr | cmrr_db | 124.692 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_70c | cmrr | cmrr_db | 111.238 dB | cmrr | at least 80 | met on the schematic |
+| ss_low_rc | cmrr | cmrr_db | 96.2487 dB | cmrr | at least 80 | met on the schematic |
+| ff_high_rc | cmrr | cmrr_db | 115.571 dB | cmrr | at least 80 | met on the schematic |
+| sf_cold | cmrr | cmrr_db | 94.4296 dB | cmrr | at least 80 | met on the schematic |
+| fs_hot | cmrr | cmrr_db | 91.2194 dB | cmrr | at least 80 | met on the schematic |
+
+## detector
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| low_rise | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| high_rise | failed | failed | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_fall | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_fall | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| low_threshold_rise_v | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_threshold_fall_v | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_rise_v | failed | failed | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_threshold_fall_v | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_threshold_v | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_floor_v | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_v | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| high_margin_v | failed | failed | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
+| low_band_start | failed | failed | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
+| low_band_end | failed | failed | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
+| high_band_start | failed | failed | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
+| high_band_end | failed | failed | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
+| low_band_mv | failed | failed | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
+| high_band_mv | failed | failed | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
+| high_a_vds | failed | failed | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
+| high_a_vs | failed | failed | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
+| high_headroom_v | failed | failed | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
+| ovl_bottom_v | failed | failed | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_middle_v | failed | failed | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
+| ovl_top_v | failed | failed | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_return_v | failed | failed | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
+| sweep_min | failed | failed | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
+| bottom_avg | failed | failed | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
+| top_avg | failed | failed | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
+| sweep_peak_ua | failed | failed | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
+| overload_bottom_ua | failed | failed | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| tt_1v80_0c | detector | low_threshold_v | 0.1408468 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_0c | detector | low_floor_v | 0.1362173 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_0c | detector | high_threshold_v | 1.642751 V | detector_high_window | at least 1 | met on the schematic |
+| tt_1v80_0c | detector | high_margin_v | 0.1296 V | detector_high_floor | at least 0.06 | met on the schematic |
+| tt_1v80_0c | detector | supply_ua | 0.1410597 uA | detector_supply | at most 0.3 | met on the schematic |
+| tt_1v80_70c | detector | low_threshold_v | 0.1769861 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_70c | detector | low_floor_v | 0.1711745 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | high_threshold_v | 1.59975 V | detector_high_window | at least 1 | met on the schematic |
+| tt_1v80_70c | detector | high_margin_v | 0.16605 V | detector_high_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | supply_ua | 0.1452961 uA | detector_supply | at most 0.3 | met on the schematic |
+| ss_low_rc | detector | low_threshold_v | 0.1524004 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_low_rc | detector | low_floor_v | 0.1477754 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | high_threshold_v | 1.4292 V | detector_high_window | at least 1 | met on the schematic |
+| ss_low_rc | detector | high_margin_v | 0.144076 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | supply_ua | 0.136807 uA | detector_supply | at most 0.3 | met on the schematic |
+| ff_high_rc | detector | low_threshold_v | 0.1609588 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_high_rc | detector | low_floor_v | 0.1552736 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | high_threshold_v | 1.764262 V | detector_high_window | at least 1 | met on the schematic |
+| ff_high_rc | detector | high_margin_v | 0.151125 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | supply_ua | 0.1473039 uA | detector_supply | at most 0.3 | met on the schematic |
+| sf_cold | detector | low_threshold_v | 0.1227541 V | detector_low_window | at most 0.25 | met on the schematic |
+| sf_cold | detector | low_floor_v | 0.1190506 V | detector_low_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | high_threshold_v | 1.4653 V | detector_high_window | at least 1 | met on the schematic |
+| sf_cold | detector | high_margin_v | 0.108625 V | detector_high_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | supply_ua | 0.137409 uA | detector_supply | at most 0.3 | met on the schematic |
+| fs_hot | detector | low_threshold_v | 0.1940396 V | detector_low_window | at most 0.25 | met on the schematic |
+| fs_hot | detector | low_floor_v | 0.1866663 V | detector_low_floor | at least 0.06 | met on the schematic |
+| fs_hot | detector | high_threshold_v | 1.727334 V | detector_high_window | at least 1 | met on the schematic |
+| fs_hot | detector | high_margin_v | 0.186225 V | detector_high_floor | at least 0.06 | met on the schematic |
+| fs_hot | detector | supply_ua | 0.1473547 uA | detector_supply | at most 0.3 | met on the schematic |
 
 ## bias_dc
 
@@ -251,35 +386,14 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| itail_ua | 3.9653 | 3.9619 | 3.9629 | 3.9645 | 3.9621 | 3.9641 | 3.9626 | 3.9642 |
-| iload_ua | 2.9745 | 2.9718 | 2.9726 | 2.9738 | 2.9721 | 2.9734 | 2.9724 | 2.9735 |
-| iref_ua | 0.99165 | 0.99056 | 0.99096 | 0.99121 | 0.99121 | 0.99094 | 0.99124 | 0.99093 |
-| ivbp_ua | 0.99159 | 0.99061 | 0.99095 | 0.99128 | 0.9909 | 0.99108 | 0.99102 | 0.9911 |
-| ivcp_ua | 0.99939 | 1.0059 | 1.0026 | 1.0039 | 0.99249 | 1.0064 | 0.98364 | 1.0103 |
-| ivdda_ua | 2.055 | 2.0833 | 2.0777 | 2.0552 | 2.0692 | 2.0618 | 2.0514 | 2.067 |
-| v_vbp | 0.5615 | 0.78173 | 0.64369 | 0.74931 | 0.43174 | 0.91151 | 0.40278 | 0.94031 |
-| v_vcp | 0.33243 | 0.57833 | 0.44484 | 0.5171 | 0.22065 | 0.68915 | 0.1939 | 0.71541 |
-| v_vbn | 0.61956 | 0.68556 | 0.66921 | 0.63589 | 0.68601 | 0.61905 | 0.64131 | 0.66377 |
-| v_ibias | 0.83431 | 0.94377 | 0.90376 | 0.87924 | 0.87947 | 0.90567 | 0.87592 | 0.90704 |
-| marg_tail_casc | 0.14664 | 0.55448 | 0.40567 | 0.34666 | 0.20016 | 0.50005 | 0.20726 | 0.49317 |
-| marg_tail_mirr | 0.18664 | 0.15513 | 0.15528 | 0.18544 | 0.15863 | 0.18423 | 0.15288 | 0.18958 |
-| marg_load_casc | 0.39511 | 0.80326 | 0.65446 | 0.5953 | 0.44872 | 0.74889 | 0.4559 | 0.7419 |
-| marg_load_mirr | 0.18891 | 0.15672 | 0.15691 | 0.18729 | 0.16068 | 0.18579 | 0.15483 | 0.19126 |
-| marg_mp1c | 0.63246 | 0.82144 | 0.81007 | 0.64573 | 0.81514 | 0.63788 | 0.85129 | 0.60229 |
-| marg_mn0 | 0.10009 | 0.15051 | 0.13208 | 0.12245 | 0.097295 | 0.15916 | 0.1334 | 0.12099 |
-| marg_mn0c | 0.30823 | 0.3628 | 0.36596 | 0.30095 | 0.4166 | 0.24838 | 0.33673 | 0.33025 |
-| marg_mn1c | 0.25044 | 0.45859 | 0.34054 | 0.41391 | 0.16348 | 0.53964 | 0.099528 | 0.60577 |
-| marg_mn2 | 0.19171 | 0.46398 | 0.3311 | 0.37578 | 0.10599 | 0.5488 | 0.08028 | 0.57398 |
-| vds_tail_mirr | 0.31671 | 0.27025 | 0.26953 | 0.31648 | 0.27374 | 0.31429 | 0.2674 | 0.32031 |
-| vdsat_tail_mirr | 0.13006 | 0.11512 | 0.11425 | 0.13104 | 0.11511 | 0.13005 | 0.11452 | 0.13073 |
-| vds_mp1 | 0.32057 | 0.27195 | 0.27208 | 0.31866 | 0.2782 | 0.31518 | 0.27179 | 0.32108 |
-| vsg_pr_mv | 147.34 | 320.87 | 330.84 | 140.23 | 321.24 | 147.48 | 420.52 | 54.038 |
-| follower_na | 15.653 | 21.299 | 20.557 | 14.693 | 20.974 | 15.708 | 18.57 | 16.054 |
-| loop_pa | 45.19 | 54.997 | 60.602 | 37.389 | 54.646 | 45.383 | 76.759 | 31.339 |
-| marg_sink_mv | 349.06 | 175.53 | 165.56 | 356.17 | 175.16 | 348.92 | 75.882 | 442.36 |
-| tail_rout_mohm | 300.53 | 434.57 | 408.05 | 446.45 | 306.87 | 538.48 | 304.41 | 524.62 |
-| tail_vmax | 1.354 | 1.73 | 1.582 | 1.554 | 1.38 | 1.704 | 1.382 | 1.702 |
-| tail_headroom_v | 0.246 | 0.22 | 0.218 | 0.246 | 0.22 | 0.246 | 0.218 | 0.248 |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/ff_1v60_70c/blocks.bias_dc/spec/bias_dc/ff_hot_vdd_1.6/run.log |  | not printed | not printed | not printed | not printed | not printed | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/ss_1v95_0c/blocks.bias_dc/spec/bias_dc/ss_cold_vdd_1.95/run.log | not printed |  | not printed | not printed | not printed | not printed | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/tt_1v80_0c/blocks.bias_dc/spec/bias_dc/tt_temp_0.0/run.log | not printed | not printed |  | not printed | not printed | not printed | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/tt_1v80_70c/blocks.bias_dc/spec/bias_dc/tt_temp_70.0/run.log | not printed | not printed | not printed |  | not printed | not printed | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/ss_low_rc/blocks.bias_dc/spec/bias_dc/ss_low_rc/run.log | not printed | not printed | not printed | not printed |  | not printed | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/ff_high_rc/blocks.bias_dc/spec/bias_dc/ff_high_rc/run.log | not printed | not printed | not printed | not printed | not printed |  | not printed | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/sf_cold/blocks.bias_dc/spec/bias_dc/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| ngspice: Error: no such device or model name m.xdut.xgate_p.xms.msky130_fd_pr__nfet_01v8; see build/crossings/fs_hot/blocks.bias_dc/spec/bias_dc/fs_hot/run.log | not printed | not printed | not printed | not printed | not printed | not printed | not printed |  |
 
 ## bias_startup
 
@@ -287,24 +401,24 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| parked_ibank | 3.2352e-12 | 5.0614e-13 | 4.3729e-13 | 3.3824e-12 | 5.2617e-14 | 6.3716e-12 | 1.1702e-13 | 4.2587e-12 |
+| parked_ibank | 3.2359e-12 | 5.2123e-13 | 4.4934e-13 | 3.3865e-12 | 5.4297e-14 | 6.4192e-12 | 1.1877e-13 | 4.2835e-12 |
 | parked_vbp | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| parked_vcp | 3.7779e-09 | 2.1731e-11 | 5.9062e-12 | 3.8388e-09 | 1.8787e-12 | 3.1195e-09 | 1.1471e-12 | 3.7768e-09 |
-| parked_vbn | 7.0934e-18 | -2.8229e-18 | -5.7009e-16 | 7.4292e-18 | -8.2323e-18 | -3.7848e-18 | 5.8887e-18 | 2.2917e-18 |
-| ipd_bank_na | 0.0032352 | 0.00050614 | 0.00043729 | 0.0033824 | 5.2617e-05 | 0.0063716 | 0.00011702 | 0.0042587 |
-| final_tail_ua | 3.9653 | 3.9619 | 3.9629 | 3.9645 | 3.9621 | 3.9641 | 3.9626 | 3.9642 |
-| final_load_ua | 2.9745 | 2.9718 | 2.9726 | 2.9738 | 2.9721 | 2.9734 | 2.9724 | 2.9735 |
+| parked_vcp | 3.7781e-09 | 2.4476e-11 | 6.6355e-12 | 3.8406e-09 | 2.0341e-12 | 3.1249e-09 | 1.2086e-12 | 3.7879e-09 |
+| parked_vbn | 1.2672e-17 | -6.6299e-18 | -3.7303e-18 | -1.7463e-17 | -7.8187e-18 | -6.6987e-18 | -1.8442e-15 | 1.0557e-17 |
+| ipd_bank_na | 0.0032359 | 0.00052123 | 0.00044934 | 0.0033865 | 5.4297e-05 | 0.0064192 | 0.00011877 | 0.0042835 |
+| final_tail_ua | 3.9639 | 3.9605 | 3.961 | 3.9636 | 3.9593 | 3.9637 | 3.9595 | 3.9639 |
+| final_load_ua | 2.974 | 2.9717 | 2.9721 | 2.9737 | 2.9709 | 2.9736 | 2.9712 | 2.9738 |
 | final_reference_ua | 0.99165 | 0.99056 | 0.99096 | 0.99121 | 0.99121 | 0.99094 | 0.99124 | 0.99093 |
-| final_vbp_branch_ua | 0.99159 | 0.99061 | 0.99095 | 0.99128 | 0.9909 | 0.99108 | 0.99102 | 0.9911 |
-| final_vcp_branch_ua | 0.99939 | 1.0059 | 1.0026 | 1.0039 | 0.99249 | 1.0064 | 0.98364 | 1.0103 |
-| final_vcp_diode_ua | 0.99939 | 1.0059 | 1.0026 | 1.0039 | 0.99249 | 1.0064 | 0.98364 | 1.0103 |
-| settle_tail_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.6425 | 4.2714 | 3.8472 | 4.063 |
-| settle_load_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.6425 | 4.2714 | 3.8472 | 4.063 |
-| settle_reference_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.4425 | 4.2714 | 3.6472 | 3.863 |
-| settle_vbp_branch_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.4425 | 4.2714 | 3.6472 | 3.863 |
-| settle_vcp_branch_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.4425 | 4.0714 | 3.6472 | 3.863 |
-| settle_vcp_diode_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.4425 | 4.2714 | 3.6472 | 3.863 |
-| settle_us | 3.6449 | 4.0828 | 3.8333 | 3.9204 | 3.6425 | 4.2714 | 3.8472 | 4.063 |
+| final_vbp_branch_ua | 0.99159 | 0.99061 | 0.99094 | 0.99128 | 0.9909 | 0.99108 | 0.99102 | 0.9911 |
+| final_vcp_branch_ua | 1.0046 | 1.0102 | 1.0071 | 1.0079 | 1.0014 | 1.0102 | 0.99515 | 1.0141 |
+| final_vcp_diode_ua | 1.0046 | 1.0102 | 1.0071 | 1.0079 | 1.0014 | 1.0102 | 0.99515 | 1.0141 |
+| settle_tail_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
+| settle_load_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
+| settle_reference_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.6672 | 3.9848 |
+| settle_vbp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.6672 | 3.9848 |
+| settle_vcp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4106 | 4.071 | 3.6672 | 3.9848 |
+| settle_vcp_diode_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4106 | 4.271 | 3.6672 | 3.9848 |
+| settle_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
 
 ## feedback_dc
 
@@ -312,19 +426,19 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| offset_p_mv | 4.243e-05 | 0.00032746 | -0.00035886 | 5.1197e-05 | -0.00035259 | -4.0346e-06 | 6.2443e-05 | -0.00010844 |
-| offset_n_mv | -0.00019286 | 3.677e-05 | -5.3028e-06 | -0.00061159 | -0.0012202 | 4.5117e-05 | 7.0476e-05 | 0.0016983 |
-| leak_p_fa | 8.206e-05 | 1.6574e-07 | 1.8163e-07 | 9.8866e-05 | 1.7846e-07 | 7.6214e-06 | 3.1605e-08 | 0.00020863 |
-| leak_n_fa | 8.2059e-05 | 1.6574e-07 | 1.8163e-07 | 9.8865e-05 | 1.7846e-07 | 7.6214e-06 | 3.1605e-08 | 0.00020862 |
-| vsg_p_mv | 147.45 | 320.93 | 330.91 | 140.33 | 321.31 | 147.59 | 420.61 | 54.139 |
-| vsg_n_mv | 147.58 | 320.93 | 330.91 | 140.33 | 321.31 | 147.59 | 420.61 | 54.138 |
+| offset_p_mv | -9.511e-05 | 0.00054659 | -9.829e-06 | 5.3468e-05 | -0.00035504 | -4.4076e-05 | 9.4979e-05 | 3.6426e-05 |
+| offset_n_mv | 0.0013922 | -0.00048595 | -0.00035462 | 0.00052073 | 0.0006502 | 0.00021533 | 4.572e-05 | -0.0034475 |
+| leak_p_fa | 0.00018287 | 2.7665e-07 | 4.9748e-09 | 0.00010324 | 1.7969e-07 | 8.4748e-05 | 4.8072e-08 | 7.0413e-05 |
+| leak_n_fa | 0.00018286 | 2.7665e-07 | 4.9749e-09 | 0.00010324 | 1.7969e-07 | 8.4747e-05 | 4.8072e-08 | 7.0407e-05 |
+| vsg_p_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.669 |
+| vsg_n_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.671 |
 | cin_ff | 17463 | 22726 | 20000 | 20000 | 17463 | 22726 | 20000 | 20000 |
 | cf_ff | 174.63 | 227.26 | 200 | 200 | 174.63 | 227.26 | 200 | 200 |
 | ratio | 100 | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| f_low_hz | 0.28399 | 0.091809 | 0.20114 | 0.10975 | 0.12167 | 0.21876 | 0.52783 | 0.037943 |
-| gmid | 39.996 | 40.002 | 40.003 | 39.998 | 40.003 | 39.998 | 39.997 | 39.998 |
-| r_tohm | 3.2185 | 7.6669 | 3.9698 | 7.2811 | 7.5314 | 3.2143 | 1.5135 | 21.087 |
-| f_low_calc_hz | 0.28317 | 0.091345 | 0.20046 | 0.10929 | 0.12101 | 0.21788 | 0.52579 | 0.037738 |
+| f_low_hz | 0.26368 | 0.092896 | 0.20354 | 0.10335 | 0.12299 | 0.2039 | 0.53426 | 0.036964 |
+| gmid | 39.998 | 40.002 | 40.002 | 39.999 | 40.004 | 39.999 | 39.996 | 39.998 |
+| r_tohm | 3.4737 | 7.5811 | 3.9265 | 7.737 | 7.4472 | 3.4485 | 1.4952 | 21.639 |
+| f_low_calc_hz | 0.26236 | 0.092378 | 0.20267 | 0.10285 | 0.12238 | 0.20308 | 0.53222 | 0.036776 |
 
 ## switch_driver_check
 
@@ -352,28 +466,28 @@ This block bench has no row, so its figures get no verdict.
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
 | idd_ua | 6.9989 | 6.9989 | 6.9985 | 6.9994 | 6.9964 | 7.0001 | 6.994 | 7.0003 |
-| tail_ua | 3.999 | 3.9985 | 3.9984 | 3.9992 | 3.9967 | 3.9997 | 3.9944 | 3.9999 |
+| tail_ua | 3.999 | 3.9985 | 3.9984 | 3.9992 | 3.9967 | 3.9997 | 3.9943 | 3.9999 |
 | stage2_ua | 2.9999 | 3.0003 | 3.0001 | 3.0002 | 2.9997 | 3.0004 | 2.9996 | 3.0005 |
-| cp_pf | 0.94985 | 0.84362 | 0.87058 | 0.90924 | 0.92468 | 0.87888 | 0.92976 | 0.88101 |
-| vout_offset_mv | -0.032486 | 0.014087 | 0.022227 | -0.03565 | 0.018241 | -0.027933 | 0.023936 | -0.042085 |
-| headroom_mv | 284.14 | 351.61 | 297.13 | 380.17 | 59.055 | 578.49 | 13.49 | 627.3 |
-| tail_mirror_margin_mv | 164.21 | 135.87 | 135.79 | 164.32 | 131.53 | 166.51 | 122.14 | 171.33 |
-| tail_cascode_margin_mv | 219.93 | 315.75 | 261.35 | 315.85 | 27.53 | 511.98 | -8.649 | 555.97 |
-| pair_margin_mv | 144.89 | 159.21 | 150.25 | 163.28 | 99.725 | 201.47 | 94.921 | 200.27 |
-| cascode_margin_mv | 159.08 | 426.08 | 356.48 | 228.43 | 426.11 | 159.07 | 522.64 | 59.346 |
-| load_margin_mv | 419.16 | 521.37 | 505.86 | 434.61 | 521.38 | 419.16 | 478.32 | 461.94 |
-| gain_margin_mv | 514.26 | 530.53 | 530.78 | 513.98 | 530.54 | 514.26 | 530.81 | 513.96 |
-| dc_gain_db | 96.345 | 97.831 | 97.315 | 97.58 | 95.615 | 97.645 | 95.464 | 95.952 |
-| gbw_hz | 5.54e+05 | 5.7392e+05 | 5.9886e+05 | 5.2334e+05 | 6.2802e+05 | 4.9795e+05 | 5.9437e+05 | 5.2088e+05 |
-| f_beta_hz | 7079.1 | 6369.9 | 7080.8 | 6364 | 7924.7 | 5670.6 | 7019.6 | 6314.4 |
-| ph_beta | -90.619 | -90.261 | -90.393 | -90.481 | -90.547 | -90.321 | -90.365 | -90.46 |
-| f_unity_b_hz | 4.9191e+05 | 5.1063e+05 | 5.3649e+05 | 4.6256e+05 | 5.6581e+05 | 4.3727e+05 | 5.3258e+05 | 4.6019e+05 |
-| ph_unity_b | -124.57 | -106.89 | -113.44 | -118.23 | -121.3 | -110.87 | -113.25 | -118.31 |
-| pm_amplify_deg | 89.381 | 89.739 | 89.607 | 89.519 | 89.453 | 89.679 | 89.635 | 89.54 |
-| pm_settle_deg | 55.434 | 73.106 | 66.557 | 61.771 | 58.705 | 69.133 | 66.746 | 61.691 |
-| closed_loop_edge_hz | 7079.1 | 6369.9 | 7080.8 | 6364 | 7924.7 | 5670.6 | 7019.6 | 6314.4 |
-| gain_out_low_db | 93.221 | 95.356 | 94.849 | 94.455 | 93.137 | 94.525 | 92.998 | 92.755 |
-| gain_out_high_db | 93.066 | 99.08 | 98.546 | 98.96 | 94.461 | 99.077 | 94.534 | 97.496 |
+| cp_pf | 0.94991 | 0.84365 | 0.87062 | 0.90929 | 0.92474 | 0.87893 | 0.92981 | 0.88108 |
+| vout_offset_mv | -0.0028553 | 0.036223 | 0.045268 | -0.0095912 | 0.046848 | -0.0024701 | 0.052004 | -0.0094334 |
+| headroom_mv | 284.12 | 351.6 | 297.12 | 380.16 | 59.038 | 578.48 | 13.471 | 627.28 |
+| tail_mirror_margin_mv | 164.21 | 135.87 | 135.79 | 164.32 | 131.52 | 166.51 | 122.14 | 171.33 |
+| tail_cascode_margin_mv | 219.91 | 315.73 | 261.33 | 315.84 | 27.513 | 511.97 | -8.6641 | 555.95 |
+| pair_margin_mv | 144.9 | 159.21 | 150.25 | 163.28 | 99.725 | 201.48 | 94.921 | 200.28 |
+| cascode_margin_mv | 159.12 | 426.11 | 356.5 | 228.46 | 426.14 | 159.11 | 522.68 | 59.384 |
+| load_margin_mv | 430.63 | 531.34 | 515.68 | 446.23 | 531.35 | 430.62 | 487.98 | 473.72 |
+| gain_margin_mv | 508.4 | 525.64 | 525.95 | 508.05 | 525.66 | 508.39 | 525.99 | 508.03 |
+| dc_gain_db | 96.356 | 97.941 | 97.417 | 97.674 | 95.691 | 97.704 | 95.55 | 95.613 |
+| gbw_hz | 5.5218e+05 | 5.6957e+05 | 5.9545e+05 | 5.2101e+05 | 6.2545e+05 | 4.9522e+05 | 5.9102e+05 | 5.185e+05 |
+| f_beta_hz | 7080.1 | 6371 | 7082 | 6365.2 | 7925.7 | 5671.6 | 7020.4 | 6313.8 |
+| ph_beta | -90.635 | -90.279 | -90.411 | -90.498 | -90.566 | -90.337 | -90.383 | -90.472 |
+| f_unity_b_hz | 4.8922e+05 | 5.0562e+05 | 5.3229e+05 | 4.5943e+05 | 5.6195e+05 | 4.3394e+05 | 5.2843e+05 | 4.57e+05 |
+| ph_unity_b | -125.48 | -108.01 | -114.52 | -119.19 | -122.36 | -111.82 | -114.32 | -119.28 |
+| pm_amplify_deg | 89.365 | 89.721 | 89.589 | 89.502 | 89.434 | 89.663 | 89.617 | 89.528 |
+| pm_settle_deg | 54.524 | 71.99 | 65.485 | 60.813 | 57.636 | 68.18 | 65.683 | 60.723 |
+| closed_loop_edge_hz | 7080.1 | 6371 | 7082 | 6365.2 | 7925.7 | 5671.6 | 7020.4 | 6313.8 |
+| gain_out_low_db | 92.961 | 95.267 | 94.755 | 94.277 | 93.015 | 94.314 | 92.888 | 92.132 |
+| gain_out_high_db | 92.96 | 99.24 | 98.697 | 99.128 | 94.468 | 99.214 | 94.56 | 97.257 |
 
 ## ota_noise
 
@@ -381,10 +495,10 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_uvrms | 2.834 | 2.6547 | 2.6468 | 2.8277 | 2.6295 | 2.8415 | 2.6325 | 2.8417 |
-| thermal_uvrms | 1.1572 | 0.936 | 0.94623 | 1.1405 | 0.94338 | 1.1482 | 0.94098 | 1.1539 |
-| flicker_uvrms | 2.587 | 2.4842 | 2.4718 | 2.5875 | 2.4545 | 2.5991 | 2.4586 | 2.5969 |
-| density_1hz_nv | 1022.3 | 965.57 | 966.97 | 1014.6 | 968.95 | 1016.4 | 968.38 | 1020.4 |
+| noise_uvrms | 2.834 | 2.6549 | 2.6469 | 2.8279 | 2.6296 | 2.8416 | 2.6326 | 2.8412 |
+| thermal_uvrms | 1.1577 | 0.93661 | 0.9467 | 1.141 | 0.94371 | 1.149 | 0.94144 | 1.1546 |
+| flicker_uvrms | 2.5868 | 2.4841 | 2.4718 | 2.5875 | 2.4544 | 2.5989 | 2.4585 | 2.5961 |
+| density_1hz_nv | 1022.3 | 965.55 | 966.96 | 1014.6 | 968.93 | 1016.4 | 968.36 | 1020.4 |
 
 ## ota_cmrr
 
@@ -392,12 +506,12 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| stage1_v | 0.55256 | 0.63045 | 0.61492 | 0.56816 | 0.63044 | 0.55257 | 0.58753 | 0.59552 |
-| mirror_v | 0.56511 | 0.6241 | 0.60543 | 0.58403 | 0.62406 | 0.56513 | 0.57926 | 0.61057 |
-| tail_v | 0.99902 | 1.3071 | 1.2131 | 1.1014 | 1.2479 | 1.0554 | 1.2923 | 1.0051 |
-| out_offset_mv | -0.032486 | 0.014087 | 0.022227 | -0.03565 | 0.018241 | -0.027933 | 0.023936 | -0.042085 |
-| dm_gain_db | 84.32 | 83.516 | 84.376 | 83.499 | 85.169 | 82.534 | 84.187 | 83.362 |
-| cmrr_db | 90.876 | 124.93 | 122.25 | 100.62 | 98.438 | 92.346 | 93.059 | 74.339 |
+| stage1_v | 0.564 | 0.6404 | 0.62472 | 0.57975 | 0.64039 | 0.564 | 0.59717 | 0.60728 |
+| mirror_v | 0.56509 | 0.62409 | 0.60541 | 0.58401 | 0.62405 | 0.56511 | 0.57925 | 0.61056 |
+| tail_v | 0.99904 | 1.3071 | 1.2131 | 1.1014 | 1.2479 | 1.0554 | 1.2924 | 1.0051 |
+| out_offset_mv | -0.0028553 | 0.036231 | 0.045268 | -0.0095911 | 0.046848 | -0.0024701 | 0.052004 | -0.0094334 |
+| dm_gain_db | 84.322 | 83.521 | 84.383 | 83.504 | 85.177 | 82.537 | 84.195 | 83.342 |
+| cmrr_db | 110.47 | 119.06 | 118.51 | 110.77 | 90.909 | 112.17 | 87.508 | 86.557 |
 
 ## ota_powerdown
 
@@ -405,8 +519,45 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| idda_avg | -1.4256e-11 | -1.5433e-14 | -6.1448e-15 | -1.4257e-11 | -4.2736e-15 | -1.4274e-11 | -4.7009e-15 | -1.4283e-11 |
+| idda_avg | -1.4256e-11 | -1.5439e-14 | -6.1406e-15 | -1.4257e-11 | -4.2662e-15 | -1.4274e-11 | -4.7011e-15 | -1.4283e-11 |
 | vout_avg | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| ipd_na | 0.014256 | 1.5433e-05 | 6.1448e-06 | 0.014257 | 4.2736e-06 | 0.014274 | 4.7009e-06 | 0.014283 |
+| ipd_na | 0.014256 | 1.5439e-05 | 6.1406e-06 | 0.014257 | 4.2662e-06 | 0.014274 | 4.7011e-06 | 0.014283 |
 | vout_park_mv | -0.0002 | 0 | 0 | -0.0001 | 0 | -0.0001 | 0 | 0 |
-| vstage1_park_mv | 1.0177e-05 | 1.6793e-09 | 1.6481e-09 | 9.7099e-06 | 1.9978e-09 | 8.3768e-06 | 1.8835e-09 | 9.3637e-06 |
+| vstage1_park_mv | 1.0177e-05 | 1.6777e-09 | 1.647e-09 | 9.7099e-06 | 2.0339e-09 | 8.3769e-06 | 1.9025e-09 | 9.3637e-06 |
+
+## overload_detector_check
+
+This block bench has no row, so its figures get no verdict.
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| low_rise | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| high_rise | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_fall | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_fall | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| low_threshold_rise_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_threshold_fall_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_rise_v | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_threshold_fall_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_threshold_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_floor_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| high_margin_v | 0.15357 | 0.14138 | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
+| low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
+| low_band_end | 0.16281 | 0.1543 | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
+| high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
+| high_band_end | 1.4469 | 1.8092 | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
+| low_band_mv | 2.5877 | 3.4929 | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
+| high_band_mv | 2.329 | 2.58 | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
+| high_a_vds | 1.3783 | 1.3965 | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
+| high_a_vs | 0.92516 | 1.1221 | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
+| high_headroom_v | 0.45311 | 0.27441 | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
+| ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_middle_v | -5.8561e-09 | 4.1814e-09 | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
+| ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_return_v | -0.00010648 | 1.6642e-05 | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
+| sweep_min | -1.1943e-06 | -1.6145e-06 | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
+| bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
+| top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
+| sweep_peak_ua | 1.1943 | 1.6145 | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
+| overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
