@@ -29,6 +29,8 @@ module sequencer #(
     logic                  released;
     logic                  overloaded;
     logic                  restore;
+    logic                  fs_state;
+    logic                  ready_state;
 
     assign released   = release_sync[1];
     assign overloaded = overload_sync[1];
@@ -45,7 +47,7 @@ module sequencer #(
     end
 
     // Consecutive overload cycles, counted only while FS is low
-    assign over_next = (overloaded && !fs) ? over + 1'b1 : '0;
+    assign over_next = (overloaded && !fs_state) ? over + 1'b1 : '0;
     assign restore   = released && over_next == OVER_WIDTH'(RESTORE_CYCLES);
 
     always_ff @(posedge clk or posedge pd) begin
@@ -62,15 +64,20 @@ module sequencer #(
         else if (released) count <= count_next;
     end
 
-    // Registered outputs, forced at once by PD
+    // Registered outputs
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            fs    <= 1'b1;
-            ready <= 1'b0;
+            fs_state    <= 1'b1;
+            ready_state <= 1'b0;
         end else begin
-            fs    <= !(released && count_next >= WIDTH'(HOLD_CYCLES));
-            ready <= released && count_next >= WIDTH'(DONE_COUNT) && !overloaded;
+            fs_state    <= !(released && count_next >= WIDTH'(HOLD_CYCLES));
+            ready_state <= released && count_next >= WIDTH'(DONE_COUNT) && !overloaded;
         end
     end
+
+    // PD also forces both outputs directly, so that they hold while PD is
+    // high even before the first edge of PD or CLK has reset the registers.
+    assign fs    = fs_state | pd;
+    assign ready = ready_state & !pd;
 
 endmodule

@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit 81b234c. The 160 runs took 10.0 minutes of wall time, 4 at once.
+This page was written on 2026-12-25 from commit 3cacf50 with uncommitted changes. The 160 runs took 11.1 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -25,12 +25,22 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | detector | none | | | | failed (exit 2): SIGNOFF ERROR: the deck of bench detector never uses {vddd}, which this row or its corners set |
-| ss_1v95_0c | detector | none | | | | failed (exit 2): SIGNOFF ERROR: the deck of bench detector never uses {vddd}, which this row or its corners set |
+| sf_cold | overload | positive_recovery_s | none s | overload_positive | at most 3 | not measured |
+| sf_cold | overload | negative_recovery_s | none s | overload_negative | at most 3 | not measured |
+| sf_cold | wakeup | wakeup_ms | none ms | wakeup | at most 2 | not measured |
+| sf_cold | wakeup | ovl_peak_v | none V | quiet_wakeup | at least -0.1, at most 0.2 | not measured |
+| sf_cold | power | power_uw | none uW | power (stated at tt) | at most 22 | not measured |
+| sf_cold | powerdown | ipd_na | none nA | powerdown (stated at ff_hot) | at most 150 | not measured |
+| ss_1v95_0c | ac | gain_db | none dB | gain | at least 39, at most 41 | not measured |
+| ss_1v95_0c | ac | f_low_hz | none Hz | band_low | at most 1 | not measured |
+| ss_1v95_0c | ac | f_high_hz | none Hz | band_high | at least 1000 | not measured |
+| ss_1v95_0c | ac | xp_offset_mv | none mV | offset_xp | at most 20 | not measured |
+| ss_1v95_0c | ac | xn_offset_mv | none mV | offset_xn | at most 20 | not measured |
 | ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise | at most 6 | missed on the schematic |
-| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise | at most 6 | not measured |
+| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise_stretch | at most 3.5 | not measured (stretch) |
 | fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | cmrr | cmrr_db | none dB | cmrr | at least 80 | not measured |
 
 ## overload
 
@@ -57,6 +67,8 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ss_low_rc | overload | negative_recovery_s | 0.00200953 s | overload_negative | at most 3 | met on the schematic |
 | ff_high_rc | overload | positive_recovery_s | 0.00200369 s | overload_positive | at most 3 | met on the schematic |
 | ff_high_rc | overload | negative_recovery_s | 0.00200857 s | overload_negative | at most 3 | met on the schematic |
+| sf_cold | overload | positive_recovery_s | none s | overload_positive | at most 3 | not measured |
+| sf_cold | overload | negative_recovery_s | none s | overload_negative | at most 3 | not measured |
 | fs_hot | overload | positive_recovery_s | 0.00200348 s | overload_positive | at most 3 | met on the schematic |
 | fs_hot | overload | negative_recovery_s | 0.00200819 s | overload_negative | at most 3 | met on the schematic |
 
@@ -77,25 +89,20 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | wakeup | wakeup_ms | 0.00713164 ms | wakeup | at most 2 | met on the schematic |
-| ff_1v60_70c | wakeup | wakeup_ms | 0.0071064 ms | wakeup | at most 2 | met on the schematic |
 | ff_1v60_70c | wakeup | ovl_peak_v | 6.54072e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 | ss_1v95_0c | wakeup | wakeup_ms | 0.00853422 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00834049 ms | wakeup | at most 2 | met on the schematic |
 | ss_1v95_0c | wakeup | ovl_peak_v | 1.18793e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 | tt_1v80_0c | wakeup | wakeup_ms | 0.00784495 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.0076 ms | wakeup | at most 2 | met on the schematic |
 | tt_1v80_0c | wakeup | ovl_peak_v | 6.78277e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 | tt_1v80_70c | wakeup | wakeup_ms | 0.00787253 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00757055 ms | wakeup | at most 2 | met on the schematic |
 | tt_1v80_70c | wakeup | ovl_peak_v | 7.27768e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 | ss_low_rc | wakeup | wakeup_ms | 0.00892473 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00861211 ms | wakeup | at most 2 | met on the schematic |
 | ss_low_rc | wakeup | ovl_peak_v | 9.0625e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 | ff_high_rc | wakeup | wakeup_ms | 0.00643092 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00664452 ms | wakeup | at most 2 | met on the schematic |
 | ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | wakeup | wakeup_ms | none ms | wakeup | at most 2 | not measured |
+| sf_cold | wakeup | ovl_peak_v | none V | quiet_wakeup | at least -0.1, at most 0.2 | not measured |
 | fs_hot | wakeup | wakeup_ms | 0.00758414 ms | wakeup | at most 2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00750046 ms | wakeup | at most 2 | met on the schematic |
 | fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 
 ## recovery
@@ -146,6 +153,7 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | tt_1v80_70c | power | power_uw | 18.2622 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ss_low_rc | power | power_uw | 16.2358 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ff_high_rc | power | power_uw | 19.8044 uW | power (stated at tt) | at most 22 | met on the schematic |
+| sf_cold | power | power_uw | none uW | power (stated at tt) | at most 22 | not measured |
 | fs_hot | power | power_uw | 19.8149 uW | power (stated at tt) | at most 22 | met on the schematic |
 
 ## powerdown
@@ -166,6 +174,7 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | tt_1v80_70c | powerdown | ipd_na | 0.0303977 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | ss_low_rc | powerdown | ipd_na | 0.00661599 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | ff_high_rc | powerdown | ipd_na | 0.0967585 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | none nA | powerdown (stated at ff_hot) | at most 150 | not measured |
 | fs_hot | powerdown | ipd_na | 0.261075 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
@@ -239,6 +248,11 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ff_1v60_70c | ac | f_high_hz | 6973.49 Hz | band_high | at least 1000 | met on the schematic |
 | ff_1v60_70c | ac | xp_offset_mv | 2.2349e-05 mV | offset_xp | at most 20 | met on the schematic |
 | ff_1v60_70c | ac | xn_offset_mv | 0.0191614 mV | offset_xn | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | gain_db | none dB | gain | at least 39, at most 41 | not measured |
+| ss_1v95_0c | ac | f_low_hz | none Hz | band_low | at most 1 | not measured |
+| ss_1v95_0c | ac | f_high_hz | none Hz | band_high | at least 1000 | not measured |
+| ss_1v95_0c | ac | xp_offset_mv | none mV | offset_xp | at most 20 | not measured |
+| ss_1v95_0c | ac | xn_offset_mv | none mV | offset_xn | at most 20 | not measured |
 | tt_1v80_0c | ac | gain_db | 39.9895 dB | gain | at least 39, at most 41 | met on the schematic |
 | tt_1v80_0c | ac | f_low_hz | 0.219278 Hz | band_low | at most 1 | met on the schematic |
 | tt_1v80_0c | ac | f_high_hz | 6965.87 Hz | band_high | at least 1000 | met on the schematic |
@@ -274,14 +288,15 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_uvrms | 3.5211 | 18.96 | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
+| noise_uvrms | 3.5211 | not printed | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
+| no line 'name | not printed | number' was printed | not printed | not printed | not printed | not printed | not printed | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise | at most 6 | met on the schematic |
 | ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise | at most 6 | missed on the schematic |
-| ss_1v95_0c | noise | noise_uvrms | 18.9604 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise | at most 6 | not measured |
+| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise_stretch | at most 3.5 | not measured (stretch) |
 | tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise | at most 6 | met on the schematic |
 | tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | tt_1v80_70c | noise | noise_uvrms | 3.49097 uVrms | noise | at most 6 | met on the schematic |
@@ -299,12 +314,13 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 114.4 | 115.07 | 124.69 | 111.24 | 96.249 | 115.57 | 94.43 | 91.219 |
+| cmrr_db | 114.4 | not printed | 124.69 | 111.24 | 96.249 | 115.57 | 94.43 | 91.219 |
+| no line 'name | not printed | number' was printed | not printed | not printed | not printed | not printed | not printed | not printed |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | cmrr | cmrr_db | 114.402 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | 115.071 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | none dB | cmrr | at least 80 | not measured |
 | tt_1v80_0c | cmrr | cmrr_db | 124.692 dB | cmrr | at least 80 | met on the schematic |
 | tt_1v80_70c | cmrr | cmrr_db | 111.238 dB | cmrr | at least 80 | met on the schematic |
 | ss_low_rc | cmrr | cmrr_db | 96.2487 dB | cmrr | at least 80 | met on the schematic |
@@ -316,39 +332,49 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| low_rise | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| high_rise | failed | failed | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_fall | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_fall | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| low_threshold_rise_v | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_threshold_fall_v | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_rise_v | failed | failed | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_threshold_fall_v | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_threshold_v | failed | failed | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_floor_v | failed | failed | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_v | failed | failed | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| high_margin_v | failed | failed | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
-| low_band_start | failed | failed | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
-| low_band_end | failed | failed | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
-| high_band_start | failed | failed | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
-| high_band_end | failed | failed | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
-| low_band_mv | failed | failed | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
-| high_band_mv | failed | failed | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
-| high_a_vds | failed | failed | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
-| high_a_vs | failed | failed | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
-| high_headroom_v | failed | failed | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
-| ovl_bottom_v | failed | failed | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_middle_v | failed | failed | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
-| ovl_top_v | failed | failed | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_return_v | failed | failed | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
-| sweep_min | failed | failed | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
-| bottom_avg | failed | failed | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
-| top_avg | failed | failed | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
-| sweep_peak_ua | failed | failed | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
-| overload_bottom_ua | failed | failed | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
+| low_rise | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| high_rise | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_fall | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_fall | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| low_threshold_rise_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_threshold_fall_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_rise_v | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
+| high_threshold_fall_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| low_threshold_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
+| low_floor_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
+| high_threshold_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
+| high_margin_v | 0.15357 | 0.14138 | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
+| low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
+| low_band_end | 0.16281 | 0.1543 | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
+| high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
+| high_band_end | 1.4469 | 1.8092 | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
+| low_band_mv | 2.5877 | 3.4929 | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
+| high_band_mv | 2.329 | 2.58 | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
+| high_a_vds | 1.3783 | 1.3965 | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
+| high_a_vs | 0.92516 | 1.1221 | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
+| high_headroom_v | 0.45311 | 0.27441 | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
+| ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_middle_v | -5.8561e-09 | 4.1814e-09 | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
+| ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
+| ovl_return_v | -0.00010648 | 1.6642e-05 | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
+| sweep_min | -1.1943e-06 | -1.6145e-06 | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
+| bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
+| top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
+| sweep_peak_ua | 1.1943 | 1.6145 | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
+| overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
+| ff_1v60_70c | detector | low_threshold_v | 0.1607959 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_1v60_70c | detector | low_floor_v | 0.1561398 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | high_threshold_v | 1.414 V | detector_high_window | at least 1 | met on the schematic |
+| ff_1v60_70c | detector | high_margin_v | 0.153575 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | supply_ua | 0.1443136 uA | detector_supply | at most 0.3 | met on the schematic |
+| ss_1v95_0c | detector | low_threshold_v | 0.1516039 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_1v95_0c | detector | low_floor_v | 0.1457535 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | high_threshold_v | 1.779999 V | detector_high_window | at least 1 | met on the schematic |
+| ss_1v95_0c | detector | high_margin_v | 0.141375 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | supply_ua | 0.1402891 uA | detector_supply | at most 0.3 | met on the schematic |
 | tt_1v80_0c | detector | low_threshold_v | 0.1408468 V | detector_low_window | at most 0.25 | met on the schematic |
 | tt_1v80_0c | detector | low_floor_v | 0.1362173 V | detector_low_floor | at least 0.06 | met on the schematic |
 | tt_1v80_0c | detector | high_threshold_v | 1.642751 V | detector_high_window | at least 1 | met on the schematic |
