@@ -162,7 +162,7 @@ from their schematics.
      - serious
      - Overload restore. A window detector on OUT
        (``cells/overload_detector.spice``) raises OVL below about 0.15 V and
-       above about VDDA - 0.18 V. The sequencer synchronises OVL and, after
+       above about VDDA - 0.15 V. The sequencer synchronises OVL and, after
        RESTORE_CYCLES (4096) consecutive cycles, runs the 16-cycle
        fast-settle hold again, which re-zeroes the input capacitors.
      - Own rows ``overload_positive`` and ``overload_negative`` at every
@@ -332,3 +332,26 @@ from their schematics.
      - None yet. The offset moves OUT towards the low threshold by at most
        a quarter of the 84 mV between the legal swing and that threshold.
      - ``output_offset_mismatch``, listed in ``signoff/pending``.
+   * - 31
+     - At the crossing ss, 1.95 V, 0 C the DC solver of ``ac``, ``noise`` and
+       ``cmrr`` returned a false operating point, with xp and xn 40 mV above
+       VREF and OUT at 0.20 V, which passes ngspice's 1 pA current tolerance
+       because the pseudo-resistor's currents are femtoamperes. ``noise``
+       read 19 uVrms there.
+     - minor
+     - The benches refuse an operating point with OUT more than 300 mV from
+       VREF. A 10 s quiet transient at that crossing holds every node within
+       0.12 mV of VREF, so the circuit is sound there; the crossing is listed
+       until the solve is.
+     - ``doc/crossings.md``; ``signoff/pending``.
+   * - 32
+     - At the crossing sf, 1.6 V, 0 C every bench with the sequencer aborted
+       before its first time step: with PD high ngspice's Newton iterations
+       did not converge on the extracted core, and its transient operating
+       point of 10 us alternated with the event-driven solution.
+     - minor
+     - The sequenced benches solve their operating point by a transient of
+       200 us, and the sequencer forces FS and READY from PD directly, also
+       before the first edge of PD or CLK.
+     - ``wakeup``, ``power``, ``powerdown``, ``function`` and ``overload``
+       at every corner; ``doc/crossings.md``.

@@ -1,19 +1,19 @@
 # Gauven
 
-Gauven is a single-channel ECG and EEG front end for wearable monitor chips, built as a hard macro in SKY130. Each electrode is AC-coupled through an input capacitor onto a two-stage Miller OTA whose capacitive feedback sets a midband gain of 40 dB, with a passband from below 1 Hz to above 1 kHz and under 6 uVrms of input noise. A bank of low-voltage cascode mirrors fed by the external bias current sets the input pair's tail and every other bias branch with two saturation voltages of headroom, so the tail keeps its cascode output resistance, and the channel its common-mode rejection, at 1.6 V. The macro powers down to leakage, and a SystemVerilog sequencer wakes it up through a counted fast-settle phase.
+Gauven is a single-channel ECG and EEG front end for wearable monitor chips, built as a hard macro in SKY130. Each electrode is AC-coupled through an input capacitor onto a two-stage Miller OTA whose capacitive feedback sets a midband gain of 40 dB, with a passband from below 1 Hz to above 1 kHz and under 6 uVrms of input noise. A bank of low-voltage cascode mirrors fed by the external bias current sets the input pair's tail and every other bias branch with two saturation voltages of headroom, so the tail keeps its cascode output resistance, and the channel its common-mode rejection, at 1.6 V. The macro powers down to leakage, and a SystemVerilog sequencer wakes it up through a counted fast-settle phase and restores it after an overload.
 
 ```
  INP --[100k]--||Cin--+-- xp ---------+--------\
-                      |               |         OTA >--+------ OUT (5 pF)
-        Cf, pseudo-R, FS to VREF      |  xn ---/       |
- INN --[100k]--||Cin--+-- xn ---------+                |
+                      |               |         OTA >--+-------+---- OUT (5 pF)
+        Cf, pseudo-R, FS to VREF      |  xn ---/       |       |
+ INN --[100k]--||Cin--+-- xn ---------+                |  overload detector --> OVL
                       +---- Cf, pseudo-R, FS ----------+
- IBIAS --> bias bank --(vbp, vcp)--> OTA tail and second-stage load
+ IBIAS --> bias bank --(vbp, vcp)--> OTA tail, second-stage load, detector
                      --(vpr, vpn)--> pseudo-resistor gates
- CLK, PD --> sequencer --> FS, READY        PD --> park switches
+ CLK, PD, OVL --> sequencer --> FS, READY        PD --> park switches
 ```
 
-OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (100 units of Cin against one unit of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The bias bank drives the elements' gates from a translinear loop, so that each element carries about 50 fA per 0.42 um width at every corner and the lower edge stays between 0.09 and 0.29 Hz (schematic, `ac` in the run below). The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input, and clears a large offset of OUT within a fraction of a second. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open.
+OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (100 units of Cin against one unit of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The bias bank drives the elements' gates from a translinear loop, so that each element carries a fixed current density at every corner. The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open. The OTA and its bias bank are one drawn cell, the core, and every figure of the channel below is simulated with the core from its extracted layout.
 
 ## Pins
 
@@ -28,40 +28,57 @@ OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (
 | CLK | input | 32.768 kHz, VDDD swing |
 | PD | input | Power-down, active high, VDDD swing. Hold PD high while VDDA and VDDD rise and until both are valid, because PD is the sequencer's only reset |
 | OUT | output | VREF + 100 (INP - INN), into up to 5 pF |
-| READY | output | High once the output is valid |
+| READY | output | High while OUT is valid |
 
 ## Operation
 
-While PD is high, every mirror gate is parked at its off rail and every cascode gate at its conducting rail, so the OTA and the bias bank carry no current, and OUT, xp and xn are all held at VREF with FS closed. Both input capacitors keep their operating charge through power-down. PD acts at once. Its release is synchronised to CLK, and FS then stays high for 16 clock cycles (488 us) while the OTA settles both inputs in unity gain. READY rises two cycles after FS falls.
+While PD is high, every mirror gate is parked at its off rail and every cascode gate at its conducting rail, so the OTA, the bias bank and the overload detector carry no current, and OUT, xp and xn are all held at VREF with FS closed. Both input capacitors keep their operating charge through power-down. PD acts at once. Its release is synchronised to CLK, and FS then stays high for 16 clock cycles (488 us) while the OTA settles both inputs in unity gain. READY rises two cycles after FS falls.
 
 | Step | Time |
 |---|---|
-| Bias bank start, every branch within 2 % | 82 us (schematic, `startup` at tt in the run below); the pseudo-resistor gate loop is the slowest branch |
+| Bias bank start, every line within 0.5 mV (2 % of its branch current) | 107 us at tt, 122 us at ff_hot and 135 us at ss_cold (`startup` in the run below); the pseudo-resistor gate lines are the slowest |
 | Fast-settle hold | 16 CLK cycles, 488 us |
 | READY after FS falls | 2 CLK cycles, 61 us |
 
+An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of OUT below VREF lowers the gate line of the inverting side and clears through the pseudo-resistors within a fraction of a second (`recovery`). An offset above VREF raises that gate line with OUT and turns its stack off, so OUT stays at the top rail until the overload restore below clears it. Hold the input quiet during the fast-settle phase where you can.
+
+## Overload restore
+
+A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V (thresholds in the table below). The sequencer synchronises OVL, and READY falls at the next clock edge, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts.
+
+| Parameter | Value |
+|---|---|
+| RESTORE_CYCLES | 4096 (125 ms), a parameter of `rtl/sequencer.sv` |
+| Low threshold | 0.148 to 0.161 V over the corners (`detector`), 0.116 to 0.216 V over 40 mismatch samples at each corner |
+| High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
+| Detector current | 0.137 to 0.147 uA over the corners |
+| Step to READY low | 0.078 ms after a +50 mV step and 0.083 ms after a -50 mV step at every corner (`overload`) |
+| Step to OUT back in 0.3 to 1.3 V, shipped count | 0.084 to 0.125 s after a +50 mV step and 0.063 to 0.085 s after a -50 mV step (`doc/overload_full.md`) |
+
+The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`.
+
 ## Results
 
-The table below is signoff's `spec/table.md` from a run of `signoff run signoff/channel.toml`, the command that `make check` runs, on the sources of this commit. Every figure in it is from the schematic (no layout is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C) and ff_hot (1.95 V, fast, 70 C).
+The table below is signoff's `spec/table.md` from `signoff run signoff/channel.toml`, the run that `make check` makes, on the sources of this commit. Every figure in it is simulated with the core (the OTA and its bias bank) from its extracted layout, capacitance only, and every other block from its schematic, at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C) and ff_hot (1.95 V, fast, 70 C); signoff words this "on the schematic" because the channel's configuration is of kind models. Rows with 40 mismatch samples use fixed seeds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband gain at 10 Hz | at least 39, at most 41 | 39.985 | dB | ff_hot | 39.985 | 39.993 | met on the schematic |
-| Lower -3 dB corner | at most 1 | 0.28379 | Hz | ff_hot | 0.092838 | 0.28379 | met on the schematic |
-| Upper -3 dB corner into 5 pF | at least 1000 | 6430.6 | Hz | ss_cold | 6430.6 | 7455.5 | met on the schematic |
-| Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.5022 | uVrms | ff_hot | 3.1945 | 3.5022 | met on the schematic |
-| Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.5022 | uVrms | ff_hot | 3.1945 | 3.5022 | missed on the schematic (stretch) |
-| CMRR at 50 Hz without mismatch | at least 80 | 96.868 | dB | ff_hot | 96.868 | 134.13 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 75.445 | dB | ss_cold sample 10 | 75.445 | 115.58 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 75.445 | dB | ss_cold sample 10 | 75.445 | 115.58 | met on the schematic (stretch) |
-| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0077752 | ms | ss_cold | 0.0065115 | 0.0077752 | met on the schematic |
-| Active power with the bias input | at most 22 | 18.009 | uW | tt | 18.009 | 18.009 | met on the schematic |
-| Power-down current on the analog supply | at most 150 | 0.027977 | nA | ff_hot | 0.027977 | 0.027977 | met on the schematic |
-| Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.996 | dB | tt | 39.996 | 39.996 | met on the schematic |
-| Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.987 | dB | ss_cold | 39.987 | 40.002 | met on the schematic |
-| Loop phase margin while amplifying, into 5 pF | at least 45 | 94.055 | deg | ff_hot | 94.055 | 95.223 | met on the schematic |
-| Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 51.441 | deg | ff_hot | 51.441 | 64.584 | met on the schematic |
-| Bias bank settles within 2% after power-down release | at most 200 | 95.85 | us | ff_hot | 35.855 | 95.85 | met on the schematic |
+| Midband gain at 10 Hz | at least 39, at most 41 | 39.983 | dB | ff_hot | 39.983 | 39.989 | met on the schematic |
+| Lower -3 dB corner | at most 1 | 0.27111 | Hz | ff_hot | 0.10996 | 0.27111 | met on the schematic |
+| Upper -3 dB corner into 5 pF | at least 1000 | 6175.2 | Hz | ss_cold | 6175.2 | 7100.5 | met on the schematic |
+| Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.5115 | uVrms | ff_hot | 3.2045 | 3.5115 | met on the schematic |
+| Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.5115 | uVrms | ff_hot | 3.2045 | 3.5115 | missed on the schematic (stretch) |
+| CMRR at 50 Hz without mismatch | at least 80 | 97.458 | dB | ss_cold | 97.458 | 116.84 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 74.286 | dB | ss_cold sample 31 | 74.286 | 106.47 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 74.286 | dB | ss_cold sample 31 | 74.286 | 106.47 | met on the schematic (stretch) |
+| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0082348 | ms | ss_cold | 0.0070834 | 0.0082348 | met on the schematic |
+| Active power with the bias input | at most 22 | 18.276 | uW | tt | 18.276 | 18.276 | met on the schematic |
+| Power-down current on the analog supply | at most 150 | 0.096758 | nA | ff_hot | 0.096758 | 0.096758 | met on the schematic |
+| Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.995 | dB | tt | 39.995 | 39.995 | met on the schematic |
+| Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.986 | dB | ss_cold | 39.986 | 39.999 | met on the schematic |
+| Loop phase margin while amplifying, into 5 pF | at least 45 | 93.822 | deg | ff_hot | 93.822 | 94.99 | met on the schematic |
+| Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 50.934 | deg | ff_hot | 50.934 | 63.876 | met on the schematic |
+| Bias bank settles within 2% after power-down release | at most 200 | 135.06 | us | ss_cold | 106.73 | 135.06 | met on the schematic |
 | Model's upper -3 dB corner against the transistors | at most 10 |  | % |  |  |  | not measured |
 | THD of a 10 Hz, 5 mVpp input, from the model | no limit |  | % |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench, failures | at most 0 |  |  |  |  |  | not measured |
@@ -69,23 +86,49 @@ The table below is signoff's `spec/table.md` from a run of `signoff run signoff/
 | Sequencer through the stock flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack at the slow library corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack at the fast library corner | at least 0 |  | ns |  |  |  | not measured |
-| DC offset of the non-inverting input node from VREF | at most 50 | 0.00061939 | mV | ss_cold | 8.2944e-06 | 0.00061939 | met on the schematic |
-| DC offset of the inverting input node from OUT | at most 50 | 0.28494 | mV | ff_hot | 0.00039583 | 0.28494 | met on the schematic |
-| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.15122 | s | ss_cold | 0.051387 | 0.15122 | met on the schematic |
+| DC offset of the non-inverting input node from VREF | at most 20 | 0.00023324 | mV | ss_cold | 3.3672e-05 | 0.00023324 | met on the schematic |
+| DC offset of the inverting input node from OUT | at most 20 | 0.084952 | mV | ss_cold | 0.017959 | 0.084952 | met on the schematic |
+| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.058223 | s | ss_cold | 0.052387 | 0.058223 | met on the schematic |
+| Return of OUT into its 0.3 to 1.3 V swing after a +50 mV differential step, restore after 64 cycles | at most 3 | 0.0020051 | s | ss_cold | 0.0020031 | 0.0020051 | met on the schematic |
+| Return of OUT into its 0.3 to 1.3 V swing after a -50 mV differential step, restore after 64 cycles | at most 3 | 0.00201 | s | ss_cold | 0.0020082 | 0.00201 | met on the schematic |
+| Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.16096 | V | ff_hot | 0.1524 | 0.16096 | met on the schematic |
+| Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.14778 | V | ss_cold | 0.14778 | 0.15527 | met on the schematic |
+| High threshold of the overload detector, either sweep, above the legal swing | at least 1 | 1.4292 | V | ss_cold | 1.4292 | 1.7643 | met on the schematic |
+| Distance of the overload detector's high threshold below VDDA, either sweep | at least 0.06 | 0.14355 | V | tt | 0.14355 | 0.15113 | met on the schematic |
+| Supply current of the overload detector, awake, OUT at VREF | at most 0.3 | 0.1473 | uA | ff_hot | 0.13681 | 0.1473 | met on the schematic |
+| Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.0639e-10 | V | ss_cold | 9.0639e-10 | 7.0499e-09 | met on the schematic |
+| Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.3937e-10 | V | ss_cold | 1.3937e-10 | 7.0491e-09 | met on the schematic |
+| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0623e-10 | V | ss_cold | 9.0623e-10 | 7.0499e-09 | met on the schematic |
+| Lower -3 dB corner in each of 40 mismatch samples | at most 1 |  | Hz |  |  |  | not measured |
+| DC offset of OUT from VREF in each of 40 mismatch samples | at most 20 |  | mV |  |  |  | not measured |
+| OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.017125 | V | ff_hot sample 29 | -0.017125 | 0.0029915 | met on the schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, below the legal swing | at most 0.25 | 0.21632 | V | ff_hot sample 39 | 0.12084 | 0.21632 | met on the schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, above a railed OUT | at least 0.06 | 0.11619 | V | ss_cold sample 26 | 0.11619 | 0.21073 | met on the schematic |
+| High threshold of the overload detector in each of 40 mismatch samples, above the legal swing | at least 1 | 1.39 | V | ss_cold sample 34 | 1.39 | 1.8018 | met on the schematic |
+| Distance of the overload detector's high threshold below VDDA in each of 40 mismatch samples | at least 0.06 | 0.10858 | V | tt sample 7 | 0.10858 | 0.1898 | met on the schematic |
+| Return of OUT after a +50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020036 | s | tt sample 13 | 0.0020031 | 0.0020036 | met on the schematic |
+| Return of OUT after a -50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020092 | s | tt sample 39 | 0.0020087 | 0.0020092 | met on the schematic |
 
-The stretch target for noise, 3.5 uVrms, is missed at ff_hot by 0.002 uVrms; the OTA's flicker noise dominates there, and a stretch row gates nothing. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their best figure and reason. Three rows are the project's own: `offset_xp` and `offset_xn` hold both input nodes within 50 mV of their references, and `recovery` holds the time that OUT needs to return into its 0.3 to 1.3 V swing when FS falls at the peak of a 5 mVpp, 10 Hz input to 3 s.
+The stretch target for noise, 3.5 uVrms, is missed at ff_hot by 0.012 uVrms, and a stretch row gates nothing. The rows after the sequencer's are the project's own: the input-node offsets, the recovery from an input present when FS falls, the overload restore for each polarity, the overload detector's window and current, OVL staying low while READY is high, and the mismatch rows of the lower edge, the output offset, the detector and the restore. Two of these, `band_low_mismatch` and `output_offset_mismatch`, are not measured in 15 of 40 samples at ff_hot, where the operating point lands in the railed DC solution that only an overload reaches; they stand in `signoff/pending` with their best figures, beside the parts that are not built yet (the model, the sequencer's bench and flow, the datasheet, and their faults).
 
-An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. The gate line of the inverting side lowers with OUT and clears the offset; hold the input quiet during the fast-settle phase where you can.
+The core is drawn by `layout/core.tcl` and signed off by `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own gain row, an open-loop gain of 92.3 to 118 dB over the corners). Its area is 32,256 um2 (209.8 by 153.9 um), against the plan's budget of 25,000 um2. The plot below is `doc/core_layout.png`.
+
+![Core layout](doc/core_layout.png)
+
+Before the corners count as closed, every block bench and the channel's short benches run once at the crossings of the specification's ranges. `doc/crossings.md` holds that run and its verdicts.
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer for cosimulation, checks the generated netlists, and runs every bench of the channel once at the typical corner, printing its figures |
-| `make check` | Builds everything, runs the project's own tests, and runs `signoff run signoff/channel.toml`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make` | Builds the sequencer for cosimulation and the core's layout, checks the generated netlists, and runs every bench of the channel once at the typical corner without mismatch, printing its figures |
+| `make check` | Builds everything, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/`. It fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make layout` | Draws the core into `build/layout/core.gds`; `make layout-plot` redraws `doc/core_layout.png` |
 | `make blocks CORNER=ss_cold` | Runs every block bench at one corner |
+| `make crossings` | Runs the crossings and writes `doc/crossings.md` |
+| `make overload-full` | Runs the overload restore at the shipped count at every corner and writes `doc/overload_full.md` |
 
 `.ci/run` installs the Debian and Python packages that these commands use and runs `make check`.
 
@@ -93,12 +136,13 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` and `frontend` |
-| `rtl/sequencer.sv` | Wake-up sequencer |
-| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources and `sequencer_cosim.inc` for the sequencer in d_cosim |
-| `benches/blocks/` | Block benches and their working configuration |
-| `measure/` | Edge, phase-margin, settling and recovery measurements that the benches' post steps run |
-| `tools/capacitor_array.py` | Generator of `cells/capacitor_array.spice` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `overload_detector`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` (the drawn block) and `frontend` |
+| `layout/` | `core.tcl`, the script that draws the core with the kit's device generators, and `plot.py`, which draws its picture |
+| `rtl/sequencer.sv` | Wake-up and overload-restore sequencer |
+| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim; `crossings.toml` and `long.toml` for runs outside CI |
+| `benches/blocks/`, `benches/core/` | Block benches and their working configurations, and the core's own bench |
+| `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run |
+| `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI |
+| `signoff/` | Sign-off configurations of the channel and the core, the locked limits and the pending list |
 | `tests/` | Tests of the measurements, and the planted faults |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, the crossings and long-run pages, and the layout plot |

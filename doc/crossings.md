@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit 3cacf50 with uncommitted changes. The 160 runs took 11.1 minutes of wall time, 4 at once.
+This page was written on 2026-12-25 from commit 82d4de3 with uncommitted changes. The 160 runs took 18.2 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -25,12 +25,6 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| sf_cold | overload | positive_recovery_s | none s | overload_positive | at most 3 | not measured |
-| sf_cold | overload | negative_recovery_s | none s | overload_negative | at most 3 | not measured |
-| sf_cold | wakeup | wakeup_ms | none ms | wakeup | at most 2 | not measured |
-| sf_cold | wakeup | ovl_peak_v | none V | quiet_wakeup | at least -0.1, at most 0.2 | not measured |
-| sf_cold | power | power_uw | none uW | power (stated at tt) | at most 22 | not measured |
-| sf_cold | powerdown | ipd_na | none nA | powerdown (stated at ff_hot) | at most 150 | not measured |
 | ss_1v95_0c | ac | gain_db | none dB | gain | at least 39, at most 41 | not measured |
 | ss_1v95_0c | ac | f_low_hz | none Hz | band_low | at most 1 | not measured |
 | ss_1v95_0c | ac | f_high_hz | none Hz | band_high | at least 1000 | not measured |
@@ -46,12 +40,10 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| positive_ready_fall_ms | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | not printed | 0.07812 |
-| positive_recovery_s | 0.0020028 | 0.0020084 | 0.0020034 | 0.0020033 | 0.0020042 | 0.0020037 | not printed | 0.0020035 |
-| negative_ready_fall_ms | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | not printed | 0.083003 |
-| negative_recovery_s | 0.0020083 | 0.0020105 | 0.002009 | 0.0020087 | 0.0020095 | 0.0020086 | not printed | 0.0020082 |
-| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| Error: no such vector out and 1 more; see build/crossings/sf_cold/channel.overload/spec/overload/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| positive_ready_fall_ms | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 |
+| positive_recovery_s | 0.0020028 | 0.0020084 | 0.0020034 | 0.0020033 | 0.0020042 | 0.0020037 | 0.0012225 | 0.0020035 |
+| negative_ready_fall_ms | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 |
+| negative_recovery_s | 0.0020083 | 0.0020105 | 0.002009 | 0.0020087 | 0.0020095 | 0.0020086 | 0.0020102 | 0.0020082 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -67,8 +59,8 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ss_low_rc | overload | negative_recovery_s | 0.00200953 s | overload_negative | at most 3 | met on the schematic |
 | ff_high_rc | overload | positive_recovery_s | 0.00200369 s | overload_positive | at most 3 | met on the schematic |
 | ff_high_rc | overload | negative_recovery_s | 0.00200857 s | overload_negative | at most 3 | met on the schematic |
-| sf_cold | overload | positive_recovery_s | none s | overload_positive | at most 3 | not measured |
-| sf_cold | overload | negative_recovery_s | none s | overload_negative | at most 3 | not measured |
+| sf_cold | overload | positive_recovery_s | 0.00122252 s | overload_positive | at most 3 | met on the schematic |
+| sf_cold | overload | negative_recovery_s | 0.0020102 s | overload_negative | at most 3 | met on the schematic |
 | fs_hot | overload | positive_recovery_s | 0.00200348 s | overload_positive | at most 3 | met on the schematic |
 | fs_hot | overload | negative_recovery_s | 0.00200819 s | overload_negative | at most 3 | met on the schematic |
 
@@ -76,33 +68,31 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | not printed | 0.00062036 |
-| ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | not printed | 0.0048623 |
-| ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | not printed | 0.52036..0.5423 |
-| ovl_first | 6.5407e-09 | 1.1879e-09 | 6.7828e-10 | 7.2777e-09 | 9.0625e-10 | 7.0499e-09 | not printed | 1.0772e-08 |
-| ovl_second | 6.5203e-09 | 9.648e-10 | 2.2587e-10 | 7.2657e-09 | 1.1371e-10 | 7.0489e-09 | not printed | 1.0772e-08 |
-| ovl_peak_v | 6.5407e-09 | 1.1879e-09 | 6.7828e-10 | 7.2777e-09 | 9.0625e-10 | 7.0499e-09 | not printed | 1.0772e-08 |
-| wakeup_ms | 0.0071064..0.0071316 | 0.0083405..0.0085342 | 0.0076..0.0078449 | 0.0075705..0.0078725 | 0.0086121..0.0089247 | 0.0064309..0.0066445 | not printed | 0.0075005..0.0075841 |
-| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| Error: no such vector out and 1 more; see build/crossings/sf_cold/channel.wakeup/spec/wakeup/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
+| ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
+| ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
+| ovl_first | 6.5407e-09 | 1.1879e-09 | 6.783e-10 | 7.2777e-09 | 9.0628e-10 | 7.0499e-09 | 7.4737e-10 | 1.0772e-08 |
+| ovl_second | 6.5203e-09 | 9.6478e-10 | 2.2587e-10 | 7.2657e-09 | 1.1371e-10 | 7.0489e-09 | 8.2548e-11 | 1.0772e-08 |
+| ovl_peak_v | 6.5407e-09 | 1.1879e-09 | 6.783e-10 | 7.2777e-09 | 9.0628e-10 | 7.0499e-09 | 7.4737e-10 | 1.0772e-08 |
+| wakeup_ms | 0.0071064..0.0073554 | 0.0083405..0.0085526 | 0.0076..0.0078412 | 0.0075705..0.007859 | 0.0086121..0.0089834 | 0.0064296..0.0066445 | 0.011433..0.011987 | 0.0075005..0.0076611 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | wakeup | wakeup_ms | 0.00713164 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.00735541 ms | wakeup | at most 2 | met on the schematic |
 | ff_1v60_70c | wakeup | ovl_peak_v | 6.54072e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00853422 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.00855264 ms | wakeup | at most 2 | met on the schematic |
 | ss_1v95_0c | wakeup | ovl_peak_v | 1.18793e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.00784495 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | ovl_peak_v | 6.78277e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00787253 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.00784117 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ovl_peak_v | 6.78304e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.00785897 ms | wakeup | at most 2 | met on the schematic |
 | tt_1v80_70c | wakeup | ovl_peak_v | 7.27768e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00892473 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | ovl_peak_v | 9.0625e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00643092 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.00898336 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ovl_peak_v | 9.06284e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.00642963 ms | wakeup | at most 2 | met on the schematic |
 | ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | none ms | wakeup | at most 2 | not measured |
-| sf_cold | wakeup | ovl_peak_v | none V | quiet_wakeup | at least -0.1, at most 0.2 | not measured |
-| fs_hot | wakeup | wakeup_ms | 0.00758414 ms | wakeup | at most 2 | met on the schematic |
+| sf_cold | wakeup | wakeup_ms | 0.0119872 ms | wakeup | at most 2 | met on the schematic |
+| sf_cold | wakeup | ovl_peak_v | 7.47368e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.00766111 ms | wakeup | at most 2 | met on the schematic |
 | fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 
 ## recovery
@@ -136,14 +126,11 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | not printed | 0.00062036 |
-| analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | not printed | -9.1593e-06 |
-| digital_current | -1.0459e-09 | -4.3951e-10 | -5.1205e-10 | -7.5201e-10 | -3.5317e-10 | -2.5158e-09 | not printed | -2.187e-09 |
-| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.147 | 9.1536 | not printed | 9.1593 |
-| power_uw | 16.235 | 19.818 | 18.288 | 18.262 | 16.236 | 19.804 | not printed | 19.815 |
-| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| Error: scale vector time | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| frequency or ?-sweep has no data. and 2 more; see build/crossings/sf_cold/channel.power/spec/power/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
+| analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | -9.1319e-06 | -9.1593e-06 |
+| digital_current | -1.0459e-09 | -4.3951e-10 | -5.1205e-10 | -7.5201e-10 | -3.5317e-10 | -2.5158e-09 | -2.7336e-10 | -2.187e-09 |
+| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.147 | 9.1536 | 9.1319 | 9.1593 |
+| power_uw | 16.235 | 19.818 | 18.288 | 18.262 | 16.236 | 19.804 | 16.212 | 19.815 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -153,28 +140,25 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | tt_1v80_70c | power | power_uw | 18.2622 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ss_low_rc | power | power_uw | 16.2358 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ff_high_rc | power | power_uw | 19.8044 uW | power (stated at tt) | at most 22 | met on the schematic |
-| sf_cold | power | power_uw | none uW | power (stated at tt) | at most 22 | not measured |
+| sf_cold | power | power_uw | 16.2115 uW | power (stated at tt) | at most 22 | met on the schematic |
 | fs_hot | power | power_uw | 19.8149 uW | power (stated at tt) | at most 22 | met on the schematic |
 
 ## powerdown
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_current | -8.6722e-11 | -1.5447e-11 | -9.4099e-12 | -3.0398e-11 | -6.616e-12 | -9.6758e-11 | not printed | -2.6107e-10 |
-| ipd_na | 0.086722 | 0.015447 | 0.0094099 | 0.030398 | 0.006616 | 0.096758 | not printed | 0.26108 |
-| ngspice: tran simulation(s) aborted | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| Error: scale vector time | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
-| frequency or ?-sweep has no data. and 1 more; see build/crossings/sf_cold/channel.powerdown/spec/powerdown/sf_cold/run.log | not printed | not printed | not printed | not printed | not printed | not printed |  | not printed |
+| analog_current | -8.6722e-11 | -1.4549e-11 | -8.5059e-12 | -3.0398e-11 | -5.7775e-12 | -9.6758e-11 | -5.0183e-12 | -2.6107e-10 |
+| ipd_na | 0.086722 | 0.014549 | 0.0085059 | 0.030398 | 0.0057775 | 0.096758 | 0.0050183 | 0.26108 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | powerdown | ipd_na | 0.0867224 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.0154473 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00940987 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0303977 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00661599 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0967585 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | none nA | powerdown (stated at ff_hot) | at most 150 | not measured |
+| ss_1v95_0c | powerdown | ipd_na | 0.0145488 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.00850588 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0303979 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00577752 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0967584 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | 0.00501834 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | fs_hot | powerdown | ipd_na | 0.261075 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup

@@ -60,6 +60,8 @@ Each entry is a design failure met while building the channel, with its cause an
 - **A false operating point at ss, 1.95 V, 0 C** (`ac` and `noise`, crossings). The solver returned xp and xn 40 mV above VREF, OUT at 0.20 V and the stack's inner nodes 137 mV above VREF, a point that meets ngspice's current tolerance of 1 pA only because the pseudo-resistor's currents are femtoamperes; `noise` read 19 uVrms there. A 10 s quiet transient at the same crossing holds every node within 0.12 mV of VREF. Lowering abstol to 1 fA removed that point, but moved the nominal ff_hot operating point to 47 mV (1 fA) and 75 mV (10 aA) across the inverting stack, where a 10 s transient gives 0.01 mV, and slowed every transient by more than a hundred times, so abstol stays at its default. Fix so far: the guard above makes the crossing fail instead of reporting 19 uVrms; listed.
 - **OUT's DC offset at ff_hot with mismatch** reaches about 20 mV (22.5 mV in the transient of sample 10). At 70 C the fast-settle switch's p+ junction from xn to its well on VREF conducts more than the pseudo-resistor, and the OTA's offset reaches OUT multiplied by their ratio. Not fixed; listed.
 
+- **Every bench with the sequencer aborted at sf, 1.6 V, 0 C** (crossings, extracted core). With PD high the Newton iterations did not converge, ngspice fell back to a transient operating point of 10 us, and its result alternated with the event-driven sequencer until the run stopped. The schematic converged directly. Fix: the sequenced benches set a transient operating point of 200 us (`benches/sequencer_clock.inc`), and the sequencer forces FS and READY from PD directly.
+
 ## Benches
 
 - **Start-up figure 0.5 to 1 % off on settled branches**. Trapezoidal integration rang on the held nodes. Fix: `startup` integrates with gear.
