@@ -24,7 +24,7 @@ xlow_load low_ok vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 xlow_inv_p low_over low_ok vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long channel limits the current through a slow edge
 xlow_inv_n low_over low_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xlow_inv_p
 xlow_hyst1 low_hyst1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; with xlow_hyst2 about 20 nA, 40 % more load while OUT is in range
-xlow_hyst2 low_hyst low_hyst1 low_hyst1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the kit bins end at L=20, so two in series
+xlow_hyst2 low_hyst vbp low_hyst1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the kit bins end at L=20, so two in series
 xlow_hyst_switch low_ok low_over low_hyst vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch, carries 20 nA
 
 * high side pair

@@ -49,7 +49,7 @@ A differential step of a few tens of millivolts at the electrodes, an electrode 
 | Parameter | Value |
 |---|---|
 | RESTORE_CYCLES | 4096 (125 ms), a parameter of `rtl/sequencer.sv` |
-| Low threshold | 0.148 to 0.161 V over the corners (`detector`), 0.116 to 0.216 V over 40 mismatch samples at each corner |
+| Low threshold | 0.127 to 0.161 V over the corners, either sweep (`detector`), 0.096 to 0.216 V over 40 mismatch samples at each corner |
 | High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
 | Detector current | 0.137 to 0.147 uA over the corners |
 | Step to READY low | 0.078 ms after a +50 mV step and 0.083 ms after a -50 mV step at every corner (`overload`) |

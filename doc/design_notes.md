@@ -38,6 +38,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **OVL stuck high at fs_hot**. The low-Vt mirror of the high side, with its diode at zero current, leaked over 1 nA through its copy at zero Vsg, more than the sub-nanoampere load. Fix: a standing current through the diode.
 - **A 100 mV lag between the rising and falling sweeps**, from a large mirror copy (W = 16 um, L = 4 um, about 0.5 pF) charged by tens of picoamperes. Fix: small mirror devices.
 - **Comparator nodes took 12 mV of OUT to cross mid-rail**. Fix: switched hysteresis and a longer copy; the band from 30 to 70 % of VDDA is now 2.6 to 6.2 mV of OUT.
+- **No hysteresis on the low side**. The second device of the low side's hysteresis stack had its gate on its own source, so it was off and the stack added no current. Fix: its gate on vbp, like the first; the low side now opens 25 mV below where it closes (`detector`, tt).
 - **Note**: a DC sweep at tt still holds a comparator node between 20 and 80 % of VDDA over about 7 mV of OUT, where the detector's logic draws up to 1.4 uA at tt and 4.4 uA at ff_hot. OUT passes through that band only on its way into or out of an overload.
 
 ## Drawn core
