@@ -309,7 +309,7 @@ from their schematics.
    * - 29
      - With FS open the channel has a second DC solution, OUT at the top
        rail with the inverting stack off (row 15). At ff_hot the ac bench's
-       operating point landed there in 15 of 40 mismatch samples, where it
+       operating point landed there in 15 to 16 of 40 mismatch samples, where it
        measured a false lower edge of microhertz and passed.
      - serious
      - The benches start every operating point at VREF on the inputs, OUT
@@ -340,10 +340,12 @@ from their schematics.
        read 19 uVrms there.
      - minor
      - The benches refuse an operating point with OUT more than 300 mV from
-       VREF. A 10 s quiet transient at that crossing holds every node within
-       0.12 mV of VREF, so the circuit is sound there; the crossing is listed
-       until the solve is.
-     - ``doc/crossings.md``; ``signoff/pending``.
+       VREF, so such a point fails instead of reporting a figure. A 10 s
+       quiet transient at that crossing holds every node within 0.12 mV of
+       VREF. In the last crossings run, after the overload detector's
+       low-side hysteresis was mended, the solver found the sound point
+       there (3.21 uVrms, 121 dB).
+     - ``doc/crossings.md``.
    * - 32
      - At the crossing sf, 1.6 V, 0 C every bench with the sequencer aborted
        before its first time step: with PD high ngspice's Newton iterations

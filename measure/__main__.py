@@ -49,11 +49,15 @@ def loop(arguments):
         print(f"pm_{name}_deg = {margin:.6g}")
 
 
-def wakeup(arguments):
-    path = _path(arguments.table)
+def _transient_output(name):
+    """A transient table, its path, its time axis and OUT."""
+    path = _path(name)
     table = read_transient(path)
-    time = column(table, "time", path)
-    output = column(table, "out", path)
+    return path, table, column(table, "time", path), column(table, "out", path)
+
+
+def wakeup(arguments):
+    path, table, time, output = _transient_output(arguments.table)
     releases = _falling_edges(time, column(table, "pd", path))
     if len(releases) != arguments.releases:
         raise MeasurementError(f"{len(releases)} power-down releases, {arguments.releases} expected")
@@ -97,19 +101,17 @@ def recovery(arguments):
 
 
 def overload(arguments):
-    path = _path(arguments.table)
-    table = read_transient(path)
-    time = column(table, "time", path)
-    output = column(table, "out", path)
+    path, table, time, output = _transient_output(arguments.table)
     ready = column(table, "ready", path)
+    differential = column(table, "input", path)
     steps = sorted(arguments.steps)
     # each step's record ends just before the next step
     ends = [moment - arguments.edge for moment in steps[1:]] + [time[-1]]
     seen = set()
     for step, end in zip(steps, ends):
         # name each step by the sign of the input's change across it
-        change = (value_at_time(time, column(table, "input", path), step + arguments.edge)
-                  - value_at_time(time, column(table, "input", path), step - arguments.edge))
+        change = (value_at_time(time, differential, step + arguments.edge)
+                  - value_at_time(time, differential, step - arguments.edge))
         if abs(change) < arguments.least:
             raise MeasurementError(f"the input changes by {change * 1e3:.3g} mV at {step} s")
         polarity = "positive" if change > 0 else "negative"

@@ -64,21 +64,21 @@ The table below is signoff's `spec/table.md` from `signoff run signoff/channel.t
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband gain at 10 Hz | at least 39, at most 41 | 39.983 | dB | ff_hot | 39.983 | 39.989 | met on the schematic |
-| Lower -3 dB corner | at most 1 | 0.27111 | Hz | ff_hot | 0.10996 | 0.27111 | met on the schematic |
+| Lower -3 dB corner | at most 1 | 0.2711 | Hz | ff_hot | 0.10996 | 0.2711 | met on the schematic |
 | Upper -3 dB corner into 5 pF | at least 1000 | 6175.2 | Hz | ss_cold | 6175.2 | 7100.5 | met on the schematic |
 | Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.5115 | uVrms | ff_hot | 3.2045 | 3.5115 | met on the schematic |
 | Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.5115 | uVrms | ff_hot | 3.2045 | 3.5115 | missed on the schematic (stretch) |
-| CMRR at 50 Hz without mismatch | at least 80 | 97.458 | dB | ss_cold | 97.458 | 116.84 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 74.286 | dB | ss_cold sample 31 | 74.286 | 106.47 | met on the schematic |
-| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 74.286 | dB | ss_cold sample 31 | 74.286 | 106.47 | met on the schematic (stretch) |
-| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0082348 | ms | ss_cold | 0.0070834 | 0.0082348 | met on the schematic |
+| CMRR at 50 Hz without mismatch | at least 80 | 96.85 | dB | ss_cold | 96.85 | 125.37 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 74.284 | dB | ss_cold sample 31 | 74.284 | 106.27 | met on the schematic |
+| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 74.284 | dB | ss_cold sample 31 | 74.284 | 106.27 | met on the schematic (stretch) |
+| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0082348 | ms | ss_cold | 0.0072067 | 0.0082348 | met on the schematic |
 | Active power with the bias input | at most 22 | 18.276 | uW | tt | 18.276 | 18.276 | met on the schematic |
 | Power-down current on the analog supply | at most 150 | 0.096758 | nA | ff_hot | 0.096758 | 0.096758 | met on the schematic |
 | Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.995 | dB | tt | 39.995 | 39.995 | met on the schematic |
 | Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.986 | dB | ss_cold | 39.986 | 39.999 | met on the schematic |
 | Loop phase margin while amplifying, into 5 pF | at least 45 | 93.822 | deg | ff_hot | 93.822 | 94.99 | met on the schematic |
 | Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 50.934 | deg | ff_hot | 50.934 | 63.876 | met on the schematic |
-| Bias bank settles within 2% after power-down release | at most 200 | 135.06 | us | ss_cold | 106.73 | 135.06 | met on the schematic |
+| Bias bank settles within 2% after power-down release | at most 200 | 135.02 | us | ss_cold | 106.75 | 135.02 | met on the schematic |
 | Model's upper -3 dB corner against the transistors | at most 10 |  | % |  |  |  | not measured |
 | THD of a 10 Hz, 5 mVpp input, from the model | no limit |  | % |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench, failures | at most 0 |  |  |  |  |  | not measured |
@@ -86,30 +86,30 @@ The table below is signoff's `spec/table.md` from `signoff run signoff/channel.t
 | Sequencer through the stock flow, routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack at the slow library corner | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack at the fast library corner | at least 0 |  | ns |  |  |  | not measured |
-| DC offset of the non-inverting input node from VREF | at most 20 | 0.00023324 | mV | ss_cold | 3.3672e-05 | 0.00023324 | met on the schematic |
-| DC offset of the inverting input node from OUT | at most 20 | 0.084952 | mV | ss_cold | 0.017959 | 0.084952 | met on the schematic |
+| DC offset of the non-inverting input node from VREF | at most 20 | 0.00035082 | mV | ss_cold | 4.6333e-05 | 0.00035082 | met on the schematic |
+| DC offset of the inverting input node from OUT | at most 20 | 0.085656 | mV | ss_cold | 0.015643 | 0.085656 | met on the schematic |
 | Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.058223 | s | ss_cold | 0.052387 | 0.058223 | met on the schematic |
 | Return of OUT into its 0.3 to 1.3 V swing after a +50 mV differential step, restore after 64 cycles | at most 3 | 0.0020051 | s | ss_cold | 0.0020031 | 0.0020051 | met on the schematic |
 | Return of OUT into its 0.3 to 1.3 V swing after a -50 mV differential step, restore after 64 cycles | at most 3 | 0.00201 | s | ss_cold | 0.0020082 | 0.00201 | met on the schematic |
-| Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.16096 | V | ff_hot | 0.1524 | 0.16096 | met on the schematic |
-| Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.14778 | V | ss_cold | 0.14778 | 0.15527 | met on the schematic |
-| High threshold of the overload detector, either sweep, above the legal swing | at least 1 | 1.4292 | V | ss_cold | 1.4292 | 1.7643 | met on the schematic |
-| Distance of the overload detector's high threshold below VDDA, either sweep | at least 0.06 | 0.14355 | V | tt | 0.14355 | 0.15113 | met on the schematic |
+| Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.16086 | V | ff_hot | 0.1524 | 0.16086 | met on the schematic |
+| Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.12738 | V | ss_cold | 0.12738 | 0.13634 | met on the schematic |
+| High threshold of the overload detector, either sweep, above the legal swing | at least 1 | 1.4292 | V | ss_cold | 1.4292 | 1.764 | met on the schematic |
+| Distance of the overload detector's high threshold below VDDA, either sweep | at least 0.06 | 0.14356 | V | tt | 0.14356 | 0.15093 | met on the schematic |
 | Supply current of the overload detector, awake, OUT at VREF | at most 0.3 | 0.1473 | uA | ff_hot | 0.13681 | 0.1473 | met on the schematic |
-| Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.0639e-10 | V | ss_cold | 9.0639e-10 | 7.0499e-09 | met on the schematic |
-| Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.3937e-10 | V | ss_cold | 1.3937e-10 | 7.0491e-09 | met on the schematic |
-| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0623e-10 | V | ss_cold | 9.0623e-10 | 7.0499e-09 | met on the schematic |
+| Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.0653e-10 | V | ss_cold | 9.0653e-10 | 7.0499e-09 | met on the schematic |
+| Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.1583e-10 | V | ss_cold | 1.1583e-10 | 7.0493e-09 | met on the schematic |
+| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0634e-10 | V | ss_cold | 9.0634e-10 | 7.0499e-09 | met on the schematic |
 | Lower -3 dB corner in each of 40 mismatch samples | at most 1 |  | Hz |  |  |  | not measured |
 | DC offset of OUT from VREF in each of 40 mismatch samples | at most 20 |  | mV |  |  |  | not measured |
-| OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.017125 | V | ff_hot sample 29 | -0.017125 | 0.0029915 | met on the schematic |
-| Low threshold of the overload detector in each of 40 mismatch samples, below the legal swing | at most 0.25 | 0.21632 | V | ff_hot sample 39 | 0.12084 | 0.21632 | met on the schematic |
-| Low threshold of the overload detector in each of 40 mismatch samples, above a railed OUT | at least 0.06 | 0.11619 | V | ss_cold sample 26 | 0.11619 | 0.21073 | met on the schematic |
-| High threshold of the overload detector in each of 40 mismatch samples, above the legal swing | at least 1 | 1.39 | V | ss_cold sample 34 | 1.39 | 1.8018 | met on the schematic |
-| Distance of the overload detector's high threshold below VDDA in each of 40 mismatch samples | at least 0.06 | 0.10858 | V | tt sample 7 | 0.10858 | 0.1898 | met on the schematic |
+| OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.00078525 | V | ss_cold sample 35 | -0.00078525 | 0.0059206 | met on the schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, below the legal swing | at most 0.25 | 0.21595 | V | ff_hot sample 39 | 0.1208 | 0.21595 | met on the schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, above a railed OUT | at least 0.06 | 0.09579 | V | ss_cold sample 26 | 0.09579 | 0.19117 | met on the schematic |
+| High threshold of the overload detector in each of 40 mismatch samples, above the legal swing | at least 1 | 1.39 | V | ss_cold sample 34 | 1.39 | 1.8019 | met on the schematic |
+| Distance of the overload detector's high threshold below VDDA in each of 40 mismatch samples | at least 0.06 | 0.10871 | V | tt sample 7 | 0.10871 | 0.18993 | met on the schematic |
 | Return of OUT after a +50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020036 | s | tt sample 13 | 0.0020031 | 0.0020036 | met on the schematic |
 | Return of OUT after a -50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020092 | s | tt sample 39 | 0.0020087 | 0.0020092 | met on the schematic |
 
-The stretch target for noise, 3.5 uVrms, is missed at ff_hot by 0.012 uVrms, and a stretch row gates nothing. The rows after the sequencer's are the project's own: the input-node offsets, the recovery from an input present when FS falls, the overload restore for each polarity, the overload detector's window and current, OVL staying low while READY is high, and the mismatch rows of the lower edge, the output offset, the detector and the restore. Two of these, `band_low_mismatch` and `output_offset_mismatch`, are not measured in 15 of 40 samples at ff_hot, where the operating point lands in the railed DC solution that only an overload reaches; they stand in `signoff/pending` with their best figures, beside the parts that are not built yet (the model, the sequencer's bench and flow, the datasheet, and their faults).
+The stretch target for noise, 3.5 uVrms, is missed at ff_hot by 0.012 uVrms, and a stretch row gates nothing. The rows after the sequencer's are the project's own: the input-node offsets, the recovery from an input present when FS falls, the overload restore for each polarity, the overload detector's window and current, OVL staying low while READY is high, and the mismatch rows of the lower edge, the output offset, the detector and the restore. Two of these, `band_low_mismatch` and `output_offset_mismatch`, are not measured in 16 of 40 samples at ff_hot, where the operating point lands in the railed DC solution that only an overload reaches; they stand in `signoff/pending` with their best figures, beside the parts that are not built yet (the model, the sequencer's bench and flow, the datasheet, and their faults).
 
 The core is drawn by `layout/core.tcl` and signed off by `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own gain row, an open-loop gain of 92.3 to 118 dB over the corners). Its area is 32,256 um2 (209.8 by 153.9 um), against the plan's budget of 25,000 um2. The plot below is `doc/core_layout.png`.
 

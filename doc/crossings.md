@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit 82d4de3 with uncommitted changes. The 160 runs took 18.2 minutes of wall time, 4 at once.
+This page was written on 2026-12-25 from commit 63f4dc0 with uncommitted changes. The 160 runs took 10.4 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -25,16 +25,8 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ss_1v95_0c | ac | gain_db | none dB | gain | at least 39, at most 41 | not measured |
-| ss_1v95_0c | ac | f_low_hz | none Hz | band_low | at most 1 | not measured |
-| ss_1v95_0c | ac | f_high_hz | none Hz | band_high | at least 1000 | not measured |
-| ss_1v95_0c | ac | xp_offset_mv | none mV | offset_xp | at most 20 | not measured |
-| ss_1v95_0c | ac | xn_offset_mv | none mV | offset_xn | at most 20 | not measured |
-| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise | at most 6 | not measured |
-| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise_stretch | at most 3.5 | not measured (stretch) |
+| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
 | fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | cmrr | cmrr_db | none dB | cmrr | at least 80 | not measured |
 
 ## overload
 
@@ -49,7 +41,7 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | overload | positive_recovery_s | 0.00200282 s | overload_positive | at most 3 | met on the schematic |
 | ff_1v60_70c | overload | negative_recovery_s | 0.00200828 s | overload_negative | at most 3 | met on the schematic |
-| ss_1v95_0c | overload | positive_recovery_s | 0.00200838 s | overload_positive | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | positive_recovery_s | 0.00200837 s | overload_positive | at most 3 | met on the schematic |
 | ss_1v95_0c | overload | negative_recovery_s | 0.0020105 s | overload_negative | at most 3 | met on the schematic |
 | tt_1v80_0c | overload | positive_recovery_s | 0.00200344 s | overload_positive | at most 3 | met on the schematic |
 | tt_1v80_0c | overload | negative_recovery_s | 0.002009 s | overload_negative | at most 3 | met on the schematic |
@@ -71,28 +63,28 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
 | ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
 | ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
-| ovl_first | 6.5407e-09 | 1.1879e-09 | 6.783e-10 | 7.2777e-09 | 9.0628e-10 | 7.0499e-09 | 7.4737e-10 | 1.0772e-08 |
-| ovl_second | 6.5203e-09 | 9.6478e-10 | 2.2587e-10 | 7.2657e-09 | 1.1371e-10 | 7.0489e-09 | 8.2548e-11 | 1.0772e-08 |
-| ovl_peak_v | 6.5407e-09 | 1.1879e-09 | 6.783e-10 | 7.2777e-09 | 9.0628e-10 | 7.0499e-09 | 7.4737e-10 | 1.0772e-08 |
-| wakeup_ms | 0.0071064..0.0073554 | 0.0083405..0.0085526 | 0.0076..0.0078412 | 0.0075705..0.007859 | 0.0086121..0.0089834 | 0.0064296..0.0066445 | 0.011433..0.011987 | 0.0075005..0.0076611 |
+| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7836e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4744e-10 | 1.0772e-08 |
+| ovl_second | 6.5216e-09 | 9.6482e-10 | 2.259e-10 | 7.2662e-09 | 1.1374e-10 | 7.049e-09 | 8.2573e-11 | 1.0772e-08 |
+| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7836e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4744e-10 | 1.0772e-08 |
+| wakeup_ms | 0.0071317..0.0072657 | 0.0084411..0.0086658 | 0.0076297..0.0078127 | 0.0076027..0.0079316 | 0.0086121..0.0089882 | 0.0064568..0.0064881 | 0.011371..0.01202 | 0.0075294..0.0076353 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | wakeup | wakeup_ms | 0.00735541 ms | wakeup | at most 2 | met on the schematic |
-| ff_1v60_70c | wakeup | ovl_peak_v | 6.54072e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00855264 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | ovl_peak_v | 1.18793e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.00784117 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | ovl_peak_v | 6.78304e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00785897 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | ovl_peak_v | 7.27768e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00898336 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | ovl_peak_v | 9.06284e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00642963 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | 0.0119872 ms | wakeup | at most 2 | met on the schematic |
-| sf_cold | wakeup | ovl_peak_v | 7.47368e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00766111 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.00726568 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | ovl_peak_v | 6.54079e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.00866576 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | ovl_peak_v | 1.18802e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.0078127 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ovl_peak_v | 6.78363e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.00793163 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ovl_peak_v | 7.27771e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.00898824 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ovl_peak_v | 9.06362e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.00648809 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ovl_peak_v | 7.04991e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | wakeup | wakeup_ms | 0.0120199 ms | wakeup | at most 2 | met on the schematic |
+| sf_cold | wakeup | ovl_peak_v | 7.47441e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.00763534 ms | wakeup | at most 2 | met on the schematic |
 | fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 
 ## recovery
@@ -101,26 +93,26 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 |---|---|---|---|---|---|---|---|---|
 | recovery_s | 0.052132 | 0.058215 | 0.054013 | 0.057015 | 0.057223 | 0.054387 | 0.050371 | 0.15295 |
 | mean_shift_mv | 175.62 | 45.814 | 12.216 | 197.15 | 20.422 | 175.79 | -28.851 | 189.78 |
-| ovl_peak_v | 6.5163e-09 | 9.9574e-10 | 2.9846e-10 | 7.2649e-09 | 9.0238e-11 | 7.0489e-09 | 2.6166e-10 | 1.0877e-08 |
+| ovl_peak_v | 6.5164e-09 | 9.8645e-10 | 2.7623e-10 | 7.2646e-09 | 8.0825e-11 | 7.0491e-09 | 1.9138e-10 | 1.0773e-08 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | recovery | recovery_s | 0.0521316 s | recovery | at most 3 | met on the schematic |
-| ff_1v60_70c | recovery | ovl_peak_v | 6.51626e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_1v60_70c | recovery | ovl_peak_v | 6.51636e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | ss_1v95_0c | recovery | recovery_s | 0.058215 s | recovery | at most 3 | met on the schematic |
-| ss_1v95_0c | recovery | ovl_peak_v | 9.95736e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | recovery | ovl_peak_v | 9.86452e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | tt_1v80_0c | recovery | recovery_s | 0.0540133 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_0c | recovery | ovl_peak_v | 2.98462e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | recovery | ovl_peak_v | 2.76229e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | tt_1v80_70c | recovery | recovery_s | 0.057015 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_70c | recovery | ovl_peak_v | 7.26488e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | recovery | ovl_peak_v | 7.26462e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | ss_low_rc | recovery | recovery_s | 0.0572235 s | recovery | at most 3 | met on the schematic |
-| ss_low_rc | recovery | ovl_peak_v | 9.02381e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | recovery | ovl_peak_v | 8.08252e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | ff_high_rc | recovery | recovery_s | 0.054387 s | recovery | at most 3 | met on the schematic |
-| ff_high_rc | recovery | ovl_peak_v | 7.04887e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | recovery | ovl_peak_v | 7.04912e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | sf_cold | recovery | recovery_s | 0.0503714 s | recovery | at most 3 | met on the schematic |
-| sf_cold | recovery | ovl_peak_v | 2.61657e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | recovery | ovl_peak_v | 1.91379e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 | fs_hot | recovery | recovery_s | 0.152948 s | recovery | at most 3 | met on the schematic |
-| fs_hot | recovery | ovl_peak_v | 1.08769e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | recovery | ovl_peak_v | 1.07731e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 
 ## power
 
@@ -147,67 +139,67 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_current | -8.6722e-11 | -1.4549e-11 | -8.5059e-12 | -3.0398e-11 | -5.7775e-12 | -9.6758e-11 | -5.0183e-12 | -2.6107e-10 |
-| ipd_na | 0.086722 | 0.014549 | 0.0085059 | 0.030398 | 0.0057775 | 0.096758 | 0.0050183 | 0.26108 |
+| analog_current | -8.6722e-11 | -9.8876e-12 | -8.5058e-12 | -3.0399e-11 | -5.7778e-12 | -9.6758e-11 | -5.0177e-12 | -2.6107e-10 |
+| ipd_na | 0.086722 | 0.0098876 | 0.0085057 | 0.030398 | 0.0057778 | 0.096758 | 0.0050177 | 0.26107 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | powerdown | ipd_na | 0.0867224 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.0145488 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00850588 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0303979 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00577752 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0967584 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | 0.00501834 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | ipd_na | 0.261075 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | ipd_na | 0.0867217 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | ipd_na | 0.00988755 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.00850575 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0303985 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00577783 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0967577 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | 0.00501771 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | ipd_na | 0.261074 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| branch_reference_us | 4.4457 | 4.8798 | 4.5507 | 4.7937 | 4.2716 | 5.2414 | 4.5391 | 4.8433 |
-| branch_mirror_us | 4.6912 | 5.102 | 4.8089 | 5.1203 | 4.4072 | 5.6164 | 4.7216 | 5.0642 |
-| branch_cascode_us | 5.0912 | 5.3684 | 5.0664 | 5.5203 | 4.6247 | 6.0164 | 5.057 | 5.6318 |
-| branch_sink_reference_us | 7.8912 | 7.6586 | 7.4532 | 8.5203 | 7.5679 | 8.0164 | 7.4278 | 8.4318 |
-| branch_gate_line_us | 122.49 | 132.86 | 118.59 | 145.92 | 134.97 | 121.42 | 118.03 | 173.43 |
-| branch_gate_line_inverting_us | 123.49 | 133.06 | 118.79 | 147.32 | 134.97 | 122.62 | 118.03 | 174.83 |
-| branch_tail_us | 8.6912 | 11.659 | 8.3857 | 8.3203 | 9.9679 | 8.2164 | 15.828 | 9.0318 |
-| settle_us | 123.49 | 133.06 | 118.79 | 147.32 | 134.97 | 122.62 | 118.03 | 174.83 |
+| branch_reference_us | 4.4739 | 4.9249 | 4.5907 | 4.7749 | 4.1902 | 5.2956 | 4.5451 | 4.8432 |
+| branch_mirror_us | 4.6697 | 5.0563 | 4.7788 | 5.0841 | 4.3533 | 5.6956 | 4.7217 | 5.0847 |
+| branch_cascode_us | 5.2385 | 5.3703 | 5.015 | 5.4841 | 4.6082 | 5.8956 | 5.0417 | 5.6414 |
+| branch_sink_reference_us | 7.8385 | 7.7034 | 7.4936 | 8.4841 | 7.5701 | 7.8956 | 7.5704 | 8.4414 |
+| branch_gate_line_us | 122.44 | 132.9 | 118.63 | 145.88 | 134.97 | 121.5 | 118.17 | 173.44 |
+| branch_gate_line_inverting_us | 123.64 | 133.1 | 118.83 | 147.28 | 134.97 | 122.5 | 117.97 | 174.84 |
+| branch_tail_us | 8.8385 | 11.703 | 8.4262 | 8.2841 | 10.17 | 8.2956 | 15.97 | 9.0414 |
+| settle_us | 123.64 | 133.1 | 118.83 | 147.28 | 134.97 | 122.5 | 118.17 | 174.84 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | startup | settle_us | 123.491 us | startup | at most 200 | met on the schematic |
-| ss_1v95_0c | startup | settle_us | 133.059 us | startup | at most 200 | met on the schematic |
-| tt_1v80_0c | startup | settle_us | 118.786 us | startup | at most 200 | met on the schematic |
-| tt_1v80_70c | startup | settle_us | 147.32 us | startup | at most 200 | met on the schematic |
-| ss_low_rc | startup | settle_us | 134.968 us | startup | at most 200 | met on the schematic |
-| ff_high_rc | startup | settle_us | 122.616 us | startup | at most 200 | met on the schematic |
-| sf_cold | startup | settle_us | 118.028 us | startup | at most 200 | met on the schematic |
-| fs_hot | startup | settle_us | 174.832 us | startup | at most 200 | met on the schematic |
+| ff_1v60_70c | startup | settle_us | 123.638 us | startup | at most 200 | met on the schematic |
+| ss_1v95_0c | startup | settle_us | 133.103 us | startup | at most 200 | met on the schematic |
+| tt_1v80_0c | startup | settle_us | 118.826 us | startup | at most 200 | met on the schematic |
+| tt_1v80_70c | startup | settle_us | 147.284 us | startup | at most 200 | met on the schematic |
+| ss_low_rc | startup | settle_us | 134.97 us | startup | at most 200 | met on the schematic |
+| ff_high_rc | startup | settle_us | 122.496 us | startup | at most 200 | met on the schematic |
+| sf_cold | startup | settle_us | 118.17 us | startup | at most 200 | met on the schematic |
+| fs_hot | startup | settle_us | 174.841 us | startup | at most 200 | met on the schematic |
 
 ## stability
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| pm_amplify_deg | 93.761 | 95.077 | 94.738 | 94.112 | 94.357 | 94.423 | 94.706 | 94.144 |
-| pm_settle_deg | 50.598 | 64.635 | 60.046 | 56.471 | 53.012 | 64.181 | 58.055 | 56.973 |
+| pm_amplify_deg | 93.761 | 95.162 | 94.738 | 94.112 | 94.358 | 94.423 | 94.706 | 94.144 |
+| pm_settle_deg | 50.598 | 64.634 | 60.045 | 56.471 | 53.012 | 64.18 | 58.055 | 56.973 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | stability | pm_amplify_deg | 93.7609 deg | stability_amplify | at least 45 | met on the schematic |
 | ff_1v60_70c | stability | pm_settle_deg | 50.5984 deg | stability_settle | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_amplify_deg | 95.0774 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_settle_deg | 64.6345 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_amplify_deg | 94.7382 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_settle_deg | 60.0456 deg | stability_settle | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_amplify_deg | 95.1617 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_settle_deg | 64.6344 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_amplify_deg | 94.7376 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_settle_deg | 60.0455 deg | stability_settle | at least 45 | met on the schematic |
 | tt_1v80_70c | stability | pm_amplify_deg | 94.1125 deg | stability_amplify | at least 45 | met on the schematic |
 | tt_1v80_70c | stability | pm_settle_deg | 56.4713 deg | stability_settle | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_amplify_deg | 94.3574 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_settle_deg | 53.0123 deg | stability_settle | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_amplify_deg | 94.3579 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_settle_deg | 53.0122 deg | stability_settle | at least 45 | met on the schematic |
 | ff_high_rc | stability | pm_amplify_deg | 94.4231 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_settle_deg | 64.1813 deg | stability_settle | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_settle_deg | 64.1801 deg | stability_settle | at least 45 | met on the schematic |
 | sf_cold | stability | pm_amplify_deg | 94.7057 deg | stability_amplify | at least 45 | met on the schematic |
-| sf_cold | stability | pm_settle_deg | 58.0549 deg | stability_settle | at least 45 | met on the schematic |
+| sf_cold | stability | pm_settle_deg | 58.0548 deg | stability_settle | at least 45 | met on the schematic |
 | fs_hot | stability | pm_amplify_deg | 94.1442 deg | stability_amplify | at least 45 | met on the schematic |
 | fs_hot | stability | pm_settle_deg | 56.9726 deg | stability_settle | at least 45 | met on the schematic |
 
@@ -215,78 +207,76 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| xp_offset_mv | 2.2349e-05 | not printed | 9.2738e-05 | 6.1949e-05 | 0.00023388 | 6.2159e-05 | 7.305e-05 | 8.2761e-05 |
-| xn_offset_mv | 0.019161 | not printed | 0.052286 | 0.1788 | 0.085622 | 0.014747 | 0.027342 | 0.39219 |
-| out_offset_mv | 0.020864 | not printed | 0.098749 | 0.18728 | 0.13405 | 0.016117 | 0.080753 | 0.40039 |
-| gate_p_mv | 146.4 | not printed | 332.95 | 140.99 | 324.87 | 146.56 | 420.78 | 57.287 |
-| gate_n_mv | 146.39 | not printed | 333.01 | 140.89 | 324.94 | 146.55 | 420.82 | 57.066 |
-| gain_db | 39.979 | not printed | 39.989 | 39.985 | 39.985 | 39.985 | 39.979 | 39.975 |
-| f_low_hz | 0.26909 | not printed | 0.21928 | 0.11343 | 0.14299 | 0.2084 | 0.52945 | 0.045366 |
-| f_high_hz | 6973.5 | not printed | 6965.9 | 6322.1 | 7716.9 | 5675.8 | 6904.2 | 6285.5 |
-| the post of bench ac exited with 1: measure: /work/main/build/crossings/ss_1v95_0c/channel.ac/spec/ac/ss_cold_vdd_1.95_vddd_1.95/ac.dat: No such file or directory; see build/crossings/ss_1v95_0c/channel.ac/spec/ac/ss_cold_vdd_1.95_vddd_1.95/post.log | not printed |  | not printed | not printed | not printed | not printed | not printed | not printed |
+| xp_offset_mv | 1.1037e-05 | 3.384e-05 | 0.00018103 | 1.5824e-05 | 0.00016274 | 2.7413e-05 | 6.9654e-05 | 8.5585e-05 |
+| xn_offset_mv | 0.018145 | 0.066049 | 0.05131 | 0.17987 | 0.084212 | 0.01589 | 0.027596 | 0.38924 |
+| out_offset_mv | 0.019822 | 0.10343 | 0.097862 | 0.18843 | 0.13225 | 0.017344 | 0.080864 | 0.39745 |
+| gate_p_mv | 146.4 | 324.49 | 332.95 | 140.99 | 324.87 | 146.56 | 420.78 | 57.287 |
+| gate_n_mv | 146.39 | 324.55 | 333.01 | 140.89 | 324.94 | 146.55 | 420.82 | 57.067 |
+| gain_db | 39.979 | 39.992 | 39.99 | 39.985 | 39.985 | 39.985 | 39.979 | 39.975 |
+| f_low_hz | 0.26908 | 0.10819 | 0.2193 | 0.11344 | 0.14298 | 0.20841 | 0.52945 | 0.045361 |
+| f_high_hz | 6973.5 | 6304.4 | 6964.5 | 6322.1 | 7716.9 | 5675.8 | 6904.2 | 6285.5 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | ac | gain_db | 39.9786 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_1v60_70c | ac | f_low_hz | 0.269087 Hz | band_low | at most 1 | met on the schematic |
+| ff_1v60_70c | ac | f_low_hz | 0.269081 Hz | band_low | at most 1 | met on the schematic |
 | ff_1v60_70c | ac | f_high_hz | 6973.49 Hz | band_high | at least 1000 | met on the schematic |
-| ff_1v60_70c | ac | xp_offset_mv | 2.2349e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_1v60_70c | ac | xn_offset_mv | 0.0191614 mV | offset_xn | at most 20 | met on the schematic |
-| ss_1v95_0c | ac | gain_db | none dB | gain | at least 39, at most 41 | not measured |
-| ss_1v95_0c | ac | f_low_hz | none Hz | band_low | at most 1 | not measured |
-| ss_1v95_0c | ac | f_high_hz | none Hz | band_high | at least 1000 | not measured |
-| ss_1v95_0c | ac | xp_offset_mv | none mV | offset_xp | at most 20 | not measured |
-| ss_1v95_0c | ac | xn_offset_mv | none mV | offset_xn | at most 20 | not measured |
-| tt_1v80_0c | ac | gain_db | 39.9895 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_0c | ac | f_low_hz | 0.219278 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_0c | ac | f_high_hz | 6965.87 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_0c | ac | xp_offset_mv | 9.27377e-05 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_0c | ac | xn_offset_mv | 0.0522861 mV | offset_xn | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | xp_offset_mv | 1.10373e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | xn_offset_mv | 0.0181451 mV | offset_xn | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | gain_db | 39.9918 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_1v95_0c | ac | f_low_hz | 0.108192 Hz | band_low | at most 1 | met on the schematic |
+| ss_1v95_0c | ac | f_high_hz | 6304.41 Hz | band_high | at least 1000 | met on the schematic |
+| ss_1v95_0c | ac | xp_offset_mv | 3.38403e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | xn_offset_mv | 0.0660486 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | gain_db | 39.9904 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_0c | ac | f_low_hz | 0.219299 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_0c | ac | f_high_hz | 6964.52 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_0c | ac | xp_offset_mv | 0.000181026 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | xn_offset_mv | 0.0513103 mV | offset_xn | at most 20 | met on the schematic |
 | tt_1v80_70c | ac | gain_db | 39.985 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_70c | ac | f_low_hz | 0.113434 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_70c | ac | f_high_hz | 6322.13 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_70c | ac | xp_offset_mv | 6.19485e-05 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_70c | ac | xn_offset_mv | 0.178801 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | f_low_hz | 0.113438 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_70c | ac | f_high_hz | 6322.12 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_70c | ac | xp_offset_mv | 1.58238e-05 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | xn_offset_mv | 0.179869 mV | offset_xn | at most 20 | met on the schematic |
 | ss_low_rc | ac | gain_db | 39.9849 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_low_rc | ac | f_low_hz | 0.142986 Hz | band_low | at most 1 | met on the schematic |
+| ss_low_rc | ac | f_low_hz | 0.142984 Hz | band_low | at most 1 | met on the schematic |
 | ss_low_rc | ac | f_high_hz | 7716.94 Hz | band_high | at least 1000 | met on the schematic |
-| ss_low_rc | ac | xp_offset_mv | 0.000233882 mV | offset_xp | at most 20 | met on the schematic |
-| ss_low_rc | ac | xn_offset_mv | 0.0856215 mV | offset_xn | at most 20 | met on the schematic |
+| ss_low_rc | ac | xp_offset_mv | 0.000162742 mV | offset_xp | at most 20 | met on the schematic |
+| ss_low_rc | ac | xn_offset_mv | 0.0842119 mV | offset_xn | at most 20 | met on the schematic |
 | ff_high_rc | ac | gain_db | 39.9851 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_high_rc | ac | f_low_hz | 0.208403 Hz | band_low | at most 1 | met on the schematic |
+| ff_high_rc | ac | f_low_hz | 0.208407 Hz | band_low | at most 1 | met on the schematic |
 | ff_high_rc | ac | f_high_hz | 5675.8 Hz | band_high | at least 1000 | met on the schematic |
-| ff_high_rc | ac | xp_offset_mv | 6.21592e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_high_rc | ac | xn_offset_mv | 0.0147466 mV | offset_xn | at most 20 | met on the schematic |
+| ff_high_rc | ac | xp_offset_mv | 2.74127e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_high_rc | ac | xn_offset_mv | 0.0158902 mV | offset_xn | at most 20 | met on the schematic |
 | sf_cold | ac | gain_db | 39.9787 dB | gain | at least 39, at most 41 | met on the schematic |
-| sf_cold | ac | f_low_hz | 0.52945 Hz | band_low | at most 1 | met on the schematic |
-| sf_cold | ac | f_high_hz | 6904.23 Hz | band_high | at least 1000 | met on the schematic |
-| sf_cold | ac | xp_offset_mv | 7.30503e-05 mV | offset_xp | at most 20 | met on the schematic |
-| sf_cold | ac | xn_offset_mv | 0.0273415 mV | offset_xn | at most 20 | met on the schematic |
+| sf_cold | ac | f_low_hz | 0.529449 Hz | band_low | at most 1 | met on the schematic |
+| sf_cold | ac | f_high_hz | 6904.24 Hz | band_high | at least 1000 | met on the schematic |
+| sf_cold | ac | xp_offset_mv | 6.96539e-05 mV | offset_xp | at most 20 | met on the schematic |
+| sf_cold | ac | xn_offset_mv | 0.0275956 mV | offset_xn | at most 20 | met on the schematic |
 | fs_hot | ac | gain_db | 39.9754 dB | gain | at least 39, at most 41 | met on the schematic |
-| fs_hot | ac | f_low_hz | 0.045366 Hz | band_low | at most 1 | met on the schematic |
+| fs_hot | ac | f_low_hz | 0.0453613 Hz | band_low | at most 1 | met on the schematic |
 | fs_hot | ac | f_high_hz | 6285.49 Hz | band_high | at least 1000 | met on the schematic |
-| fs_hot | ac | xp_offset_mv | 8.27615e-05 mV | offset_xp | at most 20 | met on the schematic |
-| fs_hot | ac | xn_offset_mv | 0.392185 mV | offset_xn | at most 20 | met on the schematic |
+| fs_hot | ac | xp_offset_mv | 8.55855e-05 mV | offset_xp | at most 20 | met on the schematic |
+| fs_hot | ac | xn_offset_mv | 0.389237 mV | offset_xn | at most 20 | met on the schematic |
 
 ## noise
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_uvrms | 3.5211 | not printed | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
-| no line 'name | not printed | number' was printed | not printed | not printed | not printed | not printed | not printed | not printed |
+| noise_uvrms | 3.5211 | 3.21 | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise | at most 6 | met on the schematic |
-| ff_1v60_70c | noise | noise_uvrms | 3.52114 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise | at most 6 | not measured |
-| ss_1v95_0c | noise | noise_uvrms | none uVrms | noise_stretch | at most 3.5 | not measured (stretch) |
-| tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_0c | noise | noise_uvrms | 3.21875 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_70c | noise | noise_uvrms | 3.49097 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_70c | noise | noise_uvrms | 3.49097 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ss_low_rc | noise | noise_uvrms | 3.23424 uVrms | noise | at most 6 | met on the schematic |
-| ss_low_rc | noise | noise_uvrms | 3.23424 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise | at most 6 | met on the schematic |
+| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | 3.20997 uVrms | noise | at most 6 | met on the schematic |
+| ss_1v95_0c | noise | noise_uvrms | 3.20997 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_0c | noise | noise_uvrms | 3.21876 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_0c | noise | noise_uvrms | 3.21876 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_70c | noise | noise_uvrms | 3.49099 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_70c | noise | noise_uvrms | 3.49099 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ss_low_rc | noise | noise_uvrms | 3.23425 uVrms | noise | at most 6 | met on the schematic |
+| ss_low_rc | noise | noise_uvrms | 3.23425 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise | at most 6 | met on the schematic |
 | ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | sf_cold | noise | noise_uvrms | 3.21218 uVrms | noise | at most 6 | met on the schematic |
@@ -298,96 +288,95 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 114.4 | not printed | 124.69 | 111.24 | 96.249 | 115.57 | 94.43 | 91.219 |
-| no line 'name | not printed | number' was printed | not printed | not printed | not printed | not printed | not printed | not printed |
+| cmrr_db | 115.82 | 121.29 | 118.22 | 133.56 | 97.397 | 117.48 | 94.866 | 91.222 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | cmrr | cmrr_db | 114.402 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | none dB | cmrr | at least 80 | not measured |
-| tt_1v80_0c | cmrr | cmrr_db | 124.692 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_70c | cmrr | cmrr_db | 111.238 dB | cmrr | at least 80 | met on the schematic |
-| ss_low_rc | cmrr | cmrr_db | 96.2487 dB | cmrr | at least 80 | met on the schematic |
-| ff_high_rc | cmrr | cmrr_db | 115.571 dB | cmrr | at least 80 | met on the schematic |
-| sf_cold | cmrr | cmrr_db | 94.4296 dB | cmrr | at least 80 | met on the schematic |
-| fs_hot | cmrr | cmrr_db | 91.2194 dB | cmrr | at least 80 | met on the schematic |
+| ff_1v60_70c | cmrr | cmrr_db | 115.818 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | 121.293 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_0c | cmrr | cmrr_db | 118.219 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_70c | cmrr | cmrr_db | 133.555 dB | cmrr | at least 80 | met on the schematic |
+| ss_low_rc | cmrr | cmrr_db | 97.3972 dB | cmrr | at least 80 | met on the schematic |
+| ff_high_rc | cmrr | cmrr_db | 117.476 dB | cmrr | at least 80 | met on the schematic |
+| sf_cold | cmrr | cmrr_db | 94.8664 dB | cmrr | at least 80 | met on the schematic |
+| fs_hot | cmrr | cmrr_db | 91.2221 dB | cmrr | at least 80 | met on the schematic |
 
 ## detector
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| low_rise | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| high_rise | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_fall | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_fall | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| low_threshold_rise_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_threshold_fall_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_rise_v | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_threshold_fall_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_threshold_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_floor_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| high_margin_v | 0.15357 | 0.14138 | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
+| low_rise | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| high_rise | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
+| high_fall | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| low_fall | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| low_threshold_rise_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| low_threshold_fall_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| high_threshold_rise_v | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
+| high_threshold_fall_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| low_threshold_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| low_floor_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| high_threshold_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| high_margin_v | 0.15343 | 0.14146 | 0.12986 | 0.16598 | 0.14422 | 0.15093 | 0.10862 | 0.18603 |
 | low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
-| low_band_end | 0.16281 | 0.1543 | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
+| low_band_end | 0.16085 | 0.15167 | 0.1409 | 0.17692 | 0.15245 | 0.16096 | 0.12285 | 0.19409 |
 | high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
-| high_band_end | 1.4469 | 1.8092 | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
-| low_band_mv | 2.5877 | 3.4929 | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
-| high_band_mv | 2.329 | 2.58 | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
-| high_a_vds | 1.3783 | 1.3965 | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
-| high_a_vs | 0.92516 | 1.1221 | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
-| high_headroom_v | 0.45311 | 0.27441 | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
+| high_band_end | 1.4471 | 1.8091 | 1.6707 | 1.6347 | 1.4562 | 1.7998 | 1.4918 | 1.7647 |
+| low_band_mv | 0.6302 | 0.8616 | 0.7322 | 0.5237 | 0.57 | 0.5882 | 0.5703 | 0.8291 |
+| high_band_mv | 2.457 | 2.463 | 2.145 | 2.731 | 1.752 | 3.253 | 1.752 | 3.399 |
+| high_a_vds | 1.3782 | 1.3966 | 1.3377 | 1.4892 | 1.0484 | 1.7264 | 0.99086 | 1.7917 |
+| high_a_vs | 0.92517 | 1.1222 | 1.0236 | 1.0653 | 0.81712 | 1.2286 | 0.90148 | 1.1438 |
+| high_headroom_v | 0.45303 | 0.27436 | 0.31409 | 0.42398 | 0.23127 | 0.49772 | 0.089382 | 0.6479 |
 | ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_middle_v | -5.8561e-09 | 4.1814e-09 | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
+| ovl_middle_v | 8.2204e-05 | -8.0847e-05 | -7.592e-05 | -9.2372e-05 | -8.3595e-05 | 8.5254e-05 | -4.7339e-05 | 9.6686e-05 |
 | ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_return_v | -0.00010648 | 1.6642e-05 | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
-| sweep_min | -1.1943e-06 | -1.6145e-06 | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
+| ovl_return_v | 0.00018467 | -4.1406e-05 | -0.00012029 | -0.00014269 | -0.0001264 | 0.0001969 | -0.00011407 | -0.00034788 |
+| sweep_min | -1.0735e-06 | -1.8022e-06 | -9.9214e-07 | -1.614e-06 | -2.5672e-07 | -3.2937e-06 | -3.7045e-07 | -3.8992e-06 |
 | bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
 | top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
-| sweep_peak_ua | 1.1943 | 1.6145 | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
+| sweep_peak_ua | 1.0735 | 1.8022 | 0.99214 | 1.614 | 0.25672 | 3.2937 | 0.37045 | 3.8992 |
 | overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | detector | low_threshold_v | 0.1607959 V | detector_low_window | at most 0.25 | met on the schematic |
-| ff_1v60_70c | detector | low_floor_v | 0.1561398 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ff_1v60_70c | detector | high_threshold_v | 1.414 V | detector_high_window | at least 1 | met on the schematic |
-| ff_1v60_70c | detector | high_margin_v | 0.153575 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | low_threshold_v | 0.1607912 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_1v60_70c | detector | low_floor_v | 0.1367388 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | high_threshold_v | 1.4141 V | detector_high_window | at least 1 | met on the schematic |
+| ff_1v60_70c | detector | high_margin_v | 0.153426 V | detector_high_floor | at least 0.06 | met on the schematic |
 | ff_1v60_70c | detector | supply_ua | 0.1443136 uA | detector_supply | at most 0.3 | met on the schematic |
-| ss_1v95_0c | detector | low_threshold_v | 0.1516039 V | detector_low_window | at most 0.25 | met on the schematic |
-| ss_1v95_0c | detector | low_floor_v | 0.1457535 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | low_threshold_v | 0.1515988 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_1v95_0c | detector | low_floor_v | 0.1257775 V | detector_low_floor | at least 0.06 | met on the schematic |
 | ss_1v95_0c | detector | high_threshold_v | 1.779999 V | detector_high_window | at least 1 | met on the schematic |
-| ss_1v95_0c | detector | high_margin_v | 0.141375 V | detector_high_floor | at least 0.06 | met on the schematic |
-| ss_1v95_0c | detector | supply_ua | 0.1402891 uA | detector_supply | at most 0.3 | met on the schematic |
-| tt_1v80_0c | detector | low_threshold_v | 0.1408468 V | detector_low_window | at most 0.25 | met on the schematic |
-| tt_1v80_0c | detector | low_floor_v | 0.1362173 V | detector_low_floor | at least 0.06 | met on the schematic |
-| tt_1v80_0c | detector | high_threshold_v | 1.642751 V | detector_high_window | at least 1 | met on the schematic |
-| tt_1v80_0c | detector | high_margin_v | 0.1296 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | high_margin_v | 0.141462 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | supply_ua | 0.1402892 uA | detector_supply | at most 0.3 | met on the schematic |
+| tt_1v80_0c | detector | low_threshold_v | 0.1408426 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_0c | detector | low_floor_v | 0.1168105 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_0c | detector | high_threshold_v | 1.64295 V | detector_high_window | at least 1 | met on the schematic |
+| tt_1v80_0c | detector | high_margin_v | 0.129859 V | detector_high_floor | at least 0.06 | met on the schematic |
 | tt_1v80_0c | detector | supply_ua | 0.1410597 uA | detector_supply | at most 0.3 | met on the schematic |
-| tt_1v80_70c | detector | low_threshold_v | 0.1769861 V | detector_low_window | at most 0.25 | met on the schematic |
-| tt_1v80_70c | detector | low_floor_v | 0.1711745 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | low_threshold_v | 0.1768451 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_70c | detector | low_floor_v | 0.1527722 V | detector_low_floor | at least 0.06 | met on the schematic |
 | tt_1v80_70c | detector | high_threshold_v | 1.59975 V | detector_high_window | at least 1 | met on the schematic |
-| tt_1v80_70c | detector | high_margin_v | 0.16605 V | detector_high_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | high_margin_v | 0.165979 V | detector_high_floor | at least 0.06 | met on the schematic |
 | tt_1v80_70c | detector | supply_ua | 0.1452961 uA | detector_supply | at most 0.3 | met on the schematic |
-| ss_low_rc | detector | low_threshold_v | 0.1524004 V | detector_low_window | at most 0.25 | met on the schematic |
-| ss_low_rc | detector | low_floor_v | 0.1477754 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | low_threshold_v | 0.1523983 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_low_rc | detector | low_floor_v | 0.1273821 V | detector_low_floor | at least 0.06 | met on the schematic |
 | ss_low_rc | detector | high_threshold_v | 1.4292 V | detector_high_window | at least 1 | met on the schematic |
-| ss_low_rc | detector | high_margin_v | 0.144076 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | high_margin_v | 0.144225 V | detector_high_floor | at least 0.06 | met on the schematic |
 | ss_low_rc | detector | supply_ua | 0.136807 uA | detector_supply | at most 0.3 | met on the schematic |
-| ff_high_rc | detector | low_threshold_v | 0.1609588 V | detector_low_window | at most 0.25 | met on the schematic |
-| ff_high_rc | detector | low_floor_v | 0.1552736 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ff_high_rc | detector | high_threshold_v | 1.764262 V | detector_high_window | at least 1 | met on the schematic |
-| ff_high_rc | detector | high_margin_v | 0.151125 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | low_threshold_v | 0.1608637 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_high_rc | detector | low_floor_v | 0.1363368 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | high_threshold_v | 1.763951 V | detector_high_window | at least 1 | met on the schematic |
+| ff_high_rc | detector | high_margin_v | 0.150928 V | detector_high_floor | at least 0.06 | met on the schematic |
 | ff_high_rc | detector | supply_ua | 0.1473039 uA | detector_supply | at most 0.3 | met on the schematic |
-| sf_cold | detector | low_threshold_v | 0.1227541 V | detector_low_window | at most 0.25 | met on the schematic |
-| sf_cold | detector | low_floor_v | 0.1190506 V | detector_low_floor | at least 0.06 | met on the schematic |
-| sf_cold | detector | high_threshold_v | 1.4653 V | detector_high_window | at least 1 | met on the schematic |
-| sf_cold | detector | high_margin_v | 0.108625 V | detector_high_floor | at least 0.06 | met on the schematic |
-| sf_cold | detector | supply_ua | 0.137409 uA | detector_supply | at most 0.3 | met on the schematic |
-| fs_hot | detector | low_threshold_v | 0.1940396 V | detector_low_window | at most 0.25 | met on the schematic |
-| fs_hot | detector | low_floor_v | 0.1866663 V | detector_low_floor | at least 0.06 | met on the schematic |
-| fs_hot | detector | high_threshold_v | 1.727334 V | detector_high_window | at least 1 | met on the schematic |
-| fs_hot | detector | high_margin_v | 0.186225 V | detector_high_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | low_threshold_v | 0.1227538 V | detector_low_window | at most 0.25 | met on the schematic |
+| sf_cold | detector | low_floor_v | 0.1005934 V | detector_low_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | high_threshold_v | 1.4652 V | detector_high_window | at least 1 | met on the schematic |
+| sf_cold | detector | high_margin_v | 0.108621 V | detector_high_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | supply_ua | 0.1374091 uA | detector_supply | at most 0.3 | met on the schematic |
+| fs_hot | detector | low_threshold_v | 0.1940135 V | detector_low_window | at most 0.25 | met on the schematic |
+| fs_hot | detector | low_floor_v | 0.1680158 V | detector_low_floor | at least 0.06 | met on the schematic |
+| fs_hot | detector | high_threshold_v | 1.727152 V | detector_high_window | at least 1 | met on the schematic |
+| fs_hot | detector | high_margin_v | 0.18603 V | detector_high_floor | at least 0.06 | met on the schematic |
 | fs_hot | detector | supply_ua | 0.1473547 uA | detector_supply | at most 0.3 | met on the schematic |
 
 ## bias_dc
@@ -541,33 +530,33 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| low_rise | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| high_rise | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_fall | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_fall | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| low_threshold_rise_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_threshold_fall_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_rise_v | 1.4464 | 1.8086 | 1.6704 | 1.634 | 1.4559 | 1.7989 | 1.4914 | 1.7638 |
-| high_threshold_fall_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| low_threshold_v | 0.1608 | 0.1516 | 0.14085 | 0.17699 | 0.1524 | 0.16096 | 0.12275 | 0.19404 |
-| low_floor_v | 0.15614 | 0.14575 | 0.13622 | 0.17117 | 0.14778 | 0.15527 | 0.11905 | 0.18667 |
-| high_threshold_v | 1.414 | 1.78 | 1.6428 | 1.5998 | 1.4292 | 1.7643 | 1.4653 | 1.7273 |
-| high_margin_v | 0.15357 | 0.14138 | 0.1296 | 0.16605 | 0.14408 | 0.15113 | 0.10862 | 0.18623 |
+| low_rise | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| high_rise | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
+| high_fall | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| low_fall | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| low_threshold_rise_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| low_threshold_fall_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| high_threshold_rise_v | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
+| high_threshold_fall_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| low_threshold_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
+| low_floor_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
+| high_threshold_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
+| high_margin_v | 0.15343 | 0.14146 | 0.12986 | 0.16598 | 0.14422 | 0.15093 | 0.10862 | 0.18603 |
 | low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
-| low_band_end | 0.16281 | 0.1543 | 0.14349 | 0.17928 | 0.15465 | 0.16363 | 0.12534 | 0.19629 |
+| low_band_end | 0.16085 | 0.15167 | 0.1409 | 0.17692 | 0.15245 | 0.16096 | 0.12285 | 0.19409 |
 | high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
-| high_band_end | 1.4469 | 1.8092 | 1.6709 | 1.6346 | 1.4563 | 1.7996 | 1.4918 | 1.7645 |
-| low_band_mv | 2.5877 | 3.4929 | 3.3227 | 2.8845 | 2.7753 | 3.2639 | 3.0593 | 3.0348 |
-| high_band_mv | 2.329 | 2.58 | 2.357 | 2.682 | 1.865 | 3.099 | 1.74 | 3.236 |
-| high_a_vds | 1.3783 | 1.3965 | 1.3373 | 1.4895 | 1.0482 | 1.7266 | 0.99064 | 1.792 |
-| high_a_vs | 0.92516 | 1.1221 | 1.0235 | 1.0653 | 0.8171 | 1.2287 | 0.90138 | 1.1439 |
-| high_headroom_v | 0.45311 | 0.27441 | 0.31379 | 0.42412 | 0.23109 | 0.49793 | 0.089258 | 0.64811 |
+| high_band_end | 1.4471 | 1.8091 | 1.6707 | 1.6347 | 1.4562 | 1.7998 | 1.4918 | 1.7647 |
+| low_band_mv | 0.6302 | 0.8616 | 0.7322 | 0.5237 | 0.57 | 0.5882 | 0.5703 | 0.8291 |
+| high_band_mv | 2.457 | 2.463 | 2.145 | 2.731 | 1.752 | 3.253 | 1.752 | 3.399 |
+| high_a_vds | 1.3782 | 1.3966 | 1.3377 | 1.4892 | 1.0484 | 1.7264 | 0.99086 | 1.7917 |
+| high_a_vs | 0.92517 | 1.1222 | 1.0236 | 1.0653 | 0.81712 | 1.2286 | 0.90148 | 1.1438 |
+| high_headroom_v | 0.45303 | 0.27436 | 0.31409 | 0.42398 | 0.23127 | 0.49772 | 0.089382 | 0.6479 |
 | ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_middle_v | -5.8561e-09 | 4.1814e-09 | 2.476e-09 | 1.1034e-08 | 2.6622e-09 | 2.2738e-09 | 2.6796e-09 | -2.356e-09 |
+| ovl_middle_v | 8.2204e-05 | -8.0847e-05 | -7.592e-05 | -9.2372e-05 | -8.3595e-05 | 8.5254e-05 | -4.7339e-05 | 9.6686e-05 |
 | ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_return_v | -0.00010648 | 1.6642e-05 | 3.3217e-05 | -0.00014277 | -0.00012531 | -0.00013213 | 0.00032595 | 1.8867e-05 |
-| sweep_min | -1.1943e-06 | -1.6145e-06 | -1.2326e-06 | -2.1904e-06 | -2.9591e-07 | -4.4417e-06 | -3.7045e-07 | -3.7959e-06 |
+| ovl_return_v | 0.00018467 | -4.1406e-05 | -0.00012029 | -0.00014269 | -0.0001264 | 0.0001969 | -0.00011407 | -0.00034788 |
+| sweep_min | -1.0735e-06 | -1.8022e-06 | -9.9214e-07 | -1.614e-06 | -2.5672e-07 | -3.2937e-06 | -3.7045e-07 | -3.8992e-06 |
 | bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
 | top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
-| sweep_peak_ua | 1.1943 | 1.6145 | 1.2326 | 2.1904 | 0.29591 | 4.4417 | 0.37045 | 3.7959 |
+| sweep_peak_ua | 1.0735 | 1.8022 | 0.99214 | 1.614 | 0.25672 | 3.2937 | 0.37045 | 3.8992 |
 | overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |

@@ -57,8 +57,8 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Tail cascode in triode at sf, 1.6 V, 0 C** (`ota_open_loop`, crossings), with -28 mV of margin. The cascode bias fell to 0.19 V. Fix: the cascode-bias diode at L = 2 um. The block bench `bias_dc` holds the tail at 1.05 V, where the real tail sits at 1.25 to 1.29 V at 1.6 V and 0 C, so that bench did not show it.
 - **Bias start-up of 225 us at fs, 1.95 V, 70 C** (`startup`, crossings, extracted core). There the gate loop's sink copies the least current, and the gate lines approach their final value through the gm of 50 pA. Fix: two sink units and ten diode fingers in each loop, twice the current at the same densities; 175 us at fs_hot and 107 to 135 us at the corners. At tt the line overshoots instead, because the well of the second diode, on mid, couples through the fingers' gate capacitance into the gate line when mid rises by 0.8 V after the release, and more fingers do not speed that.
 - **The overload detector latched under mismatch** (`overload` over 40 samples at tt, and the detector's block bench over 40 samples). In 5 samples OVL stayed high after the restore had brought OUT back to VREF. The high side's load was 1.5 times its standing current, and its 0.42 by 4 um low-Vt mirror mismatched by more than that. Fix: the load at three times the standing current and the mirror at 0.84 by 8 um; all 120 samples now return.
-- **A railed operating point at ff_hot** (`ac` over 40 samples). The DC solver converged to OUT at the top rail with the inverting stack off in 15 of 40 samples and measured a false lower edge of microhertz, which passed. Nodesets at VREF on the inputs, OUT and the stacks' inner nodes did not steer the solver under signoff's HSPICE-compatible parsing, nor did ngspice's gmin and source stepping options, and a transient operating point (`optran`) gave states that changed with its time step. A 10 s transient of four such samples from a fast-settle release settles within 22.5 mV of VREF. Fix so far: the ac, noise and cmrr benches refuse an operating point with OUT at a rail, so those samples fail; the rows stay listed.
-- **A false operating point at ss, 1.95 V, 0 C** (`ac` and `noise`, crossings). The solver returned xp and xn 40 mV above VREF, OUT at 0.20 V and the stack's inner nodes 137 mV above VREF, a point that meets ngspice's current tolerance of 1 pA only because the pseudo-resistor's currents are femtoamperes; `noise` read 19 uVrms there. A 10 s quiet transient at the same crossing holds every node within 0.12 mV of VREF. Lowering abstol to 1 fA removed that point, but moved the nominal ff_hot operating point to 47 mV (1 fA) and 75 mV (10 aA) across the inverting stack, where a 10 s transient gives 0.01 mV, and slowed every transient by more than a hundred times, so abstol stays at its default. Fix so far: the guard above makes the crossing fail instead of reporting 19 uVrms; listed.
+- **A railed operating point at ff_hot** (`ac` over 40 samples). The DC solver converged to OUT at the top rail with the inverting stack off in 15 to 16 of 40 samples and measured a false lower edge of microhertz, which passed. Nodesets at VREF on the inputs, OUT and the stacks' inner nodes did not steer the solver under signoff's HSPICE-compatible parsing, nor did ngspice's gmin and source stepping options, and a transient operating point (`optran`) gave states that changed with its time step. A 10 s transient of four such samples from a fast-settle release settles within 22.5 mV of VREF. Fix so far: the ac, noise and cmrr benches refuse an operating point with OUT at a rail, so those samples fail; the rows stay listed.
+- **A false operating point at ss, 1.95 V, 0 C** (`ac` and `noise`, crossings). The solver returned xp and xn 40 mV above VREF, OUT at 0.20 V and the stack's inner nodes 137 mV above VREF, a point that meets ngspice's current tolerance of 1 pA only because the pseudo-resistor's currents are femtoamperes; `noise` read 19 uVrms there. A 10 s quiet transient at the same crossing holds every node within 0.12 mV of VREF. Lowering abstol to 1 fA removed that point, but moved the nominal ff_hot operating point to 47 mV (1 fA) and 75 mV (10 aA) across the inverting stack, where a 10 s transient gives 0.01 mV, and slowed every transient by more than a hundred times, so abstol stays at its default. Fix: the guard above makes such a point fail instead of reporting 19 uVrms. The last crossings run, after the detector's hysteresis was mended, found the sound point there (3.21 uVrms); the solve stays fragile.
 - **OUT's DC offset at ff_hot with mismatch** reaches about 20 mV (22.5 mV in the transient of sample 10). At 70 C the fast-settle switch's p+ junction from xn to its well on VREF conducts more than the pseudo-resistor, and the OTA's offset reaches OUT multiplied by their ratio. Not fixed; listed.
 
 - **Every bench with the sequencer aborted at sf, 1.6 V, 0 C** (crossings, extracted core). With PD high the Newton iterations did not converge, ngspice fell back to a transient operating point of 10 us, and its result alternated with the event-driven sequencer until the run stopped. The schematic converged directly. Fix: the sequenced benches set a transient operating point of 200 us (`benches/sequencer_clock.inc`), and the sequencer forces FS and READY from PD directly.
@@ -71,3 +71,4 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Parameters such as `{vdd}` are not expanded inside `.control`**, so measure thresholds and power sums failed. Fix: the benches read the supply from its node after the analysis.
 - **A mismatch sample of `overload` failed with time that did not rise**. ngspice writes some time points twice where d_cosim events fall. Fix: the transient measurements merge repeated time points and keep the last row.
 - **OVL rose for a few microseconds after each power-down release** (`wakeup`), while the bias bank started and OUT moved with FS still closed. The sequencer ignores OVL while FS is high, and READY is low then. Fix: `wakeup` and `function` take OVL's peak only while READY is high.
+- **Note**: with PD high, the midpoints of the series stacks in the gate loops' follower sources and in the overload detector's long devices sit between two devices that are both off, held only by leakage. The operating point with PD high therefore converges only through ngspice's transient fallback, which signoff notes on `wakeup`, `function`, `startup` and `overload`; the sequenced benches settle it with a 200 us transient operating point. Parking those midpoints would take a switch on each stack, and is not done.
