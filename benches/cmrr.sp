@@ -16,19 +16,19 @@ rfs fs_source fs 1k
 * an overload reaches, so no ratio is computed there and the run fails.
 op
 let out_offset_mv = 1000 * abs(v(out) - v(vref))
-if out_offset_mv >= 300
-  echo "cmrr: the operating point has OUT at a rail; no ratio is computed"
-  quit
-end
-ac lin 1 50 50
-let differential = mag(v(out))
+if out_offset_mv < 300
+  ac lin 1 50 50
+  let differential = mag(v(out))
 
 * same phase on both electrodes
-alter @vinn[acphase] = 0
-ac lin 1 50 50
-let common = mag(v(out))
+  alter @vinn[acphase] = 0
+  ac lin 1 50 50
+  let common = mag(v(out))
 
-let cmrr_db = 20 * log10(ac1.differential / common)
-echo "cmrr_db = $&cmrr_db"
+  let cmrr_db = 20 * log10(ac1.differential / common)
+  echo "cmrr_db = $&cmrr_db"
+else
+  echo "cmrr: the operating point has OUT at a rail; no ratio is computed"
+end
 .endc
 .end
