@@ -21,6 +21,11 @@ op
 let out_offset_mv = 1000 * abs(v(out) - v(vref))
 if out_offset_mv < 300
   noise v(out) vinp dec 20 0.5 1k
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  let input_density = inoise_spectrum
+  wrdata noise.dat input_density
   setplot noise2
   let noise_uvrms = 1e6 * inoise_total
   echo "noise_uvrms = $&noise_uvrms"
