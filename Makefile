@@ -11,7 +11,7 @@ BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_l
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks crossings test check clean layout layout-plot overload-full
+.PHONY: all build rtl cells channel blocks crossings logic test check clean layout layout-plot overload-full
 
 all: build channel
 
@@ -65,6 +65,10 @@ blocks: build
 # every short bench once at each crossing of the specification's ranges
 crossings: build
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# the sequencer's self-checking bench and reset test, RTL and gates, in Icarus
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --samples 0 --out build/sim_logic
 
 # the project's own tests
 test:
