@@ -116,8 +116,10 @@ from their schematics.
      - serious
      - The pin table requires PD high while the supplies rise and until both
        are valid.
-     - The reset test from unknown registers belongs to the sequencer's
-       bench, not built yet (pending key ``logic``).
+     - ``logic_reset``: the reset test in ``benches/logic/`` starts every
+       register unknown with PD high while VPWR rises, on the RTL and on
+       the sequencer's sky130_fd_sc_hd gates, and counts unknown values on
+       FS and READY (0).
    * - 12
      - The kit's PMOS model has no well-to-substrate junction, so the
        leakage of pseudo-resistor wells that sit on xp, xn or inner nodes is
@@ -187,9 +189,8 @@ from their schematics.
      - RESTORE_CYCLES is a parameter of ``rtl/sequencer.sv``. The CI bench
        ``overload`` uses a build with 64 cycles; ``make overload-full`` runs
        the shipped count at every corner outside CI.
-     - The overload rows; ``doc/overload_full.md``. The proof of the full
-       count in Icarus belongs to the sequencer's bench, not built yet
-       (pending key ``logic``).
+     - The overload rows; ``doc/overload_full.md``; ``logic_bench``, which
+       runs the shipped count of 4096 in Icarus.
    * - 18
      - With READY high, a +50 mV step rails OUT at once, but READY would
        stay high until the restore starts 125 ms later, and the host would
@@ -198,8 +199,8 @@ from their schematics.
      - READY falls at the clock edge after the synchronised OVL rises, and
        the count decides only when the restore starts.
      - ``overload`` prints ``positive_ready_fall_ms`` and
-       ``negative_ready_fall_ms``, 0.078 and 0.083 ms at tt. The directed
-       cases belong to the sequencer's bench (pending key ``logic``).
+       ``negative_ready_fall_ms``, 0.078 and 0.083 ms at tt, and
+       ``logic_bench`` compares READY with its cycle model every cycle.
    * - 19
      - With OVL random in each cycle, 4096 highs in a row never occur, so a
        cycle model never predicts a restore, and a wrong restore (READY left
@@ -209,7 +210,9 @@ from their schematics.
        RESTORE_CYCLES + 1 cycles, OVL across the fall of FS, PD during the
        count and during a restore's hold, and a planted fault on the
        restore counter.
-     - Not built yet (pending keys ``logic`` and ``fault_logic``).
+     - ``logic_bench`` (``benches/logic/sequencer_bench.sv``), with these
+       directed cases and seeded random ones on the RTL and its gates; the
+       planted fault ``tests/faults/restore_count_short.patch`` fails it.
    * - 20
      - VREF is 0.6 V, and a legal 5 mVpp input at 41 dB with the release
        step and frozen noise reaches 0.30 V. A threshold at the plan's swing
