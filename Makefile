@@ -11,7 +11,7 @@ BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_l
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks crossings test check clean layout layout-plot overload-full
+.PHONY: all build rtl cells channel blocks crossings test check clean layout layout-plot overload-full flow
 
 all: build channel
 
@@ -47,6 +47,10 @@ layout:
 # a small picture of the core for the datasheet
 layout-plot: layout
 	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/plot.py
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # every bench once at the typical corner
 channel: build
