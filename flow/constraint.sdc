@@ -6,10 +6,11 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-# CLK (pin table) and PD (benches) arrive with 5 ns edges, 3.0 ns at the
-# library's 20 and 80 % thresholds; OVL's edge from the detector's weak
-# output gate is taken to be no sharper.
-set_input_transition 3.0 [all_inputs]
+# In the macro each input arrives through one of the kit's buf_2 buffers,
+# which the channel's benches simulate in transistors, so a buf_2 drives every
+# port. Its own input takes the pin table's 5 ns edges (3.0 ns at the
+# library's 20 and 80 % thresholds).
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X -input_transition_rise 3.0 -input_transition_fall 3.0 [all_inputs]
 set_load 0.05 [all_outputs]
 set_input_delay -clock clk -max 2.0 [get_ports {pd ovl}]
 set_input_delay -clock clk -min 0.0 [get_ports {pd ovl}]
