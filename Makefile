@@ -11,7 +11,7 @@ BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_l
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks crossings logic flow test check clean layout layout-plot overload-full
+.PHONY: all build rtl cells channel blocks crossings logic flow test check clean layout layout-plot overload-full datasheet-plots
 
 all: build channel
 
@@ -51,6 +51,11 @@ layout-plot: layout
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:
 	flow/run.sh
+
+# the datasheet's curves from the channel's last sign-off run
+RUN ?= build/signoff/channel
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --output doc
 
 # every bench once at the typical corner
 channel: build
