@@ -1,6 +1,5 @@
 * Pin sources
 * Supplies, reference, bias and electrode impedances of the pin table.
-.include ../cells/core.spice
 
 * supplies
 vdda vdda 0 {vdd}
