@@ -11,11 +11,11 @@ BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_l
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all build rtl cells channel blocks crossings test check clean layout layout-plot overload-full
+.PHONY: all build rtl cells model channel blocks crossings test check clean layout layout-plot overload-full
 
 all: build channel
 
-build: rtl cells layout
+build: rtl cells model layout
 
 # sequencer for cosimulation
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_restore64.vvp
@@ -28,6 +28,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 build/rtl/sequencer_restore64.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Psequencer.RESTORE_CYCLES=64 -o $@ $<
+
+# the channel's Verilog-A model
+model: build/model/frontend.osdi
+
+build/model/frontend.osdi: model/frontend.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # generated netlists must equal their generator's output
 cells:
