@@ -19,8 +19,9 @@ vinverting inverting vref dc 0
 xfeedback_n inverting ramp vref vpn 0 vdda vdda 0 feedback
 vramp ramp 0 pwl(0 0.6 1 0.6 7 0 25 {vdd})
 
-* non-inverting block: input end ramped about VREF
-vnoninverting noninverting 0 pwl(0 0.6 1 0.6 7 0.3 25 0.9)
+* non-inverting block: input end ramped about VREF, which the other ramp
+* moves through its tap and the reference's 5 kOhm
+vnoninverting noninverting vref pwl(0 0 1 0 7 -0.3 25 0.3)
 xfeedback_p noninverting vref vref vpr 0 vdda vdda 0 feedback
 
 .control

@@ -20,7 +20,8 @@ DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "frontend.osdi"
 
 # sweep spans of the pseudo-resistor fits: OUT's 5 mVpp swing at 10 Hz with
-# room to spare on the inverting side, and the input's steps on the other
+# room to spare on the inverting side, and the input's steps on the other;
+# the tap of OUT is fitted over the first
 NONINVERTING_SPAN = 0.3
 INVERTING_SPAN = 0.45
 
@@ -151,8 +152,10 @@ def main():
                              NONINVERTING_SPAN)
     inverting = fit_stack(column(table, "n_volts", path), column(table, "n_amps", path),
                           INVERTING_SPAN)
-    # OUT from VREF is minus the inverting block's voltage
-    sense = resistance(-np.array(column(table, "n_volts", path)), column(table, "sense_amps", path))
+    # the tap's resistance about VREF, where OUT is minus the inverting block's voltage
+    out = -np.array(column(table, "n_volts", path))
+    near = np.abs(out) <= INVERTING_SPAN
+    sense = resistance(out[near], np.array(column(table, "sense_amps", path))[near])
 
     parameters = {"cin": cin, "cf": cf, "cp": cp, "gain": amplifier.gain, "gbw": amplifier.gbw_hz,
                   "out_low": swing_low, "out_headroom": headroom,
