@@ -71,6 +71,11 @@ def stack_current(volts, law):
     return 2 * np.sinh(v / (2 * law.vt)) * np.exp(-_log_resistance(v, law))
 
 
+def rest_resistance(law):
+    """Small-signal resistance of the law at v = 0."""
+    return law.vt * float(np.exp(_log_resistance(np.array(0.0), law)))
+
+
 def _law(q):
     return StackLaw(ia=float(np.exp(q[0])), ka=float(q[1]), ib=float(np.exp(q[2])),
                     kb=float(q[3]), vt=float(np.exp(q[4])), order=float(np.exp(q[5])))

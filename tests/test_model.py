@@ -7,7 +7,7 @@ import pytest
 
 from measure.model import (StackLaw, fit_noise, fit_stack, harmonic_distortion,
                            input_capacitance, one_pole, period_mean, resistance,
-                           stack_current)
+                           rest_resistance, stack_current)
 from measure.waveform import MeasurementError
 
 
@@ -25,6 +25,14 @@ def test_stack_current_series_law_at_order_one():
     ia, ib = law.ia * np.exp(law.ka * v), law.ib * np.exp(law.kb * v)
     expected = (np.exp(v / law.vt) - 1) / (1 / ib + np.exp(v / law.vt) / ia)
     assert stack_current(v, law) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rest_resistance_is_the_slope_at_zero():
+    law = StackLaw(ia=6e-13, ka=21.0, ib=1.8e-14, kb=0.07, vt=0.0265, order=0.8)
+    slope = (stack_current(1e-6, law) - stack_current(-1e-6, law)) / 2e-6
+    assert rest_resistance(law) == pytest.approx(1 / slope, rel=1e-6)
+    series = StackLaw(ia=2e-14, ka=12.0, ib=3e-12, kb=-4.0, vt=0.026, order=1.0)
+    assert rest_resistance(series) == pytest.approx(0.026 * (1 / 2e-14 + 1 / 3e-12), rel=1e-9)
 
 
 def test_stack_current_sinh_when_symmetric():

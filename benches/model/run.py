@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.model import (fit_noise, fit_stack, harmonic_distortion,  # noqa: E402
-                           input_capacitance, one_pole, period_mean, resistance)
+                           input_capacitance, one_pole, period_mean, resistance,
+                           rest_resistance)
 from measure.table import column, read_table  # noqa: E402
 from measure.waveform import MeasurementError, band_edges  # noqa: E402
 
@@ -203,6 +204,7 @@ def main():
         print(f"{side}_vt_mv = {fit.law.vt * 1e3:.6g}")
         print(f"{side}_order = {fit.law.order:.6g}")
         print(f"{side}_fit_error_pct = {fit.error_pct:.6g}")
+        print(f"{side}_rest_tohm = {rest_resistance(fit.law) * 1e-12:.6g}")
 
     # band, noise and distortion
     print(f"model_gain_db = {model_gain:.6g}")
