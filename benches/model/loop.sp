@@ -4,7 +4,8 @@ OTA loop in the channel's network
 * pseudo-resistor follows OUT at DC through a large inductor and is driven at
 * ac. The OTA's gain is OUT over the difference of its inputs, and the
 * network's feedback factor is the inverting input over the driven side.
-* A spare capacitor array gives Cin and Cf.
+* OUT lacks only the load of Cf, a twenty-fifth of its 5 pF. A spare
+* capacitor array gives Cin and Cf.
 .include header.spice
 .include cells.spice
 .include ../pins.inc
