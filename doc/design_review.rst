@@ -7,7 +7,8 @@ The first nine came from the first review of the plan, rows 10 to 12 from a
 second review, which read the plan and the specification without simulating,
 rows 13 and 14 from the project's own runs, rows 15 to 22 from the review after
 the first cut, which ran the channel on input steps and corner crossings, and
-the later rows from the project's own runs on the drawn core.
+rows 23 to 32 from the project's own runs on the drawn core, and the later
+rows from the runs of the model, the sequencer's bench and its flow.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
 reviews' own, from the plan, and those of rows 15 to 22 are that review's
@@ -360,3 +361,43 @@ from their schematics.
        before the first edge of PD or CLK.
      - ``wakeup``, ``power``, ``powerdown``, ``function`` and ``overload``
        at every corner; ``doc/crossings.md``.
+   * - 33
+     - The sequencer's stock flow reported six max-slew violations, three at
+       each library corner, on the first cell behind CLK, PD and OVL, when
+       its constraints gave every input the pin table's 5 ns edge (3.0 ns at
+       the library's 20 and 80 % thresholds) against the library's 1.5 ns
+       limit.
+     - minor
+     - In the macro each input reaches the sequencer through one of the
+       kit's buf_2 buffers, which the channel's benches simulate in
+       transistors with those edges. The constraints now give every input a
+       buf_2 as its driving cell, with the 3.0 ns edge on the buffer's own
+       input.
+     - ``flow_violations`` (0), ``flow_setup`` and ``flow_hold``; the
+       sequenced channel benches for the buffers.
+   * - 34
+     - ngspice's ``.noise`` gives a pseudo-resistor element, deep in weak
+       inversion at zero drain-to-source voltage, 6.7e-18 A/rtHz against
+       the 1.7e-16 A/rtHz of 4kT times its conductance, because the kit's
+       BSIM4 noise model leaves it almost silent, and the kit's diodes are
+       silent at zero bias. The ``noise`` row therefore misses most of the
+       pseudo-resistors' thermal noise.
+     - moderate
+     - The model gives each pseudo-resistor 4kT times its fitted
+       conductance at rest. Its input noise, 3.6, 3.3 and 4.9 uVrms at tt,
+       ss_cold and ff_hot, stands as the estimate for the datasheet, under
+       the specification's 6 uVrms but above the 3.5 uVrms stretch target.
+     - The ``model`` bench prints ``model_noise_uvrms`` at every corner;
+       ``noise`` gives the transistors' own figure.
+   * - 35
+     - The sequencer's bench cannot tell whether FS and READY are forced
+       from PD directly or only through the registers' asynchronous reset,
+       because PD's rising edge resets the registers at once, and the reset
+       test samples after PD has been high for one cycle.
+     - minor
+     - None in the bench. The direct force matters only before the first
+       edge of PD or CLK at power-up, where the sequenced benches rely on it
+       (row 32).
+     - Not covered by ``logic_bench``; the sequenced benches at every
+       corner exercise the power-up with PD high but were not re-run
+       without the force.

@@ -119,15 +119,19 @@ Before the corners count as closed, every block bench and the channel's short be
 
 ## Using the project
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's `ivlng`, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy (matplotlib for the datasheet's curves), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer for cosimulation and the core's layout, checks the generated netlists, and runs every bench of the channel once at the typical corner without mismatch, printing its figures |
+| `make` | Builds the sequencer for cosimulation, the model and the core's layout, checks the generated netlists, and runs every bench of the channel once at the typical corner without mismatch, printing its figures |
 | `make check` | Builds everything, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/`. It fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `make layout` | Draws the core into `build/layout/core.gds`; `make layout-plot` redraws `doc/core_layout.png` |
 | `make blocks CORNER=ss_cold` | Runs every block bench at one corner |
 | `make crossings` | Runs the crossings and writes `doc/crossings.md` |
+| `make model` | Compiles `model/frontend.va` into `build/model/frontend.osdi` |
+| `make logic` | Runs the sequencer's self-checking bench and reset test in Icarus, on the RTL and on its gates |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow and prints its violations and slacks |
+| `make datasheet-plots` | Redraws the datasheet's curves from the channel's last sign-off run (`RUN=` names another run folder) |
 | `make overload-full` | Runs the overload restore at the shipped count at every corner and writes `doc/overload_full.md` |
 
 `.ci/run` installs the Debian and Python packages that these commands use and runs `make check`.
@@ -139,10 +143,13 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 | `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `overload_detector`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` (the drawn block) and `frontend` |
 | `layout/` | `core.tcl`, the script that draws the core with the kit's device generators, and `plot.py`, which draws its picture |
 | `rtl/sequencer.sv` | Wake-up and overload-restore sequencer |
+| `model/frontend.va` | Verilog-A model of the channel, whose parameters the `model` bench takes from block runs at each corner |
+| `flow/` | The sequencer's configuration, constraints and script for the stock OpenROAD flow, and the reading of its routed result |
 | `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim; `crossings.toml` and `long.toml` for runs outside CI |
 | `benches/blocks/`, `benches/core/` | Block benches and their working configurations, and the core's own bench |
-| `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run |
-| `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI |
+| `benches/model/`, `benches/logic/` | The model's command bench with its block decks, and the sequencer's testbench and reset test |
+| `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run, and the model's fits and THD |
+| `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI; `datasheet_plots.py`, which draws the datasheet's curves |
 | `signoff/` | Sign-off configurations of the channel and the core, the locked limits and the pending list |
 | `tests/` | Tests of the measurements, and the planted faults |
-| `doc/` | Design review table, design notes, the crossings and long-run pages, and the layout plot |
+| `doc/` | The datasheet and its curves, the design review table, design notes, the crossings and long-run pages, and the layout plot |
