@@ -17,6 +17,11 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
+* The direct Newton solve from the nodesets takes more than ngspice's default
+* of 100 iterations, since the pseudo-resistors carry femtoamperes. Past that
+* limit ngspice falls back to gmin stepping, whose path ends at the railed
+* solution in some mismatch samples at ff_hot, so the limit is raised.
+option itl1=500
 op
 let xp_offset_mv = 1000 * abs(v(xfrontend.xp) - v(vref))
 let xn_offset_mv = 1000 * abs(v(xfrontend.xn) - v(out))
