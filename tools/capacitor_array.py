@@ -7,7 +7,8 @@ import sys
 
 UNIT_W = 9.85
 UNIT_L = 9.85
-INPUT_UNITS = 100
+INPUT_UNITS = 200
+FEEDBACK_UNITS = 2
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "capacitor_array.spice"
 
 
@@ -35,11 +36,16 @@ def build():
     lines += [
         "",
         "* feedback capacitors",
-        unit("cfp", "xp", "vref", "one unit sets the 100:1 ratio"),
-        unit("cfn", "xn", "out", "one unit sets the 100:1 ratio"),
-        "",
-        ".ends capacitor_array",
+        "* Two units on each side: the inverting pseudo-resistor's lower edge",
+        "* is its conductance over Cf, and its leak to VREF over that conductance",
+        "* multiplies the OTA's offset at OUT, so a larger Cf lets a stack of",
+        "* fewer elements conduct more at the same edge.",
     ]
+    for index in range(FEEDBACK_UNITS):
+        lines.append(unit(f"cfp{index}", "xp", "vref"))
+    for index in range(FEEDBACK_UNITS):
+        lines.append(unit(f"cfn{index}", "xn", "out"))
+    lines += ["", ".ends capacitor_array"]
     return "\n".join(lines) + "\n"
 
 
@@ -51,7 +57,7 @@ def main():
     output.write_text(text)
     count = text.count("sky130_fd_pr__cap_mim_m3_1")
     print(f"wrote {output} with {count} units")
-    if count != 2 * INPUT_UNITS + 2:
+    if count != 2 * (INPUT_UNITS + FEEDBACK_UNITS):
         sys.exit("unit count is wrong")
 
 
