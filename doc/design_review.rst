@@ -323,19 +323,24 @@ from their schematics.
        release settle within 22.5 mV of VREF, so normal operation does not
        reach the railed solution; an overload that does is cleared by the
        restore.
-     - ``band_low_mismatch`` and ``output_offset_mismatch``, which stay in
-       ``signoff/pending`` until the operating point of those samples can
-       be solved.
+     - ``band_low_mismatch`` and ``output_offset_mismatch`` at ss_cold and
+       ff_hot. With the feedback network of row 30 every sample solves at
+       both corners.
    * - 30
-     - At ff_hot with mismatch the DC offset of OUT reaches about 20 mV
-       (+22.5 mV in a 10 s transient of sample 10). The fast-settle
-       switch's junction from xn to VREF conducts several times more than
-       the pseudo-resistor at 70 C, so the OTA's offset reaches OUT
-       multiplied about 17 times.
-     - minor
-     - None yet. The offset moves OUT towards the low threshold by at most
-       a quarter of the 84 mV between the legal swing and that threshold.
-     - ``output_offset_mismatch``, listed in ``signoff/pending``.
+     - At ff_hot with mismatch the DC offset of OUT reached 14.5 mV in the
+       measured samples and 33 mV in quiet 10 s transients of the railed
+       ones. The stack's own junctions on xn and on its inner nodes leak to
+       the VREF well several times more than an element conducts at 70 C,
+       and OUT drives that leak through the stack, so the OTA's offset
+       reaches OUT multiplied up to 25 times.
+     - serious
+     - Cin and Cf doubled (200 and two units), and a stack of two elements
+       in the VREF well and two in a well on OUT, with a single diffusion
+       on the input node shared with the fast-settle switch. The multiplier
+       is about 4, and the worst of 40 samples is 9.0 mV at ff_hot and
+       6.6 mV at ss_cold. The design notes record the three attempts.
+     - ``output_offset_mismatch`` and ``band_low_mismatch`` at ss_cold and
+       ff_hot.
    * - 31
      - At the crossing ss, 1.95 V, 0 C the DC solver of ``ac``, ``noise`` and
        ``cmrr`` returned a false operating point, with xp and xn 40 mV above

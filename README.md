@@ -13,7 +13,7 @@ Gauven is a single-channel ECG and EEG front end for wearable monitor chips, bui
  CLK, PD, OVL --> sequencer --> FS, READY        PD --> park switches
 ```
 
-OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (100 units of Cin against one unit of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The bias bank drives the elements' gates from a translinear loop, so that each element carries a fixed current density at every corner. The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open. The OTA and its bias bank are one drawn cell, the core, and every figure of the channel below is simulated with the core from its extracted layout.
+OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (200 units of Cin against two units of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The first two elements sit in a well on VREF and the last two in a well on the driven end, and the input node carries a single diffusion, shared with the fast-settle switch, so that little junction current flows from it to VREF. The bias bank drives the elements' gates from a translinear loop, so that each element carries a fixed current density at every corner. The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open. The OTA and its bias bank are one drawn cell, the core, and every figure of the channel below is simulated with the core from its extracted layout.
 
 ## Pins
 

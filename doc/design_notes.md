@@ -57,9 +57,14 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Tail cascode in triode at sf, 1.6 V, 0 C** (`ota_open_loop`, crossings), with -28 mV of margin. The cascode bias fell to 0.19 V. Fix: the cascode-bias diode at L = 2 um. The block bench `bias_dc` holds the tail at 1.05 V, where the real tail sits at 1.25 to 1.29 V at 1.6 V and 0 C, so that bench did not show it.
 - **Bias start-up of 225 us at fs, 1.95 V, 70 C** (`startup`, crossings, extracted core). There the gate loop's sink copies the least current, and the gate lines approach their final value through the gm of 50 pA. Fix: two sink units and ten diode fingers in each loop, twice the current at the same densities; 175 us at fs_hot and 107 to 135 us at the corners. At tt the line overshoots instead, because the well of the second diode, on mid, couples through the fingers' gate capacitance into the gate line when mid rises by 0.8 V after the release, and more fingers do not speed that.
 - **The overload detector latched under mismatch** (`overload` over 40 samples at tt, and the detector's block bench over 40 samples). In 5 samples OVL stayed high after the restore had brought OUT back to VREF. The high side's load was 1.5 times its standing current, and its 0.42 by 4 um low-Vt mirror mismatched by more than that. Fix: the load at three times the standing current and the mirror at 0.84 by 8 um; all 120 samples now return.
-- **A railed operating point at ff_hot** (`ac` over 40 samples). The DC solver converged to OUT at the top rail with the inverting stack off in 15 to 16 of 40 samples and measured a false lower edge of microhertz, which passed. Nodesets at VREF on the inputs, OUT and the stacks' inner nodes did not steer the solver under signoff's HSPICE-compatible parsing, nor did ngspice's gmin and source stepping options, and a transient operating point (`optran`) gave states that changed with its time step. A 10 s transient of four such samples from a fast-settle release settles within 22.5 mV of VREF. Fix so far: the ac, noise and cmrr benches refuse an operating point with OUT at a rail, so those samples fail; the rows stay listed.
+- **A railed operating point at ff_hot** (`ac` over 40 samples, before the feedback network's third attempt below). The DC solver converged to OUT at the top rail with the inverting stack off in 15 to 16 of 40 samples and measured a false lower edge of microhertz, which passed. Nodesets at VREF on the inputs, OUT and the stacks' inner nodes did not steer the solver under signoff's HSPICE-compatible parsing, nor did ngspice's gmin and source stepping options, and a transient operating point (`optran`) gave states that changed with its time step. A 10 s transient of four such samples from a fast-settle release settles within 22.5 mV of VREF. Fix so far: the ac, noise and cmrr benches refuse an operating point with OUT at a rail, so those samples fail; the rows stay listed.
 - **A false operating point at ss, 1.95 V, 0 C** (`ac` and `noise`, crossings). The solver returned xp and xn 40 mV above VREF, OUT at 0.20 V and the stack's inner nodes 137 mV above VREF, a point that meets ngspice's current tolerance of 1 pA only because the pseudo-resistor's currents are femtoamperes; `noise` read 19 uVrms there. A 10 s quiet transient at the same crossing holds every node within 0.12 mV of VREF. Lowering abstol to 1 fA removed that point, but moved the nominal ff_hot operating point to 47 mV (1 fA) and 75 mV (10 aA) across the inverting stack, where a 10 s transient gives 0.01 mV, and slowed every transient by more than a hundred times, so abstol stays at its default. Fix: the guard above makes such a point fail instead of reporting 19 uVrms. The last crossings run, after the detector's hysteresis was mended, found the sound point there (3.21 uVrms); the solve stays fragile.
-- **OUT's DC offset at ff_hot with mismatch** reaches about 20 mV (22.5 mV in the transient of sample 10). At 70 C the fast-settle switch's p+ junction from xn to its well on VREF conducts more than the pseudo-resistor, and the OTA's offset reaches OUT multiplied by their ratio. Not fixed; listed.
+- **OUT's DC offset at ff_hot with mismatch reached 14.5 mV in the measured samples and 33 mV in 10 s quiet transients of the railed ones** (`ac` over 40 samples, each railed sample by a transient from a fast-settle release). OUT drives the inverting node's junction leak to VREF through the stack, so the OTA's offset reaches OUT multiplied by 1 + G_leak/G_stack, about 12 times nominally and up to 25 in a sample with weak elements. An earlier note blamed the fast-settle PMOS's junction; it conducts only 0.3 pS on xn at ff_hot, against 1.7 pS from the stack's own junctions on xn and about 2 pS on each inner node into the VREF well, against 3 pS an element. The lower edge and the multiplier trade against each other unless the junctions on and next to xn shrink or Cf grows. Three attempts were made, each judged by `ac` at ff_hot over 40 samples and the nominal `ac`, `noise`, `cmrr`, `recovery` and `stability` at every corner:
+  1. One diffusion on xn, shared by the first element and the fast-settle PMOS in the VREF well, uncontacted inner diffusions, and five elements, three in the VREF well and two in a well on OUT. The nominal multiplier fell from 12.1 to 7.7; worst 10.4 mV measured and 19.0 mV by transient, 12 samples railed, worst lower edge 0.59 Hz, but OUT's mean under a 5 mVpp input shifted by 29.7 mV at tt and 52.3 mV at ss_cold. Under the limit with no margin; replaced.
+  2. The ac bench's direct solve allowed 500 Newton iterations before ngspice falls back to gmin stepping, whose path ends at the railed solution. It took the railed samples from 16 to 15 on the old design and from 12 to 8 on the first attempt, and changes no measured value. Kept.
+  3. Twice the capacitors (200 units of Cin and two of Cf) and a stack of two elements in the VREF well and two in a well on b, with the one diffusion on xn. The larger Cf lets a shorter, more conductive stack keep the edge, and the nominal multiplier is about 4. Every one of the 40 samples now solves at ff_hot: offsets of 0.12 to 9.0 mV (sample 12, a transient gives -9.0 mV too) and lower edges of 0.18 to 0.45 Hz; at ss_cold 6.6 mV and 0.04 to 0.12 Hz. Nominal rows are met at every corner, the noise falls to 3.28 to 3.44 uVrms, the phase margin with FS closed at ff_hot rises from 50.9 to 54.0 deg, and OUT's mean under a 5 mVpp input shifts by 2.5, 6.5 and 107 mV at tt, ss_cold and ff_hot (was 2.5, 27.5 and 172.9). Fixed; the MIM area of the arrays doubles to about 0.04 mm2.
+  The railed DC solution still exists (a +50 mV step in sample 1 holds OUT at 1.94 V for at least 5 s, until the overload restore clears it); the solver no longer lands there in these samples.
+- **Mismatch sample numbers are not comparable across netlist changes**. signoff runs ngspice with HSPICE compatibility (`ngbehavior=hsa`), and adding or removing any instance, even a diode, reshuffles every sample's draws. A sample is reproduced by hand only with `set ngbehavior=hsa` in `.spiceinit` and the same netlist. The 22.5 mV once recorded for sample 10 came from a run without that mode.
 
 - **Every bench with the sequencer aborted at sf, 1.6 V, 0 C** (crossings, extracted core). With PD high the Newton iterations did not converge, ngspice fell back to a transient operating point of 10 us, and its result alternated with the event-driven sequencer until the run stopped. The schematic converged directly. Fix: the sequenced benches set a transient operating point of 200 us (`benches/sequencer_clock.inc`), and the sequencer forces FS and READY from PD directly.
 
