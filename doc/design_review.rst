@@ -227,7 +227,10 @@ from their schematics.
        ``detector_high_window``, ``detector_high_floor`` and
        ``detector_supply`` at every corner; ``quiet_function``,
        ``quiet_recovery`` and ``quiet_wakeup``, which hold OVL low while
-       READY is high and under a 5 mVpp, 10 Hz input; ``doc/crossings.md``.
+       READY is high and under a 5 mVpp, 10 Hz input; ``doc/crossings.md``;
+       the own row ``frozen_release``, which holds the frozen noise at OUT,
+       estimated by ``.noise`` with FS closed, within the 13 mV at 3 sigma
+       that this headroom allows.
    * - 21
      - The schematics modelled each floating well with
        ``sky130_fd_pr__model__parasitic__diode_pd2nw``, which is the p+ to
@@ -406,3 +409,29 @@ from their schematics.
      - Not covered by ``logic_bench``; the sequenced benches at every
        corner exercise the power-up with PD high but were not re-run
        without the force.
+   * - 36
+     - With Cf doubled and the stack one element shorter than in the
+       first attempt, the lower edge at ss_cold fell from 0.110 to 0.076 Hz,
+       and 4 of 40 mismatch samples there lie below the plan's floor of
+       0.05 Hz (0.0395 Hz in the slowest). The floor is there so that a
+       step stored at the fast-settle release clears quickly.
+     - moderate
+     - The circuit is kept, since the gate loops that set the elements'
+       current density are in the drawn core. The recovery from a stored
+       step scales as the inverse of the edge, 0.154 s at ss_cold for
+       0.076 Hz, so the slowest sample stays an order of magnitude inside
+       the 3 s of the row ``recovery``; the own row
+       ``recovery_mismatch`` runs that recovery in each of the 40 samples
+       at ss_cold.
+     - ``recovery_mismatch`` (40 samples, ss_cold); ``band_low_mismatch``.
+   * - 37
+     - The capacitor arrays' area was quoted as the drawn MIM alone. At the
+       minimum MIM spacing the 404 units with a ring of dummies take about
+       0.058 mm2, nearly twice the drawn core, and the eight-channel array
+       planned later would carry about 0.46 mm2 of them.
+     - minor
+     - The datasheet's area estimate takes 0.058 mm2 for the arrays. The
+       plan's block and budget tables still give 100 units and one; the
+       README and the datasheet give 200 and two.
+     - The datasheet's area table; not covered by a run, since the arrays
+       are not drawn.
