@@ -392,9 +392,11 @@ from their schematics.
        pseudo-resistors' thermal noise.
      - moderate
      - The model gives each pseudo-resistor 4kT times its fitted
-       conductance at rest. Its input noise, 3.6, 3.3 and 4.9 uVrms at tt,
-       ss_cold and ff_hot, stands as the estimate for the datasheet, under
-       the specification's 6 uVrms but above the 3.5 uVrms stretch target.
+       conductance at rest. Its input noise, 3.37, 3.20 and 3.81 uVrms at
+       tt, ss_cold and ff_hot with the feedback network of row 30 (3.6, 3.3
+       and 4.9 uVrms before it), stands as the estimate for the datasheet,
+       under the specification's 6 uVrms; at ff_hot it is above the
+       3.5 uVrms stretch target.
      - The ``model`` bench prints ``model_noise_uvrms`` at every corner;
        ``noise`` gives the transistors' own figure.
    * - 35

@@ -73,7 +73,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **A two-term pseudo-resistor law missed the small-signal slope by 10 to 17 %** (`model`). Two exponential ends in plain series could not follow the stack's sweep near zero volts. Fix: the ends blend with a fitted order, I = 2 sinh(v/2vt) / (Ra^order + Rb^order)^(1/order); the fits are within 0.05 to 1.2 % rms at every corner, and the model's THD and mean shift at 10 Hz agree with a transistor run of `recovery` (0.82 against 0.80 % and 2.5 against 0.06 mV at tt, 0.32 against 0.31 % and 178 against 176 mV at ff_hot).
 - **The feedback block's DC sweep with the core took 57 to 83 s a corner** (`model`), because every point needed gmin stepping. Fix: a 25 s slow ramp, which matches the DC sweep within a few percent and takes 4.6 s.
 - **The model's gain read 0.013 dB low** (`model`). The bias bank's tap from OUT to VREF (about 4 MOhm into VREF's 5 kOhm) loads the loop. Fix: the model carries the tap, measured in the same run.
-- **`.noise` misses the pseudo-resistors' thermal noise**. The kit's BSIM4 gives an element in weak inversion at zero drain-to-source voltage 6.7e-18 A/rtHz, against 1.7e-16 A/rtHz for 4kT times its conductance. The model keeps the physical noise and reads 3.6, 3.3 and 4.9 uVrms at tt, ss_cold and ff_hot, against the transistors' 3.2 to 3.5 uVrms; without the pseudo-resistor noise it reads 3.31, 3.18 and 3.48 uVrms, as the transistors do. Not fixed in the circuit; both figures are under the specification's 6 uVrms.
+- **`.noise` misses the pseudo-resistors' thermal noise**. The kit's BSIM4 gives an element in weak inversion at zero drain-to-source voltage 6.7e-18 A/rtHz, against 1.7e-16 A/rtHz for 4kT times its conductance. The model keeps the physical noise. With the first feedback network it read 3.6, 3.3 and 4.9 uVrms at tt, ss_cold and ff_hot, against the transistors' 3.2 to 3.5 uVrms, and without the pseudo-resistor noise 3.31, 3.18 and 3.48 uVrms, as the transistors do. With the doubled Cf and the 2+2 stack it reads 3.37, 3.20 and 3.81 uVrms, against the transistors' 3.15 to 3.44 uVrms. Not fixed in the circuit; every figure is under the specification's 6 uVrms.
 - **Six max-slew violations in the sequencer's flow** (`flow`), with the pin table's 5 ns edges given straight to the sequencer's ports. Fix: the constraints give each input the buf_2 that drives it in the macro.
 - **OpenROAD crashed when asked for the max-fanout count** (`flow`) unless `report_check_types` had run first in the session. Fix: `flow/read.tcl` runs it first.
 - **Note**: three mutants of the sequencer pass its bench: FS without the direct force from PD, a restore that leaves the overload count uncleared, and an overload count outside PD's reset. PD's edge resets the registers at once, and FS going high clears the count, so their outputs are the same cycle for cycle.
