@@ -1,6 +1,6 @@
 # Gauven datasheet
 
-Gauven is a single-channel ECG and EEG front end, delivered as a hard macro in SKY130. Each electrode is AC-coupled through a 40 pF input capacitor onto a two-stage Miller OTA whose capacitive feedback sets a midband gain of 40 dB. The passband runs from below 0.5 Hz to above 5 kHz, and the input-referred noise from 0.5 Hz to 1 kHz is 3.2 to 3.4 uVrms. A bank of low-voltage cascode mirrors sets the input pair's tail and every other bias branch from one external bias current, so the channel keeps its common-mode rejection down to a 1.6 V supply. The macro powers down to leakage, and its sequencer brings it back to a valid output in about half a millisecond and restores it by itself after an overload.
+Gauven is a single-channel ECG and EEG front end, delivered as a hard macro in SKY130. Each electrode is AC-coupled through a 40 pF input capacitor onto a two-stage Miller OTA whose capacitive feedback sets a midband gain of 40 dB. The passband runs from below 0.5 Hz to above 5 kHz, and the input-referred noise from 0.5 Hz to 1 kHz is 3.2 to 3.4 uVrms in the transistors' `.noise`, or up to 3.8 uVrms with the pseudo-resistors' thermal noise that the model adds. A bank of low-voltage cascode mirrors sets the input pair's tail and every other bias branch from one external bias current, so the channel keeps its common-mode rejection down to a 1.6 V supply. The macro powers down to leakage, and its sequencer brings it back to a valid output in about half a millisecond and restores it by itself after an overload.
 
 ```
  INP --[electrode]--||Cin--+-- xp --------+--------\
