@@ -20,7 +20,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **No operating point at ss_cold with both pseudo-resistor wells on inner nodes**. Each element conducts below 1e-16 S at 0 C, and ngspice's BSIM4 currents are resolved only to about 1e-19 A, so Newton's method cannot settle the inner nodes. Fix: the well of the second pair moved to b, its driven end. A single stack then converges at every corner.
 - **No operating point at ss_cold in the whole channel with fast-settle open** (`ac`, `noise`, `cmrr`, `stability`). With both pseudo-resistors near 1e-16 S in the OTA's DC loop, no solver setting converged, and ngspice's transient fallback left xn 0.28 V from OUT, so `cmrr`, `cmrr_mismatch` and `offset_xn` failed there. Fix: the gate-biased pseudo-resistor below, which conducts near 1e-12 S at every corner.
 - **Lower edge of 1e-8 Hz at ss_cold, 0.004 Hz at tt and 0.5 Hz at ff_hot** (`ac`) with each element's gate on its own terminal. Its conductance followed the off-current of a regular-Vt PMOS, eight decades over the corners, and an input present when FS fell left OUT clipped for hours (at tt, more than a minute to return into the swing). Fix: the elements' gates on a line from the bias bank, set by a translinear loop of four devices of the element's geometry, so that each element carries a fixed current density: 0.09 to 0.28 Hz over the corners.
-- **Lower edge floor of 0.49 Hz at ff_hot from junctions** (feedback network trials). Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF.
+- **Lower edge floor of 0.49 Hz at ff_hot from junctions** (feedback network trials). Each p+ diffusion at zero bias to its well conducts about 1.5 pS at 70 C, and with wells on the elements' own terminals these junctions bypass the channels. Moving the wells to VREF instead shunted every inner node to AC ground, and the stack's transfer conductance at ff_hot fell by a factor of 30 when the gate bias was halved. Fix: the first three elements share one diffusion strip, so each inner node has a single junction, in one well on VREF. The stack later became two elements in the VREF well and two in a well on b, with two units of Cf (see Crossings and mismatch).
 - **Input-node offsets of -145 mV at ff_hot** (feedback network trials) with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
 - **OUT's mean moved by -190 mV at tt under a 5 mVpp, 10 Hz input** (`recovery`, with its record lengthened to 30 s for these trials), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +2.5, +27.5 and +172.9 mV at tt, ss_cold and ff_hot (`recovery` as committed, figure `mean_shift_mv`), and an offset of OUT below VREF lowers the gate and clears within 0.16 s (`recovery_s`). An offset above VREF raises the gate with OUT, turns the stack off and does not clear by itself (see Overload restore).
 
