@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit 63f4dc0 with uncommitted changes. The 160 runs took 10.4 minutes of wall time, 4 at once.
+This page was written on 2026-12-25 from commit e9a2bd7. The 160 runs took 10.8 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -23,38 +23,35 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 ## Missed rows and failed runs
 
-| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
-|---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+Every run printed its figures, and every row was met.
 
 ## overload
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
 | positive_ready_fall_ms | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 |
-| positive_recovery_s | 0.0020028 | 0.0020084 | 0.0020034 | 0.0020033 | 0.0020042 | 0.0020037 | 0.0012225 | 0.0020035 |
+| positive_recovery_s | 0.0020028 | 0.002011 | 0.0020034 | 0.0020031 | 0.0020039 | 0.0020039 | 0.00026961 | 0.0020039 |
 | negative_ready_fall_ms | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 |
-| negative_recovery_s | 0.0020083 | 0.0020105 | 0.002009 | 0.0020087 | 0.0020095 | 0.0020086 | 0.0020102 | 0.0020082 |
+| negative_recovery_s | 0.002008 | 0.0020113 | 0.0020096 | 0.0020087 | 0.0020105 | 0.0020086 | 0.0020133 | 0.0020079 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | overload | positive_recovery_s | 0.00200282 s | overload_positive | at most 3 | met on the schematic |
-| ff_1v60_70c | overload | negative_recovery_s | 0.00200828 s | overload_negative | at most 3 | met on the schematic |
-| ss_1v95_0c | overload | positive_recovery_s | 0.00200837 s | overload_positive | at most 3 | met on the schematic |
-| ss_1v95_0c | overload | negative_recovery_s | 0.0020105 s | overload_negative | at most 3 | met on the schematic |
-| tt_1v80_0c | overload | positive_recovery_s | 0.00200344 s | overload_positive | at most 3 | met on the schematic |
-| tt_1v80_0c | overload | negative_recovery_s | 0.002009 s | overload_negative | at most 3 | met on the schematic |
-| tt_1v80_70c | overload | positive_recovery_s | 0.00200329 s | overload_positive | at most 3 | met on the schematic |
-| tt_1v80_70c | overload | negative_recovery_s | 0.0020087 s | overload_negative | at most 3 | met on the schematic |
-| ss_low_rc | overload | positive_recovery_s | 0.00200423 s | overload_positive | at most 3 | met on the schematic |
-| ss_low_rc | overload | negative_recovery_s | 0.00200953 s | overload_negative | at most 3 | met on the schematic |
-| ff_high_rc | overload | positive_recovery_s | 0.00200369 s | overload_positive | at most 3 | met on the schematic |
-| ff_high_rc | overload | negative_recovery_s | 0.00200857 s | overload_negative | at most 3 | met on the schematic |
-| sf_cold | overload | positive_recovery_s | 0.00122252 s | overload_positive | at most 3 | met on the schematic |
-| sf_cold | overload | negative_recovery_s | 0.0020102 s | overload_negative | at most 3 | met on the schematic |
-| fs_hot | overload | positive_recovery_s | 0.00200348 s | overload_positive | at most 3 | met on the schematic |
-| fs_hot | overload | negative_recovery_s | 0.00200819 s | overload_negative | at most 3 | met on the schematic |
+| ff_1v60_70c | overload | positive_recovery_s | 0.00200283 s | overload_positive | at most 3 | met on the schematic |
+| ff_1v60_70c | overload | negative_recovery_s | 0.00200801 s | overload_negative | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | positive_recovery_s | 0.00201101 s | overload_positive | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | negative_recovery_s | 0.00201132 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | positive_recovery_s | 0.00200341 s | overload_positive | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | negative_recovery_s | 0.00200962 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | positive_recovery_s | 0.00200315 s | overload_positive | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | negative_recovery_s | 0.00200866 s | overload_negative | at most 3 | met on the schematic |
+| ss_low_rc | overload | positive_recovery_s | 0.00200385 s | overload_positive | at most 3 | met on the schematic |
+| ss_low_rc | overload | negative_recovery_s | 0.00201048 s | overload_negative | at most 3 | met on the schematic |
+| ff_high_rc | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
+| ff_high_rc | overload | negative_recovery_s | 0.00200856 s | overload_negative | at most 3 | met on the schematic |
+| sf_cold | overload | positive_recovery_s | 0.000269606 s | overload_positive | at most 3 | met on the schematic |
+| sf_cold | overload | negative_recovery_s | 0.00201333 s | overload_negative | at most 3 | met on the schematic |
+| fs_hot | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
+| fs_hot | overload | negative_recovery_s | 0.00200794 s | overload_negative | at most 3 | met on the schematic |
 
 ## wakeup
 
@@ -63,56 +60,56 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
 | ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
 | ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
-| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7836e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4744e-10 | 1.0772e-08 |
-| ovl_second | 6.5216e-09 | 9.6482e-10 | 2.259e-10 | 7.2662e-09 | 1.1374e-10 | 7.049e-09 | 8.2573e-11 | 1.0772e-08 |
-| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7836e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4744e-10 | 1.0772e-08 |
-| wakeup_ms | 0.0071317..0.0072657 | 0.0084411..0.0086658 | 0.0076297..0.0078127 | 0.0076027..0.0079316 | 0.0086121..0.0089882 | 0.0064568..0.0064881 | 0.011371..0.01202 | 0.0075294..0.0076353 |
+| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7837e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4741e-10 | 1.0772e-08 |
+| ovl_second | 6.5216e-09 | 9.6478e-10 | 2.2589e-10 | 7.2662e-09 | 1.1375e-10 | 7.049e-09 | 8.2572e-11 | 1.0772e-08 |
+| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7838e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4741e-10 | 1.0772e-08 |
+| wakeup_ms | 0.0068734..0.0070073 | 0.0099757..0.010757 | 0.0067428..0.0070605 | 0.0064686..0.0071801 | 0.00725..0.0075426 | 0.0065455..0.0067254 | 0.010806..0.01121 | 0.006462..0.0072249 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | wakeup | wakeup_ms | 0.00726568 ms | wakeup | at most 2 | met on the schematic |
-| ff_1v60_70c | wakeup | ovl_peak_v | 6.54079e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00866576 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | ovl_peak_v | 1.18802e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.0078127 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | ovl_peak_v | 6.78363e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00793163 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | ovl_peak_v | 7.27771e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00898824 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | ovl_peak_v | 9.06362e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00648809 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | ovl_peak_v | 7.04991e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | 0.0120199 ms | wakeup | at most 2 | met on the schematic |
-| sf_cold | wakeup | ovl_peak_v | 7.47441e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00763534 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.0070073 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | ovl_peak_v | 6.54078e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.00997568 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | ovl_peak_v | 1.18801e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.00706045 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ovl_peak_v | 6.78375e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.00718011 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ovl_peak_v | 7.2777e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.00754256 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ovl_peak_v | 9.06357e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.00672536 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | wakeup | wakeup_ms | 0.010806 ms | wakeup | at most 2 | met on the schematic |
+| sf_cold | wakeup | ovl_peak_v | 7.47414e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.00722494 ms | wakeup | at most 2 | met on the schematic |
 | fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
 
 ## recovery
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| recovery_s | 0.052132 | 0.058215 | 0.054013 | 0.057015 | 0.057223 | 0.054387 | 0.050371 | 0.15295 |
-| mean_shift_mv | 175.62 | 45.814 | 12.216 | 197.15 | 20.422 | 175.79 | -28.851 | 189.78 |
-| ovl_peak_v | 6.5164e-09 | 9.8645e-10 | 2.7623e-10 | 7.2646e-09 | 8.0825e-11 | 7.0491e-09 | 1.9138e-10 | 1.0773e-08 |
+| recovery_s | 0.055132 | 0.15423 | 0.056778 | 0.059439 | 0.14922 | 0.057387 | 0.054371 | 0.15595 |
+| mean_shift_mv | 107.47 | 18.947 | 5.9393 | 148.67 | 6.6525 | 107.25 | -18.486 | 176.96 |
+| ovl_peak_v | 6.5201e-09 | 1.0193e-09 | 2.808e-10 | 7.269e-09 | 8.5702e-11 | 7.049e-09 | 1.6973e-10 | 1.0772e-08 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | recovery | recovery_s | 0.0521316 s | recovery | at most 3 | met on the schematic |
-| ff_1v60_70c | recovery | ovl_peak_v | 6.51636e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | recovery | recovery_s | 0.058215 s | recovery | at most 3 | met on the schematic |
-| ss_1v95_0c | recovery | ovl_peak_v | 9.86452e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | recovery | recovery_s | 0.0540133 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_0c | recovery | ovl_peak_v | 2.76229e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | recovery | recovery_s | 0.057015 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_70c | recovery | ovl_peak_v | 7.26462e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | recovery | recovery_s | 0.0572235 s | recovery | at most 3 | met on the schematic |
-| ss_low_rc | recovery | ovl_peak_v | 8.08252e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | recovery | recovery_s | 0.054387 s | recovery | at most 3 | met on the schematic |
-| ff_high_rc | recovery | ovl_peak_v | 7.04912e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | recovery | recovery_s | 0.0503714 s | recovery | at most 3 | met on the schematic |
-| sf_cold | recovery | ovl_peak_v | 1.91379e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | recovery | recovery_s | 0.152948 s | recovery | at most 3 | met on the schematic |
-| fs_hot | recovery | ovl_peak_v | 1.07731e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_1v60_70c | recovery | recovery_s | 0.0551316 s | recovery | at most 3 | met on the schematic |
+| ff_1v60_70c | recovery | ovl_peak_v | 6.5201e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | recovery | recovery_s | 0.154231 s | recovery | at most 3 | met on the schematic |
+| ss_1v95_0c | recovery | ovl_peak_v | 1.01926e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | recovery | recovery_s | 0.0567784 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_0c | recovery | ovl_peak_v | 2.80795e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | recovery | recovery_s | 0.0594391 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_70c | recovery | ovl_peak_v | 7.26905e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | recovery | recovery_s | 0.149224 s | recovery | at most 3 | met on the schematic |
+| ss_low_rc | recovery | ovl_peak_v | 8.57022e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | recovery | recovery_s | 0.057387 s | recovery | at most 3 | met on the schematic |
+| ff_high_rc | recovery | ovl_peak_v | 7.04901e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | recovery | recovery_s | 0.0543714 s | recovery | at most 3 | met on the schematic |
+| sf_cold | recovery | ovl_peak_v | 1.6973e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | recovery | recovery_s | 0.155948 s | recovery | at most 3 | met on the schematic |
+| fs_hot | recovery | ovl_peak_v | 1.07724e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
 
 ## power
 
@@ -121,7 +118,7 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 | ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
 | analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | -9.1319e-06 | -9.1593e-06 |
 | digital_current | -1.0459e-09 | -4.3951e-10 | -5.1205e-10 | -7.5201e-10 | -3.5317e-10 | -2.5158e-09 | -2.7336e-10 | -2.187e-09 |
-| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.147 | 9.1536 | 9.1319 | 9.1593 |
+| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.1471 | 9.1536 | 9.1319 | 9.1593 |
 | power_uw | 16.235 | 19.818 | 18.288 | 18.262 | 16.236 | 19.804 | 16.212 | 19.815 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
@@ -139,167 +136,167 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_current | -8.6722e-11 | -9.8876e-12 | -8.5058e-12 | -3.0399e-11 | -5.7778e-12 | -9.6758e-11 | -5.0177e-12 | -2.6107e-10 |
-| ipd_na | 0.086722 | 0.0098876 | 0.0085057 | 0.030398 | 0.0057778 | 0.096758 | 0.0050177 | 0.26107 |
+| analog_current | -8.6723e-11 | -1.4427e-11 | -8.3602e-12 | -3.0398e-11 | -5.629e-12 | -9.6759e-11 | -4.9396e-12 | -2.6107e-10 |
+| ipd_na | 0.086723 | 0.014427 | 0.0083602 | 0.030398 | 0.005629 | 0.096759 | 0.0049396 | 0.26107 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | powerdown | ipd_na | 0.0867217 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.00988755 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00850575 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0303985 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00577783 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0967577 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | 0.00501771 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | ipd_na | 0.261074 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | ipd_na | 0.0867227 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | ipd_na | 0.0144269 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.00836019 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0303984 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00562903 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0967592 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | 0.00493964 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | ipd_na | 0.261073 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| branch_reference_us | 4.4739 | 4.9249 | 4.5907 | 4.7749 | 4.1902 | 5.2956 | 4.5451 | 4.8432 |
-| branch_mirror_us | 4.6697 | 5.0563 | 4.7788 | 5.0841 | 4.3533 | 5.6956 | 4.7217 | 5.0847 |
-| branch_cascode_us | 5.2385 | 5.3703 | 5.015 | 5.4841 | 4.6082 | 5.8956 | 5.0417 | 5.6414 |
-| branch_sink_reference_us | 7.8385 | 7.7034 | 7.4936 | 8.4841 | 7.5701 | 7.8956 | 7.5704 | 8.4414 |
-| branch_gate_line_us | 122.44 | 132.9 | 118.63 | 145.88 | 134.97 | 121.5 | 118.17 | 173.44 |
-| branch_gate_line_inverting_us | 123.64 | 133.1 | 118.83 | 147.28 | 134.97 | 122.5 | 117.97 | 174.84 |
-| branch_tail_us | 8.8385 | 11.703 | 8.4262 | 8.2841 | 10.17 | 8.2956 | 15.97 | 9.0414 |
-| settle_us | 123.64 | 133.1 | 118.83 | 147.28 | 134.97 | 122.5 | 118.17 | 174.84 |
+| branch_reference_us | 4.4787 | 4.9586 | 4.6451 | 4.7908 | 4.1756 | 5.2569 | 4.5402 | 4.8588 |
+| branch_mirror_us | 4.787 | 5.0458 | 4.7951 | 5.1166 | 4.4319 | 5.6569 | 4.7124 | 5.1602 |
+| branch_cascode_us | 5.187 | 5.4483 | 5.1362 | 5.5166 | 4.6593 | 5.8569 | 5.2103 | 5.5602 |
+| branch_sink_reference_us | 7.787 | 7.5946 | 7.4724 | 8.5166 | 7.4924 | 8.0569 | 7.5853 | 8.4496 |
+| branch_gate_line_us | 122.59 | 132.79 | 118.67 | 146.12 | 134.89 | 121.46 | 118.19 | 173.65 |
+| branch_gate_line_inverting_us | 123.59 | 132.79 | 118.67 | 147.52 | 134.89 | 122.66 | 117.98 | 175.05 |
+| branch_tail_us | 8.5869 | 9.5946 | 8.2724 | 8.1166 | 14.092 | 8.0569 | 26.585 | 8.0496 |
+| settle_us | 123.59 | 132.79 | 118.67 | 147.52 | 134.89 | 122.66 | 118.19 | 175.05 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | startup | settle_us | 123.638 us | startup | at most 200 | met on the schematic |
-| ss_1v95_0c | startup | settle_us | 133.103 us | startup | at most 200 | met on the schematic |
-| tt_1v80_0c | startup | settle_us | 118.826 us | startup | at most 200 | met on the schematic |
-| tt_1v80_70c | startup | settle_us | 147.284 us | startup | at most 200 | met on the schematic |
-| ss_low_rc | startup | settle_us | 134.97 us | startup | at most 200 | met on the schematic |
-| ff_high_rc | startup | settle_us | 122.496 us | startup | at most 200 | met on the schematic |
-| sf_cold | startup | settle_us | 118.17 us | startup | at most 200 | met on the schematic |
-| fs_hot | startup | settle_us | 174.841 us | startup | at most 200 | met on the schematic |
+| ff_1v60_70c | startup | settle_us | 123.587 us | startup | at most 200 | met on the schematic |
+| ss_1v95_0c | startup | settle_us | 132.795 us | startup | at most 200 | met on the schematic |
+| tt_1v80_0c | startup | settle_us | 118.672 us | startup | at most 200 | met on the schematic |
+| tt_1v80_70c | startup | settle_us | 147.517 us | startup | at most 200 | met on the schematic |
+| ss_low_rc | startup | settle_us | 134.892 us | startup | at most 200 | met on the schematic |
+| ff_high_rc | startup | settle_us | 122.657 us | startup | at most 200 | met on the schematic |
+| sf_cold | startup | settle_us | 118.185 us | startup | at most 200 | met on the schematic |
+| fs_hot | startup | settle_us | 175.05 us | startup | at most 200 | met on the schematic |
 
 ## stability
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| pm_amplify_deg | 93.761 | 95.162 | 94.738 | 94.112 | 94.358 | 94.423 | 94.706 | 94.144 |
-| pm_settle_deg | 50.598 | 64.634 | 60.045 | 56.471 | 53.012 | 64.18 | 58.055 | 56.973 |
+| pm_amplify_deg | 98.614 | 100.89 | 100.38 | 99.158 | 99.804 | 99.581 | 100.29 | 99.14 |
+| pm_settle_deg | 53.925 | 72.296 | 64.375 | 60.407 | 61.888 | 67.009 | 69.459 | 60.19 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | stability | pm_amplify_deg | 93.7609 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_1v60_70c | stability | pm_settle_deg | 50.5984 deg | stability_settle | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_amplify_deg | 95.1617 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_settle_deg | 64.6344 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_amplify_deg | 94.7376 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_settle_deg | 60.0455 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_amplify_deg | 94.1125 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_settle_deg | 56.4713 deg | stability_settle | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_amplify_deg | 94.3579 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_settle_deg | 53.0122 deg | stability_settle | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_amplify_deg | 94.4231 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_settle_deg | 64.1801 deg | stability_settle | at least 45 | met on the schematic |
-| sf_cold | stability | pm_amplify_deg | 94.7057 deg | stability_amplify | at least 45 | met on the schematic |
-| sf_cold | stability | pm_settle_deg | 58.0548 deg | stability_settle | at least 45 | met on the schematic |
-| fs_hot | stability | pm_amplify_deg | 94.1442 deg | stability_amplify | at least 45 | met on the schematic |
-| fs_hot | stability | pm_settle_deg | 56.9726 deg | stability_settle | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_amplify_deg | 98.614 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_settle_deg | 53.9249 deg | stability_settle | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_amplify_deg | 100.888 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_settle_deg | 72.2964 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_amplify_deg | 100.376 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_settle_deg | 64.3751 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_amplify_deg | 99.1578 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_settle_deg | 60.4071 deg | stability_settle | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_amplify_deg | 99.8042 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_settle_deg | 61.8875 deg | stability_settle | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_amplify_deg | 99.5811 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_settle_deg | 67.0093 deg | stability_settle | at least 45 | met on the schematic |
+| sf_cold | stability | pm_amplify_deg | 100.292 deg | stability_amplify | at least 45 | met on the schematic |
+| sf_cold | stability | pm_settle_deg | 69.4589 deg | stability_settle | at least 45 | met on the schematic |
+| fs_hot | stability | pm_amplify_deg | 99.1404 deg | stability_amplify | at least 45 | met on the schematic |
+| fs_hot | stability | pm_settle_deg | 60.1895 deg | stability_settle | at least 45 | met on the schematic |
 
 ## ac
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| xp_offset_mv | 1.1037e-05 | 3.384e-05 | 0.00018103 | 1.5824e-05 | 0.00016274 | 2.7413e-05 | 6.9654e-05 | 8.5585e-05 |
-| xn_offset_mv | 0.018145 | 0.066049 | 0.05131 | 0.17987 | 0.084212 | 0.01589 | 0.027596 | 0.38924 |
-| out_offset_mv | 0.019822 | 0.10343 | 0.097862 | 0.18843 | 0.13225 | 0.017344 | 0.080864 | 0.39745 |
+| xp_offset_mv | 8.2421e-05 | 7.6453e-05 | 0.00030308 | 1.9994e-05 | 3.9025e-05 | 5.5385e-05 | 0.00014968 | 1.3935e-05 |
+| xn_offset_mv | 0.0059654 | 0.0875 | 0.069452 | 0.045027 | 0.1121 | 0.0042243 | 0.037806 | 0.070545 |
+| out_offset_mv | 0.0077287 | 0.12493 | 0.11613 | 0.053589 | 0.16051 | 0.005602 | 0.091294 | 0.078563 |
 | gate_p_mv | 146.4 | 324.49 | 332.95 | 140.99 | 324.87 | 146.56 | 420.78 | 57.287 |
-| gate_n_mv | 146.39 | 324.55 | 333.01 | 140.89 | 324.94 | 146.55 | 420.82 | 57.067 |
-| gain_db | 39.979 | 39.992 | 39.99 | 39.985 | 39.985 | 39.985 | 39.979 | 39.975 |
-| f_low_hz | 0.26908 | 0.10819 | 0.2193 | 0.11344 | 0.14298 | 0.20841 | 0.52945 | 0.045361 |
-| f_high_hz | 6973.5 | 6304.4 | 6964.5 | 6322.1 | 7716.9 | 5675.8 | 6904.2 | 6285.5 |
+| gate_n_mv | 146.4 | 324.56 | 333.02 | 140.96 | 324.95 | 146.55 | 420.83 | 57.244 |
+| gain_db | 39.982 | 39.991 | 39.989 | 39.988 | 39.985 | 39.987 | 39.982 | 39.981 |
+| f_low_hz | 0.29422 | 0.074893 | 0.13733 | 0.15801 | 0.098647 | 0.2272 | 0.29772 | 0.087465 |
+| f_high_hz | 6643.1 | 5882.4 | 6538.5 | 5977.1 | 7296.7 | 5344.8 | 6491.3 | 5943.1 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | ac | gain_db | 39.9786 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_1v60_70c | ac | f_low_hz | 0.269081 Hz | band_low | at most 1 | met on the schematic |
-| ff_1v60_70c | ac | f_high_hz | 6973.49 Hz | band_high | at least 1000 | met on the schematic |
-| ff_1v60_70c | ac | xp_offset_mv | 1.10373e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_1v60_70c | ac | xn_offset_mv | 0.0181451 mV | offset_xn | at most 20 | met on the schematic |
-| ss_1v95_0c | ac | gain_db | 39.9918 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_1v95_0c | ac | f_low_hz | 0.108192 Hz | band_low | at most 1 | met on the schematic |
-| ss_1v95_0c | ac | f_high_hz | 6304.41 Hz | band_high | at least 1000 | met on the schematic |
-| ss_1v95_0c | ac | xp_offset_mv | 3.38403e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ss_1v95_0c | ac | xn_offset_mv | 0.0660486 mV | offset_xn | at most 20 | met on the schematic |
-| tt_1v80_0c | ac | gain_db | 39.9904 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_0c | ac | f_low_hz | 0.219299 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_0c | ac | f_high_hz | 6964.52 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_0c | ac | xp_offset_mv | 0.000181026 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_0c | ac | xn_offset_mv | 0.0513103 mV | offset_xn | at most 20 | met on the schematic |
-| tt_1v80_70c | ac | gain_db | 39.985 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_70c | ac | f_low_hz | 0.113438 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_70c | ac | f_high_hz | 6322.12 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_70c | ac | xp_offset_mv | 1.58238e-05 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_70c | ac | xn_offset_mv | 0.179869 mV | offset_xn | at most 20 | met on the schematic |
-| ss_low_rc | ac | gain_db | 39.9849 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_low_rc | ac | f_low_hz | 0.142984 Hz | band_low | at most 1 | met on the schematic |
-| ss_low_rc | ac | f_high_hz | 7716.94 Hz | band_high | at least 1000 | met on the schematic |
-| ss_low_rc | ac | xp_offset_mv | 0.000162742 mV | offset_xp | at most 20 | met on the schematic |
-| ss_low_rc | ac | xn_offset_mv | 0.0842119 mV | offset_xn | at most 20 | met on the schematic |
-| ff_high_rc | ac | gain_db | 39.9851 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_high_rc | ac | f_low_hz | 0.208407 Hz | band_low | at most 1 | met on the schematic |
-| ff_high_rc | ac | f_high_hz | 5675.8 Hz | band_high | at least 1000 | met on the schematic |
-| ff_high_rc | ac | xp_offset_mv | 2.74127e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_high_rc | ac | xn_offset_mv | 0.0158902 mV | offset_xn | at most 20 | met on the schematic |
-| sf_cold | ac | gain_db | 39.9787 dB | gain | at least 39, at most 41 | met on the schematic |
-| sf_cold | ac | f_low_hz | 0.529449 Hz | band_low | at most 1 | met on the schematic |
-| sf_cold | ac | f_high_hz | 6904.24 Hz | band_high | at least 1000 | met on the schematic |
-| sf_cold | ac | xp_offset_mv | 6.96539e-05 mV | offset_xp | at most 20 | met on the schematic |
-| sf_cold | ac | xn_offset_mv | 0.0275956 mV | offset_xn | at most 20 | met on the schematic |
-| fs_hot | ac | gain_db | 39.9754 dB | gain | at least 39, at most 41 | met on the schematic |
-| fs_hot | ac | f_low_hz | 0.0453613 Hz | band_low | at most 1 | met on the schematic |
-| fs_hot | ac | f_high_hz | 6285.49 Hz | band_high | at least 1000 | met on the schematic |
-| fs_hot | ac | xp_offset_mv | 8.55855e-05 mV | offset_xp | at most 20 | met on the schematic |
-| fs_hot | ac | xn_offset_mv | 0.389237 mV | offset_xn | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | gain_db | 39.9817 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_1v60_70c | ac | f_low_hz | 0.294222 Hz | band_low | at most 1 | met on the schematic |
+| ff_1v60_70c | ac | f_high_hz | 6643.14 Hz | band_high | at least 1000 | met on the schematic |
+| ff_1v60_70c | ac | xp_offset_mv | 8.24208e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | xn_offset_mv | 0.00596545 mV | offset_xn | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | gain_db | 39.9909 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_1v95_0c | ac | f_low_hz | 0.074893 Hz | band_low | at most 1 | met on the schematic |
+| ss_1v95_0c | ac | f_high_hz | 5882.42 Hz | band_high | at least 1000 | met on the schematic |
+| ss_1v95_0c | ac | xp_offset_mv | 7.64527e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | xn_offset_mv | 0.0875005 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | gain_db | 39.9893 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_0c | ac | f_low_hz | 0.137326 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_0c | ac | f_high_hz | 6538.53 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_0c | ac | xp_offset_mv | 0.000303084 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | xn_offset_mv | 0.069452 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | gain_db | 39.9878 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_70c | ac | f_low_hz | 0.158008 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_70c | ac | f_high_hz | 5977.09 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_70c | ac | xp_offset_mv | 1.99945e-05 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | xn_offset_mv | 0.0450268 mV | offset_xn | at most 20 | met on the schematic |
+| ss_low_rc | ac | gain_db | 39.985 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_low_rc | ac | f_low_hz | 0.0986469 Hz | band_low | at most 1 | met on the schematic |
+| ss_low_rc | ac | f_high_hz | 7296.68 Hz | band_high | at least 1000 | met on the schematic |
+| ss_low_rc | ac | xp_offset_mv | 3.90251e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ss_low_rc | ac | xn_offset_mv | 0.112097 mV | offset_xn | at most 20 | met on the schematic |
+| ff_high_rc | ac | gain_db | 39.9872 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_high_rc | ac | f_low_hz | 0.227203 Hz | band_low | at most 1 | met on the schematic |
+| ff_high_rc | ac | f_high_hz | 5344.82 Hz | band_high | at least 1000 | met on the schematic |
+| ff_high_rc | ac | xp_offset_mv | 5.53854e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_high_rc | ac | xn_offset_mv | 0.0042243 mV | offset_xn | at most 20 | met on the schematic |
+| sf_cold | ac | gain_db | 39.9819 dB | gain | at least 39, at most 41 | met on the schematic |
+| sf_cold | ac | f_low_hz | 0.297721 Hz | band_low | at most 1 | met on the schematic |
+| sf_cold | ac | f_high_hz | 6491.33 Hz | band_high | at least 1000 | met on the schematic |
+| sf_cold | ac | xp_offset_mv | 0.000149683 mV | offset_xp | at most 20 | met on the schematic |
+| sf_cold | ac | xn_offset_mv | 0.0378061 mV | offset_xn | at most 20 | met on the schematic |
+| fs_hot | ac | gain_db | 39.9806 dB | gain | at least 39, at most 41 | met on the schematic |
+| fs_hot | ac | f_low_hz | 0.0874654 Hz | band_low | at most 1 | met on the schematic |
+| fs_hot | ac | f_high_hz | 5943.05 Hz | band_high | at least 1000 | met on the schematic |
+| fs_hot | ac | xp_offset_mv | 1.3935e-05 mV | offset_xp | at most 20 | met on the schematic |
+| fs_hot | ac | xn_offset_mv | 0.0705446 mV | offset_xn | at most 20 | met on the schematic |
 
 ## noise
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| noise_uvrms | 3.5211 | 3.21 | 3.2188 | 3.491 | 3.2342 | 3.4811 | 3.2122 | 3.5032 |
+| noise_uvrms | 3.4478 | 3.164 | 3.1656 | 3.4307 | 3.1692 | 3.4291 | 3.1583 | 3.4445 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise | at most 6 | met on the schematic |
-| ff_1v60_70c | noise | noise_uvrms | 3.52113 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
-| ss_1v95_0c | noise | noise_uvrms | 3.20997 uVrms | noise | at most 6 | met on the schematic |
-| ss_1v95_0c | noise | noise_uvrms | 3.20997 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_0c | noise | noise_uvrms | 3.21876 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_0c | noise | noise_uvrms | 3.21876 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_70c | noise | noise_uvrms | 3.49099 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_70c | noise | noise_uvrms | 3.49099 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ss_low_rc | noise | noise_uvrms | 3.23425 uVrms | noise | at most 6 | met on the schematic |
-| ss_low_rc | noise | noise_uvrms | 3.23425 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise | at most 6 | met on the schematic |
-| ff_high_rc | noise | noise_uvrms | 3.48111 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| sf_cold | noise | noise_uvrms | 3.21218 uVrms | noise | at most 6 | met on the schematic |
-| sf_cold | noise | noise_uvrms | 3.21218 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise | at most 6 | met on the schematic |
-| fs_hot | noise | noise_uvrms | 3.50318 uVrms | noise_stretch | at most 3.5 | missed on the schematic (stretch) |
+| ff_1v60_70c | noise | noise_uvrms | 3.44777 uVrms | noise | at most 6 | met on the schematic |
+| ff_1v60_70c | noise | noise_uvrms | 3.44777 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ss_1v95_0c | noise | noise_uvrms | 3.16398 uVrms | noise | at most 6 | met on the schematic |
+| ss_1v95_0c | noise | noise_uvrms | 3.16398 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_0c | noise | noise_uvrms | 3.16558 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_0c | noise | noise_uvrms | 3.16558 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_70c | noise | noise_uvrms | 3.43074 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_70c | noise | noise_uvrms | 3.43074 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ss_low_rc | noise | noise_uvrms | 3.16915 uVrms | noise | at most 6 | met on the schematic |
+| ss_low_rc | noise | noise_uvrms | 3.16915 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_high_rc | noise | noise_uvrms | 3.42913 uVrms | noise | at most 6 | met on the schematic |
+| ff_high_rc | noise | noise_uvrms | 3.42913 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| sf_cold | noise | noise_uvrms | 3.15829 uVrms | noise | at most 6 | met on the schematic |
+| sf_cold | noise | noise_uvrms | 3.15829 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| fs_hot | noise | noise_uvrms | 3.44446 uVrms | noise | at most 6 | met on the schematic |
+| fs_hot | noise | noise_uvrms | 3.44446 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 
 ## cmrr
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 115.82 | 121.29 | 118.22 | 133.56 | 97.397 | 117.48 | 94.866 | 91.222 |
+| cmrr_db | 120.84 | 128.26 | 131.13 | 126.61 | 97.46 | 115.78 | 93.636 | 92.002 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | cmrr | cmrr_db | 115.818 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | 121.293 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_0c | cmrr | cmrr_db | 118.219 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_70c | cmrr | cmrr_db | 133.555 dB | cmrr | at least 80 | met on the schematic |
-| ss_low_rc | cmrr | cmrr_db | 97.3972 dB | cmrr | at least 80 | met on the schematic |
-| ff_high_rc | cmrr | cmrr_db | 117.476 dB | cmrr | at least 80 | met on the schematic |
-| sf_cold | cmrr | cmrr_db | 94.8664 dB | cmrr | at least 80 | met on the schematic |
-| fs_hot | cmrr | cmrr_db | 91.2221 dB | cmrr | at least 80 | met on the schematic |
+| ff_1v60_70c | cmrr | cmrr_db | 120.839 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | 128.259 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_0c | cmrr | cmrr_db | 131.134 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_70c | cmrr | cmrr_db | 126.61 dB | cmrr | at least 80 | met on the schematic |
+| ss_low_rc | cmrr | cmrr_db | 97.4595 dB | cmrr | at least 80 | met on the schematic |
+| ff_high_rc | cmrr | cmrr_db | 115.782 dB | cmrr | at least 80 | met on the schematic |
+| sf_cold | cmrr | cmrr_db | 93.6365 dB | cmrr | at least 80 | met on the schematic |
+| fs_hot | cmrr | cmrr_db | 92.0017 dB | cmrr | at least 80 | met on the schematic |
 
 ## detector
 
@@ -425,19 +422,19 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| offset_p_mv | -9.511e-05 | 0.00054659 | -9.829e-06 | 5.3468e-05 | -0.00035504 | -4.4076e-05 | 9.4979e-05 | 3.6426e-05 |
-| offset_n_mv | 0.0013922 | -0.00048595 | -0.00035462 | 0.00052073 | 0.0006502 | 0.00021533 | 4.572e-05 | -0.0034475 |
-| leak_p_fa | 0.00018287 | 2.7665e-07 | 4.9748e-09 | 0.00010324 | 1.7969e-07 | 8.4748e-05 | 4.8072e-08 | 7.0413e-05 |
-| leak_n_fa | 0.00018286 | 2.7665e-07 | 4.9749e-09 | 0.00010324 | 1.7969e-07 | 8.4747e-05 | 4.8072e-08 | 7.0407e-05 |
-| vsg_p_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.669 |
-| vsg_n_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.671 |
-| cin_ff | 17463 | 22726 | 20000 | 20000 | 17463 | 22726 | 20000 | 20000 |
-| cf_ff | 174.63 | 227.26 | 200 | 200 | 174.63 | 227.26 | 200 | 200 |
+| offset_p_mv | 1.1314e-05 | 0.00039371 | -0.00030706 | 6.1042e-05 | -8.1251e-05 | 5.5102e-05 | -9.6226e-05 | -8.3218e-05 |
+| offset_n_mv | -0.00022571 | 4.7021e-05 | 0.00078631 | 0.0013806 | 0.00083436 | 0.0034356 | -0.00019634 | 0.0010317 |
+| leak_p_fa | 1.6105e-05 | 0.00012282 | 9.5793e-05 | 8.6892e-05 | 2.5348e-05 | 7.8436e-05 | 3.0019e-05 | 0.00011846 |
+| leak_n_fa | 1.6105e-05 | 0.00012282 | 9.5793e-05 | 8.6894e-05 | 2.5347e-05 | 7.8441e-05 | 3.0019e-05 | 0.00011846 |
+| vsg_p_mv | 145.85 | 321.17 | 331.16 | 139.31 | 321.55 | 146.01 | 420.93 | 53.669 |
+| vsg_n_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.668 |
+| cin_ff | 34927 | 45451 | 40000 | 40000 | 34927 | 45451 | 40000 | 40000 |
+| cf_ff | 349.27 | 454.51 | 400 | 400 | 349.27 | 454.51 | 400 | 400 |
 | ratio | 100 | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| f_low_hz | 0.26368 | 0.092896 | 0.20354 | 0.10335 | 0.12299 | 0.2039 | 0.53426 | 0.036964 |
-| gmid | 39.998 | 40.002 | 40.002 | 39.999 | 40.004 | 39.999 | 39.996 | 39.998 |
-| r_tohm | 3.4737 | 7.5811 | 3.9265 | 7.737 | 7.4472 | 3.4485 | 1.4952 | 21.639 |
-| f_low_calc_hz | 0.26236 | 0.092378 | 0.20267 | 0.10285 | 0.12238 | 0.20308 | 0.53222 | 0.036776 |
+| f_low_hz | 0.29037 | 0.06632 | 0.12902 | 0.14948 | 0.087428 | 0.22379 | 0.30023 | 0.077525 |
+| gmid | 39.995 | 40.001 | 40.001 | 39.999 | 40.002 | 39.997 | 39.997 | 40 |
+| r_tohm | 1.5754 | 5.3102 | 3.0982 | 2.674 | 5.2353 | 1.5675 | 1.3318 | 5.1558 |
+| f_low_calc_hz | 0.28924 | 0.065942 | 0.12843 | 0.1488 | 0.08704 | 0.22339 | 0.29876 | 0.077173 |
 
 ## switch_driver_check
 
