@@ -49,7 +49,7 @@ An input present while FS is high is stored on the input capacitors when FS fall
 
 ## Overload restore
 
-A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V, and READY falls at the next clock edge after the synchronised OVL rises, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts.
+A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V, and READY falls at the next clock edge after the synchronised OVL rises, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts. With slow PMOS and fast NMOS at 1.6 V and 0 C, a positive step clears by itself within about 0.3 ms, to OUT about 0.4 V above VREF, which then decays through the pseudo-resistors; OVL falls and READY rises again before the restore count ends.
 
 | Parameter | Value |
 |---|---|
