@@ -53,7 +53,7 @@ A differential step of a few tens of millivolts at the electrodes, an electrode 
 | High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
 | Detector current | 0.137 to 0.147 uA over the corners |
 | Step to READY low | 0.078 ms after a +50 mV step and 0.083 ms after a -50 mV step at every corner (`overload`) |
-| Step to OUT back in 0.3 to 1.3 V, shipped count | 0.084 to 0.125 s after a +50 mV step and 0.063 to 0.085 s after a -50 mV step (`doc/overload_full.md`) |
+| Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at tt and ff_hot, where the restore clears it, and 4.3 ms at ss_cold, where it clears by itself; 0.085 to 0.117 s after a -50 mV step (`doc/overload_full.md`) |
 
 The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`.
 

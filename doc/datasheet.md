@@ -49,7 +49,7 @@ An input present while FS is high is stored on the input capacitors when FS fall
 
 ## Overload restore
 
-A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V, and READY falls at the next clock edge after the synchronised OVL rises, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts. With slow PMOS and fast NMOS at 1.6 V and 0 C, a positive step clears by itself within about 0.3 ms, to OUT about 0.4 V above VREF, which then decays through the pseudo-resistors; OVL falls and READY rises again before the restore count ends.
+A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V, and READY falls at the next clock edge after the synchronised OVL rises, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts. With slow PMOS at 1.6 V and 0 C (ss_cold, and sf at the crossings) a positive step clears by itself, within 4.3 ms and 0.3 ms, to OUT a few hundred millivolts above VREF, which then decays through the pseudo-resistors; OVL falls and READY rises again before the restore count ends.
 
 | Parameter | Value |
 |---|---|
@@ -58,6 +58,7 @@ A differential step of a few tens of millivolts at the electrodes, such as an el
 | High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
 | Step to READY low | 0.078 ms after a +50 mV step, 0.083 ms after a -50 mV step |
 | Restore to OUT within its swing, 64-cycle build | 2.0 ms after the step, at every corner and in 40 mismatch samples at tt |
+| Restore to OUT within its swing, shipped count | 0.125 s after a +50 mV step (4.3 ms at ss_cold, cleared by itself), 0.085 to 0.117 s after a -50 mV step |
 
 The plot shows a +50 mV and a -50 mV step at tt with a build of the sequencer whose RESTORE_CYCLES is 64, as the channel's sign-off runs it. With the shipped count the restore starts about 125 ms after the step; [the overload run at the shipped count](overload_full.md) records that run at every corner.
 

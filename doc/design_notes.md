@@ -64,7 +64,7 @@ Each entry is a design failure met while building the channel, with its cause an
   2. The ac bench's direct solve allowed 500 Newton iterations before ngspice falls back to gmin stepping, whose path ends at the railed solution. It took the railed samples from 16 to 15 on the old design and from 12 to 8 on the first attempt, and changes no measured value. Kept.
   3. Twice the capacitors (200 units of Cin and two of Cf) and a stack of two elements in the VREF well and two in a well on b, with the one diffusion on xn. The larger Cf lets a shorter, more conductive stack keep the edge, and the nominal multiplier is about 4. Every one of the 40 samples now solves at ff_hot: offsets of 0.12 to 9.0 mV (sample 12, a transient gives -9.0 mV too) and lower edges of 0.18 to 0.45 Hz; at ss_cold 6.6 mV and 0.04 to 0.12 Hz. Nominal rows are met at every corner, the noise falls to 3.28 to 3.44 uVrms, the phase margin with FS closed at ff_hot rises from 50.9 to 54.0 deg, and OUT's mean under a 5 mVpp input shifts by 2.5, 6.5 and 107 mV at tt, ss_cold and ff_hot (was 2.5, 27.5 and 172.9). Fixed; the MIM area of the arrays doubles to about 0.04 mm2.
   The railed DC solution still exists (a +50 mV step in sample 1 holds OUT at 1.94 V for at least 5 s, until the overload restore clears it); the solver no longer lands there in these samples.
-- **Note**: at the crossing sf, 1.6 V, 0 C a +50 mV step does not hold OUT at the top rail (`overload`, crossings). There the inverting gate line rises by only 0.23 V while OUT rises by 1.0 V to the rail, against 0.45 of OUT's swing elsewhere, so the stack stays on: its inner nodes follow OUT to 1.14 to 1.54 V and the element on xn charges xn by 32 mV in 0.24 ms, until xn meets xp. OUT then falls back to about 1.0 V, inside its swing, so OVL falls before the restore count ends and READY rises again with OUT about 0.4 V above VREF, decaying through the pseudo-resistors (a scratch run of `overload` at sf_cold with the inner nodes saved). The first stack did the same there (1.2 ms). The row's 3 s holds; nothing was changed.
+- **Note**: at the crossing sf, 1.6 V, 0 C a +50 mV step does not hold OUT at the top rail (`overload`, crossings). There the inverting gate line rises by only 0.23 V while OUT rises by 1.0 V to the rail, against 0.45 of OUT's swing elsewhere, so the stack stays on: its inner nodes follow OUT to 1.14 to 1.54 V and the element on xn charges xn by 32 mV in 0.24 ms, until xn meets xp. OUT then falls back to about 1.0 V, inside its swing, so OVL falls before the restore count ends and READY rises again with OUT about 0.4 V above VREF, decaying through the pseudo-resistors (a scratch run of `overload` at sf_cold with the inner nodes saved). The first stack did the same there (1.2 ms). At ss_cold a positive step also clears by itself, 4.3 ms after it (`make overload-full`), later than the 64-cycle restore of the CI bench but long before the shipped count; its inner nodes were not probed there. The row's 3 s holds; nothing was changed.
 - **Mismatch sample numbers are not comparable across netlist changes**. signoff runs ngspice with HSPICE compatibility (`ngbehavior=hsa`), and adding or removing any instance, even a diode, reshuffles every sample's draws. A sample is reproduced by hand only with `set ngbehavior=hsa` in `.spiceinit` and the same netlist. The 22.5 mV once recorded for sample 10 came from a run without that mode.
 
 - **Every bench with the sequencer aborted at sf, 1.6 V, 0 C** (crossings, extracted core). With PD high the Newton iterations did not converge, ngspice fell back to a transient operating point of 10 us, and its result alternated with the event-driven sequencer until the run stopped. The schematic converged directly. Fix: the sequenced benches set a transient operating point of 200 us (`benches/sequencer_clock.inc`), and the sequencer forces FS and READY from PD directly.
