@@ -10,7 +10,7 @@
 * diffusion, shared with the switch, the inner diffusions are uncontacted,
 * and half of the stack sits in the well on b, where no junction sees more
 * than half of OUT's swing.
-xm1 a gate n1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1512 as=0.0882 pd=1.14 ps=0.84 ; minimum width; drain shared with xs1, 0.36 um long so the lvtn edge clears both gates
+xm1 a gate n1 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1512 as=0.0882 pd=1.14 ps=0.84 ; minimum width; drain shared with xs1, 0.36 um long, an estimate of the room that the lvtn implant's edge needs between the two gates (the block is not drawn)
 xm2 n1 gate n2 vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, uncontacted 0.21 um drain, source contacted at the well's end
 xm3 n2 gate n3 b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0882 pd=1.42 ps=0.84 ; same element in the well on b
 xm4 n3 gate b b sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0 as=0.1218 pd=0 ps=1.42 ; same element, drain shared with xm3

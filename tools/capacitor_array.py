@@ -12,9 +12,9 @@ FEEDBACK_UNITS = 2
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "capacitor_array.spice"
 
 
-def unit(name, top, bottom, reason=""):
-    line = f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}"
-    return line + (f" ; {reason}" if reason else "")
+def units(prefix, top, bottom, count):
+    return [f"x{prefix}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}"
+            for index in range(count)]
 
 
 def build():
@@ -28,23 +28,19 @@ def build():
         "",
         "* input capacitor, noninverting side",
     ]
-    for index in range(INPUT_UNITS):
-        lines.append(unit(f"cinp{index}", "xp", "inp"))
+    lines += units("cinp", "xp", "inp", INPUT_UNITS)
     lines += ["", "* input capacitor, inverting side"]
-    for index in range(INPUT_UNITS):
-        lines.append(unit(f"cinn{index}", "xn", "inn"))
+    lines += units("cinn", "xn", "inn", INPUT_UNITS)
     lines += [
         "",
         "* feedback capacitors",
         "* Two units on each side: the inverting pseudo-resistor's lower edge",
         "* is its conductance over Cf, and its leak to VREF over that conductance",
-        "* multiplies the OTA's offset at OUT, so a larger Cf lets a stack of",
-        "* fewer elements conduct more at the same edge.",
+        "* multiplies the OTA's offset at OUT, so a larger Cf lets the stack",
+        "* conduct more at the same edge.",
     ]
-    for index in range(FEEDBACK_UNITS):
-        lines.append(unit(f"cfp{index}", "xp", "vref"))
-    for index in range(FEEDBACK_UNITS):
-        lines.append(unit(f"cfn{index}", "xn", "out"))
+    lines += units("cfp", "xp", "vref", FEEDBACK_UNITS)
+    lines += units("cfn", "xn", "out", FEEDBACK_UNITS)
     lines += ["", ".ends capacitor_array"]
     return "\n".join(lines) + "\n"
 

@@ -109,6 +109,25 @@ def synthesise(cells):
     return powered
 
 
+def run_both(label, name, design, models, options):
+    """The bench and the reset test on one view; their failures and unknown outputs."""
+    print(f"logic: {label} bench", flush=True)
+    output = simulate(f"{name}_bench", [BENCH, design, *models], options)
+    failures = read_count(output, "failures")
+    comparisons = read_count(output, "comparisons")
+    print(f"logic: {label} bench, {failures} failures in {comparisons} comparisons", flush=True)
+
+    print(f"logic: {label} reset test", flush=True)
+    output = simulate(f"{name}_reset", [RESET, design, *models], options)
+    unknown = read_count(output, "unknown_outputs")
+    samples = read_count(output, "samples")
+    print(f"logic: {label} reset test, {unknown} unknown outputs in {samples} samples", flush=True)
+
+    if comparisons == 0 or samples == 0:
+        raise BenchError(f"the {label} bench or reset test compared or sampled nothing")
+    return failures, unknown
+
+
 def main():
     os.makedirs(BUILD, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT")
@@ -118,42 +137,13 @@ def main():
     models = [os.path.join(cells, "verilog", "primitives.v"),
               os.path.join(cells, "verilog", "sky130_fd_sc_hd.v")]
 
-    # RTL
-    print("logic: RTL bench", flush=True)
-    output = simulate("rtl_bench", [BENCH, RTL], ["-Wall"])
-    rtl_failures = read_count(output, "failures")
-    rtl_comparisons = read_count(output, "comparisons")
-    print(f"logic: RTL bench, {rtl_failures} failures in {rtl_comparisons} comparisons", flush=True)
-
-    print("logic: RTL reset test", flush=True)
-    output = simulate("rtl_reset", [RESET, RTL], ["-Wall"])
-    rtl_unknown = read_count(output, "unknown_outputs")
-    rtl_samples = read_count(output, "samples")
-    print(f"logic: RTL reset test, {rtl_unknown} unknown outputs in {rtl_samples} samples", flush=True)
-
-    # gates
+    # RTL, then gates
+    rtl = run_both("RTL", "rtl", RTL, [], ["-Wall"])
     print("logic: synthesis onto sky130_fd_sc_hd", flush=True)
-    netlist = synthesise(cells)
+    gates = run_both("gate-level", "gate", synthesise(cells), models, CELL_DEFINES)
 
-    print("logic: gate-level bench", flush=True)
-    output = simulate("gate_bench", [BENCH, netlist, *models], CELL_DEFINES)
-    gate_failures = read_count(output, "failures")
-    gate_comparisons = read_count(output, "comparisons")
-    print(f"logic: gate-level bench, {gate_failures} failures in {gate_comparisons} comparisons",
-          flush=True)
-
-    print("logic: gate-level reset test, supplies rising", flush=True)
-    output = simulate("gate_reset", [RESET, netlist, *models], CELL_DEFINES)
-    gate_unknown = read_count(output, "unknown_outputs")
-    gate_samples = read_count(output, "samples")
-    print(f"logic: gate-level reset test, {gate_unknown} unknown outputs in {gate_samples} samples",
-          flush=True)
-
-    if min(rtl_comparisons, gate_comparisons, rtl_samples, gate_samples) == 0:
-        raise BenchError("a bench compared or sampled nothing")
-
-    print(f"failures = {rtl_failures + gate_failures}")
-    print(f"unknown_outputs = {rtl_unknown + gate_unknown}")
+    print(f"failures = {rtl[0] + gates[0]}")
+    print(f"unknown_outputs = {rtl[1] + gates[1]}")
 
 
 if __name__ == "__main__":

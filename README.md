@@ -55,7 +55,7 @@ A differential step of a few tens of millivolts at the electrodes, an electrode 
 | Step to READY low | 0.078 ms after a +50 mV step and 0.083 ms after a -50 mV step at every corner (`overload`) |
 | Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at tt and ff_hot, where the restore clears it, and 4.3 ms at ss_cold, where it clears by itself; 0.085 to 0.117 s after a -50 mV step (`doc/overload_full.md`) |
 
-The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`.
+The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`. The figures in this section and in the step table above come from the run named under Results: the detector's from its block bench on the schematic, the others from the channel with the core from its extracted layout and every other block from its schematic.
 
 ## Results
 
