@@ -18,7 +18,7 @@ set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # asynchronous inputs
-# PD and OVL are asynchronous to CLK and enter its domain through 2-FF synchronisers (registers that PD releases reload their reset values until its release is synchronised), so each gets a 10 ns bound instead of a clocked budget, and no hold or removal check.
+# PD and OVL are asynchronous to CLK and enter its domain through 2-FF synchronisers (registers that PD releases reload their reset values until its release is synchronised), so each gets a 10 ns bound instead of a clocked budget, and no hold or removal check. The bound also covers their direct paths to FS and READY.
 set_max_delay -ignore_clock_latency -from [get_ports {pd ovl}] 10.0
 set_false_path -hold -from [get_ports {pd ovl}]
 

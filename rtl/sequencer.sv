@@ -77,7 +77,10 @@ module sequencer #(
 
     // PD also forces both outputs directly, so that they hold while PD is
     // high even before the first edge of PD or CLK has reset the registers.
+    // OVL gates READY directly as well, because the synchroniser would keep
+    // READY high for up to three cycles after OUT has left its swing. OVL is
+    // the detector's hysteretic level, so it needs no flop to gate an output.
     assign fs    = fs_state | pd;
-    assign ready = ready_state & !pd;
+    assign ready = ready_state & !pd & !ovl;
 
 endmodule

@@ -41,7 +41,8 @@ module sequencer_bench;
     // Cycle model of the specified behaviour
     // Edges are numbered from the start. FS falls at edge fs_fall_edge and
     // READY may rise READY_CYCLES edges later. The synchronised OVL during the
-    // cycle before edge n is OVL as sampled at edge n - 2.
+    // cycle before edge n is OVL as sampled at edge n - 2. OVL itself also
+    // holds READY low at once, between edges too.
     int edge_index     = 0;
     int fs_fall_edge   = NEVER;
     int ovl_valid_from = NEVER;
@@ -57,14 +58,19 @@ module sequencer_bench;
     int    case_restores;
 
     task automatic compare(input string when);
+        bit ready_now;
+        ready_now = expected_ready && !ovl;
         comparisons++;
-        if (fs !== expected_fs || ready !== expected_ready) begin
+        if (fs !== expected_fs || ready !== ready_now) begin
             failures++;
             if (failures <= REPORTED_FAILURES)
                 $display("failure: %s, cycle %0d, %s: FS %b expected %b, READY %b expected %b",
-                         case_name, edge_index, when, fs, expected_fs, ready, expected_ready);
+                         case_name, edge_index, when, fs, expected_fs, ready, ready_now);
         end
     endtask
+
+    // OVL acts on READY at once
+    always @(ovl) #(PD_SETTLE) compare("OVL change");
 
     // PD acts at once
     always @(posedge pd) begin
@@ -197,6 +203,50 @@ module sequencer_bench;
         end_case(0);
     endtask
 
+    // OVL pulses inside one cycle while READY is high
+    task automatic short_ovl_case(input string name, input real width);
+        start_case(name);
+        wake();
+        ovl = 1'b1;
+        #(width);
+        ovl = 1'b0;
+        after_edges(HOLD_CYCLES + READY_CYCLES + 8);
+        end_case(0);
+    endtask
+
+    // OVL rises some cycles after the release, around READY's first edge
+    task automatic ovl_at_ready_case(input string name, input int edges_after_release);
+        start_case(name);
+        pd = 1'b1;
+        after_edges(2);
+        pd = 1'b0;
+        after_edges(edges_after_release);
+        ovl_for(5);
+        after_edges(HOLD_CYCLES + READY_CYCLES + 8);
+        end_case(0);
+    endtask
+
+    // OVL, short and long, during a wake-up's hold and during a restore's hold
+    task automatic ovl_in_hold_case(input string name, input bit in_restore);
+        start_case(name);
+        wake();
+        if (in_restore)
+            ovl_for(RESTORE_CYCLES);
+        else begin
+            pd = 1'b1;
+            after_edges(2);
+            pd = 1'b0;
+        end
+        after_edges(4);
+        ovl = 1'b1;
+        #(0.3 * PERIOD);
+        ovl = 1'b0;
+        after_edges(3);
+        ovl_for(6);
+        after_edges(HOLD_CYCLES + READY_CYCLES + 8);
+        end_case(in_restore ? 1 : 0);
+    endtask
+
     // PD six cycles into a restore's hold
     task automatic pd_in_restore_case(input string name, input bit short_pulse);
         start_case(name);
@@ -298,6 +348,16 @@ module sequencer_bench;
                       2 * RESTORE_CYCLES + HOLD_CYCLES - 1, 1);
         hold_ovl_case("OVL across a restore's fall of FS, full count",
                       2 * RESTORE_CYCLES + HOLD_CYCLES, 2);
+
+        // OVL against READY itself
+        short_ovl_case("OVL pulse of a fifth of a cycle while READY is high", 0.2 * PERIOD);
+        short_ovl_case("OVL pulse of 200 ns while READY is high", 200.0);
+        ovl_at_ready_case("OVL rising in the cycle before READY's first edge",
+                          HOLD_CYCLES + READY_CYCLES - 1);
+        ovl_at_ready_case("OVL rising in the cycle after READY's first edge",
+                          HOLD_CYCLES + READY_CYCLES);
+        ovl_in_hold_case("OVL during a wake-up's hold", 1'b0);
+        ovl_in_hold_case("OVL during a restore's hold", 1'b1);
 
         // PD during the wake-up count
         start_case("PD during the wake-up count");
