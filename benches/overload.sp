@@ -22,9 +22,9 @@ vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save out ready ovl fs inp_source inn_source
+save out ready ovl fs inp_source inn_source vdda
 tran 5u 11m
 let input = v(inp_source) - v(inn_source)
-wrdata overload.dat out ready ovl fs input
+wrdata overload.dat out ready ovl fs input vdda
 .endc
 .end

@@ -100,14 +100,29 @@ def recovery(arguments):
     print(f"ovl_peak_v = {max(v for t, v in zip(time, overload) if t >= time[-1] - arguments.average):.6g}")
 
 
+def _first_crossing(time, values, start, level, rising):
+    """First time after start at which the values pass the level in one direction."""
+    for index in range(len(time) - 1):
+        if time[index + 1] <= start:
+            continue
+        left, right = values[index], values[index + 1]
+        if (left < level <= right) if rising else (left > level >= right):
+            share = (level - left) / (right - left)
+            return time[index] + share * (time[index + 1] - time[index])
+    direction = "rises above" if rising else "falls below"
+    raise MeasurementError(f"OUT never {direction} {level:.3g} V after {start} s")
+
+
 def overload(arguments):
     path, table, time, output = _transient_output(arguments.table)
     ready = column(table, "ready", path)
     differential = column(table, "input", path)
+    supply = column(table, "vdda", path)
     steps = sorted(arguments.steps)
     # each step's record ends just before the next step
     ends = [moment - arguments.edge for moment in steps[1:]] + [time[-1]]
     seen = set()
+    delays = []
     for step, end in zip(steps, ends):
         # name each step by the sign of the input's change across it
         change = (value_at_time(time, differential, step + arguments.edge)
@@ -129,10 +144,21 @@ def overload(arguments):
         if not falls:
             raise MeasurementError(f"READY never falls after the {polarity} step")
 
+        # from OUT passing the detector's nominal threshold to READY's fall
+        if polarity == "positive":
+            threshold = value_at_time(time, supply, step) - arguments.high_threshold_margin
+        else:
+            threshold = arguments.low_threshold
+        crossing = _first_crossing(segment_time, [output[index] for index in inside], step,
+                                   threshold, polarity == "positive")
+        delays.append(falls[0] - crossing)
+
         settle = window_time(segment_time, [output[index] for index in inside], step,
                              arguments.low, arguments.high)
         print(f"{polarity}_ready_fall_ms = {(falls[0] - step) * 1e3:.6g}")
+        print(f"{polarity}_ready_delay_us = {delays[-1] * 1e6:.6g}")
         print(f"{polarity}_recovery_s = {settle:.6g}")
+    print(f"ready_delay_us = {worst(delays) * 1e6:.6g}")
 
 
 def main(argv=None):
@@ -174,6 +200,10 @@ def main(argv=None):
     command.add_argument("--high", type=float, default=1.3)
     command.add_argument("--edge", type=float, default=20e-6, help="span either side of a step, s")
     command.add_argument("--least", type=float, default=10e-3, help="smallest input change, V")
+    command.add_argument("--low-threshold", type=float, default=0.15,
+                         help="the detector's nominal low threshold, V")
+    command.add_argument("--high-threshold-margin", type=float, default=0.15,
+                         help="the detector's nominal high threshold below VDDA, V")
     command.set_defaults(run=overload)
 
     arguments = parser.parse_args(argv)

@@ -328,10 +328,15 @@ def test_recovery_command(tmp_path, monkeypatch, capsys):
 
 # overload steps
 
+OVERLOAD_NAMES = ["time", "out", "ready", "input", "vdda"]
+# OUT slews from 0.6 V to its rail in this time after each step
+OVERLOAD_RAMP = 10e-6
+OVERLOAD_SAMPLE = 0.5e-6
+
+
 def overload_record(first_tau, second_tau, ready_delays, order=(1, -1)):
     """OUT railed by two input steps and restored, READY falling after each."""
-    step = 5e-6
-    time = [index * step for index in range(int(11e-3 / step) + 1)]
+    time = [index * OVERLOAD_SAMPLE for index in range(int(11e-3 / OVERLOAD_SAMPLE) + 1)]
     steps = (1e-3, 6e-3)
     out, ready, input_level = [], [], []
     for t in time:
@@ -340,11 +345,15 @@ def overload_record(first_tau, second_tau, ready_delays, order=(1, -1)):
         high = 1.8
         for number, (moment, sign, tau, delay) in enumerate(
                 zip(steps, order, (first_tau, second_tau), ready_delays)):
+            # events fall on samples, whatever the rounding of the sample times
+            moment -= 1e-12
             if t >= moment:
                 level = 0.025 * sign if number == 0 else 0.0
                 rail = 1.79 if sign > 0 else 0.01
                 restored = moment + 2.5e-3
-                if t < restored:
+                if t < moment + OVERLOAD_RAMP:
+                    value = 0.6 + (rail - 0.6) * (t - moment) / OVERLOAD_RAMP
+                elif t < restored:
                     value = rail
                 else:
                     value = 0.6 + (rail - 0.6) * math.exp(-(t - restored) / tau)
@@ -352,16 +361,15 @@ def overload_record(first_tau, second_tau, ready_delays, order=(1, -1)):
         out.append(value)
         ready.append(high)
         input_level.append(level)
-    return time, out, ready, input_level
+    return time, out, ready, input_level, [1.8] * len(time)
 
 
 def test_overload_command_both_polarities(tmp_path, monkeypatch, capsys):
     print("overload: unequal recoveries and READY delays, both orders of polarity")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for order in ((1, -1), (-1, 1)):
-        time, out, ready, level = overload_record(50e-6, 100e-6, (90e-6, 60e-6), order)
-        write_table(tmp_path / "overload.dat", ["time", "out", "ready", "input"],
-                    zip(time, out, ready, level))
+        record = overload_record(50e-6, 100e-6, (12e-6, 9e-6), order)
+        write_table(tmp_path / "overload.dat", OVERLOAD_NAMES, zip(*record))
         assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                        if " = " in line)
@@ -373,31 +381,47 @@ def test_overload_command_both_polarities(tmp_path, monkeypatch, capsys):
             2.5e-3 + 50e-6 * expected[first], rel=0.005)
         assert float(figures[f"{second}_recovery_s"]) == pytest.approx(
             2.5e-3 + 100e-6 * expected[second], rel=0.005)
-        assert float(figures[f"{first}_ready_fall_ms"]) == pytest.approx(0.09, abs=0.006)
-        assert float(figures[f"{second}_ready_fall_ms"]) == pytest.approx(0.06, abs=0.006)
+        assert float(figures[f"{first}_ready_fall_ms"]) == pytest.approx(0.012, abs=0.001)
+        assert float(figures[f"{second}_ready_fall_ms"]) == pytest.approx(0.009, abs=0.001)
+        # OUT passes 1.65 V (VDDA - 0.15 V) or 0.15 V this far into its ramp
+        crossing = {"positive": (1.65 - 0.6) / 1.19 * OVERLOAD_RAMP,
+                    "negative": (0.6 - 0.15) / 0.59 * OVERLOAD_RAMP}
+        # READY steps low in one sample, so it passes half its swing half a sample early
+        fall = {first: 12e-6 - OVERLOAD_SAMPLE / 2, second: 9e-6 - OVERLOAD_SAMPLE / 2}
+        delays = {polarity: fall[polarity] - crossing[polarity] for polarity in fall}
+        for polarity, delay in delays.items():
+            assert float(figures[f"{polarity}_ready_delay_us"]) == pytest.approx(delay * 1e6, abs=0.02)
+        assert float(figures["ready_delay_us"]) == pytest.approx(max(delays.values()) * 1e6, abs=0.02)
 
 
 def test_overload_command_rejects_bad_records(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time, out, ready, level = overload_record(50e-6, 100e-6, (90e-6, 60e-6))
-    names = ["time", "out", "ready", "input"]
-    write_table(tmp_path / "good.dat", names, zip(time, out, ready, level))
+    time, out, ready, level, supply = overload_record(50e-6, 100e-6, (12e-6, 9e-6))
+    names = OVERLOAD_NAMES
+    write_table(tmp_path / "good.dat", names, zip(time, out, ready, level, supply))
     # a step time where the input does not move
     assert main(["overload", "good.dat", "--steps", "1e-3", "4e-3"]) == 1
     # OUT still railed at the end of a segment
     railed = [1.79 if 1e-3 <= t < 6e-3 else value for t, value in zip(time, out)]
-    write_table(tmp_path / "railed.dat", names, zip(time, railed, ready, level))
+    write_table(tmp_path / "railed.dat", names, zip(time, railed, ready, level, supply))
     assert main(["overload", "railed.dat", "--steps", "1e-3", "6e-3"]) == 1
     # READY that never falls
-    write_table(tmp_path / "ready.dat", names, zip(time, out, [1.8] * len(time), level))
+    write_table(tmp_path / "ready.dat", names, zip(time, out, [1.8] * len(time), level, supply))
     assert main(["overload", "ready.dat", "--steps", "1e-3", "6e-3"]) == 1
     # two steps of one sign
     same = [0.025 if 1e-3 <= t < 6e-3 else (0.05 if t >= 6e-3 else 0.0) for t in time]
-    write_table(tmp_path / "same.dat", names, zip(time, out, ready, same))
+    write_table(tmp_path / "same.dat", names, zip(time, out, ready, same, supply))
     assert main(["overload", "same.dat", "--steps", "1e-3", "6e-3"]) == 1
     # no READY column
-    write_table(tmp_path / "noready.dat", ["time", "out", "input"], zip(time, out, level))
+    write_table(tmp_path / "noready.dat", ["time", "out", "input", "vdda"], zip(time, out, level, supply))
     assert main(["overload", "noready.dat", "--steps", "1e-3", "6e-3"]) == 1
+    # no VDDA column
+    write_table(tmp_path / "novdda.dat", names[:4], zip(time, out, ready, level))
+    assert main(["overload", "novdda.dat", "--steps", "1e-3", "6e-3"]) == 1
+    # OUT that slews only to 1.5 V, below the high threshold
+    short = [min(value, 1.5) for value in out]
+    write_table(tmp_path / "short.dat", names, zip(time, short, ready, level, supply))
+    assert main(["overload", "short.dat", "--steps", "1e-3", "6e-3"]) == 1
 
 
 def test_read_transient_merges_repeated_time(tmp_path):
