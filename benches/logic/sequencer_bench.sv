@@ -36,7 +36,9 @@ module sequencer_bench;
     sequencer dut (.clk, .pd, .ovl, .fs, .ready);
 `endif
 
-    always #(PERIOD / 2) clk = !clk;
+    // CLK stops low while clock_running is low
+    bit clock_running = 1'b1;
+    always #(PERIOD / 2) clk = clock_running ? !clk : 1'b0;
 
     // Cycle model of the specified behaviour
     // Edges are numbered from the start. FS falls at edge fs_fall_edge and
@@ -385,6 +387,20 @@ module sequencer_bench;
         pd_in_count_case("PD pulse between edges during the overload count", 1'b1);
         pd_in_restore_case("PD during a restore's hold", 1'b0);
         pd_in_restore_case("PD pulse between edges during a restore's hold", 1'b1);
+
+        // CLK stopped in power-down and restarted two cycles before the release
+        start_case("CLK stopped in power-down");
+        wake();
+        pd = 1'b1;
+        after_edges(2);
+        clock_running = 1'b0;
+        #(40.0 * PERIOD);
+        compare("with CLK stopped");
+        clock_running = 1'b1;
+        after_edges(2);
+        pd = 1'b0;
+        after_edges(HOLD_CYCLES + READY_CYCLES + 8);
+        end_case(0);
 
         // PD pulse between edges while READY is high
         start_case("PD pulse between edges while READY is high");
