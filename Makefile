@@ -42,6 +42,10 @@ cells:
 	@$(PYTHON) tools/capacitor_array.py --output build/capacitor_array.spice
 	@cmp -s build/capacitor_array.spice cells/capacitor_array.spice || \
 		{ echo "cells/capacitor_array.spice differs from its generator"; exit 1; }
+	@echo "checking cells/sequencer.spice against tools/sequencer_netlist.py"
+	@$(PYTHON) tools/sequencer_netlist.py --output build/sequencer.spice
+	@cmp -s build/sequencer.spice cells/sequencer.spice || \
+		{ echo "cells/sequencer.spice differs from its generator"; exit 1; }
 
 # the drawn core, from its one script
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -56,9 +56,9 @@ def add_power_pins(netlist):
     return connected
 
 
-def run_tool(command, log_name):
+def run_tool(command, log_name, folder=BUILD):
     """Runs a tool, keeps its output in a log, and fails on a non-zero exit."""
-    log_path = os.path.join(BUILD, log_name)
+    log_path = os.path.join(folder, log_name)
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_SECONDS)
     except FileNotFoundError as error:
@@ -85,10 +85,10 @@ def simulate(name, sources, options):
     return output
 
 
-def synthesise(cells):
-    """The sequencer on sky130_fd_sc_hd through Yosys, with supply pins."""
+def synthesise(cells, folder=BUILD):
+    """The sequencer on sky130_fd_sc_hd through Yosys, a netlist with VPWR and VGND ports."""
     liberty = os.path.join(cells, LIBERTY)
-    netlist = os.path.join(BUILD, "sequencer_gates.v")
+    netlist = os.path.join(folder, "sequencer_gates.v")
     dont_use = " ".join(f"-dont_use {pattern}" for pattern in DONT_USE)
     script = "; ".join([
         f"read_verilog -sv {RTL}",
@@ -100,12 +100,19 @@ def synthesise(cells):
         "add -input VGND 1",
         f"write_verilog -noattr -noexpr {netlist}",
     ])
-    run_tool(["yosys", "-q", "-p", script], "synthesis.log")
+    # a netlist left by an earlier run must not pass for this one's
+    if os.path.exists(netlist):
+        os.remove(netlist)
+    run_tool(["yosys", "-q", "-p", script], "synthesis.log", folder)
     with open(netlist, encoding="utf-8") as handle:
-        text = handle.read()
+        return handle.read()
+
+
+def powered_gates(cells):
+    """The synthesised sequencer with each cell's supply pins, for Icarus."""
     powered = os.path.join(BUILD, "sequencer_gates_powered.v")
     with open(powered, "w", encoding="utf-8") as handle:
-        handle.write(add_power_pins(text))
+        handle.write(add_power_pins(synthesise(cells)))
     return powered
 
 
@@ -140,7 +147,7 @@ def main():
     # RTL, then gates
     rtl = run_both("RTL", "rtl", RTL, [], ["-Wall"])
     print("logic: synthesis onto sky130_fd_sc_hd", flush=True)
-    gates = run_both("gate-level", "gate", synthesise(cells), models, CELL_DEFINES)
+    gates = run_both("gate-level", "gate", powered_gates(cells), models, CELL_DEFINES)
 
     print(f"failures = {rtl[0] + gates[0]}")
     print(f"unknown_outputs = {rtl[1] + gates[1]}")
