@@ -142,16 +142,16 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `overload_detector`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` (the drawn block) and `frontend` |
+| `cells/` | One block a file: `capacitor_array`, `feedback`, `switch_driver`, `overload_detector`, `ota`, `gate_loop` (the pseudo-resistor gate loop, placed twice in the bank), `bias_bank`, and the levels above them, `core` (the drawn block) and `frontend`; `sequencer`, the sequencer's sky130_fd_sc_hd gates |
 | `layout/` | `core.tcl`, the script that draws the core with the kit's device generators, and `plot.py`, which draws its picture |
 | `rtl/sequencer.sv` | Wake-up and overload-restore sequencer |
 | `model/frontend.va` | Verilog-A model of the channel, whose parameters the `model` bench takes from block runs at each corner |
 | `flow/` | The sequencer's configuration, constraints and script for the stock OpenROAD flow, and the reading of its routed result |
-| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim; `crossings.toml` and `long.toml` for runs outside CI |
+| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim, `sequencer_gates.inc` and `sequenced_gates.inc` for its gates in transistors (the power and power-down benches); `crossings.toml` and `long.toml` for runs outside CI |
 | `benches/blocks/`, `benches/core/` | Block benches and their working configurations, and the core's own bench |
 | `benches/model/`, `benches/logic/` | The model's command bench with its block decks, and the sequencer's testbench and reset test |
 | `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run, and the model's fits and THD |
-| `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI; `datasheet_plots.py`, which draws the datasheet's curves |
+| `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `sequencer_netlist.py`, the generator of `cells/sequencer.spice`, which synthesises `rtl/sequencer.sv` as the logic bench does; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI; `datasheet_plots.py`, which draws the datasheet's curves |
 | `signoff/` | Sign-off configurations of the channel and the core, the locked limits and the pending list |
 | `tests/` | Tests of the measurements, and the planted faults |
 | `doc/` | The datasheet and its curves, the design review table, design notes, the crossings and long-run pages, and the layout plot |
