@@ -5,9 +5,9 @@ import os
 import sys
 
 from measure.table import column, read_table, read_transient
-from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, tail_mean, value_at_time,
-                              window_time, worst)
+from measure.waveform import (MeasurementError, band_edges, gain_error,
+                              phase_margin, settle_time, tail_mean,
+                              value_at_time, window_time, worst)
 
 
 def _path(name):
@@ -58,12 +58,26 @@ def _transient_output(name):
 
 def wakeup(arguments):
     path, table, time, output = _transient_output(arguments.table)
+    reference = column(table, "vref", path)
+    differential = column(table, "input", path)
     releases = _falling_edges(time, column(table, "pd", path))
     if len(releases) != arguments.releases:
         raise MeasurementError(f"{len(releases)} power-down releases, {arguments.releases} expected")
+    holds = _falling_edges(time, column(table, "fs", path))
+    errors = []
     for release in releases:
-        settle = settle_time(time, output, release, arguments.band, release + arguments.after)
+        moment = release + arguments.after
+        settle = settle_time(time, output, release, arguments.band, moment)
         print(f"wakeup_ms = {settle * 1e3:.6g}")
+
+        # the input capacitors store the input where fast-settle falls
+        stored = [edge for edge in holds if release < edge < moment]
+        if len(stored) != 1:
+            raise MeasurementError(f"fast-settle falls {len(stored)} times after the release at {release:.6g} s")
+        errors.append(gain_error(time, output, reference, differential, stored[0], moment,
+                                 arguments.gain, arguments.least))
+        print(f"release_gain_error_pct = {errors[-1]:.6g}")
+    print(f"wakeup_gain_error_pct = {worst(errors):.6g}")
 
 
 def _one_release(name, signal, what):
@@ -148,11 +162,13 @@ def main(argv=None):
     command.add_argument("tables", nargs="+")
     command.set_defaults(run=loop)
 
-    command = commands.add_parser("wakeup", help="settling after each power-down release")
+    command = commands.add_parser("wakeup", help="settling and gain after each power-down release")
     command.add_argument("table")
     command.add_argument("--releases", type=int, required=True)
     command.add_argument("--band", type=float, default=0.010)
-    command.add_argument("--after", type=float, default=4e-3)
+    command.add_argument("--after", type=float, default=4e-3, help="time of the final value after each release, s")
+    command.add_argument("--gain", type=float, default=100.0, help="gain from the input to OUT - VREF")
+    command.add_argument("--least", type=float, default=0.5e-3, help="smallest input change, V")
     command.set_defaults(run=wakeup)
 
     command = commands.add_parser("startup", help="settling of every bias line")

@@ -134,6 +134,19 @@ def value_at_time(time, values, moment):
     raise MeasurementError(f"value_at_time: {moment} s not bracketed")
 
 
+def gain_error(time, output, reference, differential, stored, moment, gain, least):
+    """Error of an output against gain times its input's change, in percent.
+
+    The output is read against its reference at moment, and the input's
+    change runs from its value at stored to its value at moment.
+    """
+    step = value_at_time(time, differential, moment) - value_at_time(time, differential, stored)
+    if not abs(step) >= least:
+        raise MeasurementError(f"gain_error: the input changes by {step:.3g}, less than {least:.3g}")
+    swing = value_at_time(time, output, moment) - value_at_time(time, reference, moment)
+    return 100.0 * abs(swing / (gain * step) - 1.0)
+
+
 def window_time(time, values, start, low, high):
     """Time after start until the values stay within [low, high] to the end of the record."""
     _check_series(time, values, "window_time")

@@ -7,8 +7,9 @@ import pytest
 
 from measure.__main__ import main
 from measure.table import read_table, read_transient
-from measure.waveform import (MeasurementError, band_edges, phase_margin,
-                              settle_time, tail_mean, window_time, worst)
+from measure.waveform import (MeasurementError, band_edges, gain_error,
+                              phase_margin, settle_time, tail_mean,
+                              window_time, worst)
 
 
 def log_sweep(start, stop, per_decade):
@@ -203,28 +204,126 @@ def test_band_command(tmp_path, monkeypatch, capsys):
     assert main(["band", "missing.dat"]) == 1
 
 
-def test_wakeup_command_two_releases(tmp_path, monkeypatch, capsys):
-    print("wake-up: two releases with unequal settling, in order")
-    step = 2e-6
-    time = [index * step for index in range(int(10e-3 / step) + 1)]
-    pd, out = [], []
+# wake-up
+
+WAKEUP_NAMES = ["time", "out", "pd", "ready", "fs", "vref", "input"]
+
+
+def wakeup_record(gains, taus, step_size=2e-6):
+    """Two releases, each followed by a 1 mV input step once READY is high.
+
+    The input steps up after the first release and back down after the
+    second, and OUT follows gain times the input's change since fast-settle
+    fell, with time constant tau.
+    """
+    time = [index * step_size for index in range(int(10e-3 / step_size) + 1)]
+    releases = (0.5e-3, 5.2e-3)
+    levels = (1e-3, 0.0)
+    record = []
     for t in time:
-        pd.append(0.0 if 0.5e-3 < t < 5e-3 or t > 5.2e-3 else 1.8)
-        if 0.5e-3 < t < 5e-3:
-            out.append(0.6 + 0.1 * math.exp(-(t - 0.5e-3) / 100e-6))
-        elif t > 5.2e-3:
-            out.append(0.6 + 0.1 * math.exp(-(t - 5.2e-3) / 200e-6))
-        else:
-            out.append(0.7)
-    write_table(tmp_path / "wakeup.dat", ["time", "out", "pd"], zip(time, out, pd))
+        powered_down = t < 0.5e-3 or 5e-3 <= t < 5.2e-3
+        vref = 0.6
+        level, out, fs, ready = 0.0, vref, 1.8, 0.0
+        for release, new_level, gain, tau in zip(releases, levels, gains, taus):
+            if t < release:
+                continue
+            stored = level
+            moment = release + 0.7e-3
+            if t >= moment:
+                level = new_level
+            if not powered_down:
+                fs = 1.8 if t < release + 0.5e-3 else 0.0
+                ready = 1.8 if t >= release + 0.56e-3 else 0.0
+                out = vref
+                if t >= moment:
+                    out += gain * (level - stored) * (1 - math.exp(-(t - moment) / tau))
+        record.append((t, out, 1.8 if powered_down else 0.0, ready, fs, vref, level))
+    return record
+
+
+def wakeup_figures(tmp_path, monkeypatch, capsys, record, names=WAKEUP_NAMES):
+    write_table(tmp_path / "wakeup.dat", names, record)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["wakeup", "wakeup.dat", "--releases", "2"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    values = [float(line.split(" = ")[1]) for line in lines if line.startswith("wakeup_ms")]
-    assert len(values) == 2
-    assert values[0] == pytest.approx(0.1 * math.log(10), rel=0.02)
-    assert values[1] == pytest.approx(0.2 * math.log(10), rel=0.02)
-    assert main(["wakeup", "wakeup.dat", "--releases", "1"]) == 1
+    status = main(["wakeup", "wakeup.dat", "--releases", "2"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " not in line:
+            continue
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return status, figures
+
+
+def test_gain_error_known_answers():
+    print("gain error: 1 %, a factor of two and a swapped sign")
+    time = [0.0, 1.0, 2.0]
+    differential = [0.0, 0.0, 1e-3]
+    reference = [0.6, 0.6, 0.6]
+    for gain, expected in ((99.0, 1.0), (50.0, 50.0), (-100.0, 200.0)):
+        output = [0.6, 0.6, 0.6 + gain * 1e-3]
+        assert gain_error(time, output, reference, differential, 0.5, 2.0, 100.0, 0.5e-3) == pytest.approx(
+            expected, abs=1e-6)
+    # a step down, read against its own reference
+    output = [0.6, 0.6, 0.5]
+    assert gain_error(time, output, [0.6, 0.6, 0.601], [1e-3, 1e-3, 0.0], 0.5, 2.0, 100.0, 0.5e-3) == pytest.approx(
+        1.0, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        gain_error(time, output, reference, [0.0, 0.0, 0.1e-3], 0.5, 2.0, 100.0, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        gain_error(time, output, reference[:2], differential, 0.5, 2.0, 100.0, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        gain_error(time, output, reference, differential, 0.5, 3.0, 100.0, 0.5e-3)
+
+
+def test_wakeup_command_two_releases(tmp_path, monkeypatch, capsys):
+    print("wake-up: two releases with unequal settling and gain, in both orders")
+    for gains, taus in (((99.0, 98.0), (50e-6, 100e-6)), ((98.0, 99.0), (100e-6, 50e-6))):
+        status, figures = wakeup_figures(tmp_path, monkeypatch, capsys, wakeup_record(gains, taus))
+        assert status == 0
+        # OUT comes within 10 mV of about 100 mV at 0.7 ms plus tau ln(gain / 10)
+        expected = [0.7 + tau * 1e3 * math.log(gain / 10) for gain, tau in zip(gains, taus)]
+        assert figures["wakeup_ms"] == pytest.approx(expected, abs=0.003)
+        assert figures["release_gain_error_pct"] == pytest.approx([100 - gain for gain in gains], abs=0.01)
+        assert figures["wakeup_gain_error_pct"] == pytest.approx([2.0], abs=0.01)
+
+
+def test_wakeup_command_catches_factor_two_and_swapped_sign(tmp_path, monkeypatch, capsys):
+    status, figures = wakeup_figures(tmp_path, monkeypatch, capsys,
+                                     wakeup_record((100.0, 50.0), (50e-6, 50e-6)))
+    assert status == 0
+    assert figures["wakeup_gain_error_pct"] == pytest.approx([50.0], abs=0.01)
+    status, figures = wakeup_figures(tmp_path, monkeypatch, capsys,
+                                     wakeup_record((100.0, -100.0), (50e-6, 50e-6)))
+    assert status == 0
+    assert figures["wakeup_gain_error_pct"] == pytest.approx([200.0], abs=0.01)
+    # a dead channel whose OUT stays at VREF
+    status, figures = wakeup_figures(tmp_path, monkeypatch, capsys,
+                                     wakeup_record((0.0, 0.0), (50e-6, 50e-6)))
+    assert status == 0
+    assert figures["wakeup_gain_error_pct"] == pytest.approx([100.0], abs=0.01)
+
+
+def test_wakeup_command_rejects_bad_records(tmp_path, monkeypatch, capsys):
+    record = wakeup_record((100.0, 100.0), (50e-6, 50e-6))
+    for name in ("input", "vref", "fs", "pd", "out"):
+        keep = [index for index, column_name in enumerate(WAKEUP_NAMES) if column_name != name]
+        names = [WAKEUP_NAMES[index] for index in keep]
+        status, _ = wakeup_figures(tmp_path, monkeypatch, capsys,
+                                   [[row[index] for index in keep] for row in record], names)
+        assert status == 1, name
+    # an input that never steps
+    quiet = [row[:6] + (0.0,) for row in record]
+    assert wakeup_figures(tmp_path, monkeypatch, capsys, quiet)[0] == 1
+    # fast-settle that never falls
+    held = [row[:4] + (1.8,) + row[5:] for row in record]
+    assert wakeup_figures(tmp_path, monkeypatch, capsys, held)[0] == 1
+    # a single release
+    single = [row[:2] + ((1.8 if row[0] < 0.5e-3 else 0.0),) + row[3:] for row in record]
+    assert wakeup_figures(tmp_path, monkeypatch, capsys, single)[0] == 1
+    # a garbled row
+    (tmp_path / "wakeup.dat").write_text("time out pd ready fs vref input\n0 0.6 1.8 0 1.8 0.6 0\n"
+                                         "1e-3 0.6 0 0 1.8 x 0\n2e-3 0.6 0 0 0 0.6 0\n")
+    assert main(["wakeup", "wakeup.dat", "--releases", "2"]) == 1
 
 
 def test_startup_command_picks_slowest_line(tmp_path, monkeypatch, capsys):
