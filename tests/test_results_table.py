@@ -23,6 +23,11 @@ figure = "model.fh_error_pct"
 name = "flow_setup"
 about = "Setup slack"
 figure = "flow.setup_slack_ns"
+
+[[spec]]
+name = "powerdown"
+about = "Power-down current"
+figure = "powerdown.ipd_na"
 """
 
 TABLE = [
@@ -31,6 +36,7 @@ TABLE = [
     "| Model's upper corner | at most 10 | 0.6 |\n",
     "| Midband gain | at least 39 | 39.9 |\n",
     "| Setup slack | at least 0 | 3.9 |\n",
+    "| Power-down current | at most 150 | 0.1 |\n",
 ]
 
 
@@ -47,6 +53,7 @@ def test_each_row_names_its_source(rows):
     assert lines[2].endswith("| model |")
     assert lines[3].endswith("| extracted core, schematic blocks |")
     assert lines[4].endswith("| routed layout, OpenROAD |")
+    assert lines[5].endswith("| extracted core, schematic blocks, sequencer gates |")
 
 
 def test_unknown_row_fails(rows):

@@ -12,7 +12,9 @@ LOGIC = "RTL and gates, Icarus"
 FLOW = "routed layout, OpenROAD"
 SCHEMATIC = "schematic"
 TRANSISTORS = "extracted core, schematic blocks"
-SOURCES = {"model": MODEL, "logic": LOGIC, "flow": FLOW, "detector": SCHEMATIC}
+GATES = "extracted core, schematic blocks, sequencer gates"
+SOURCES = {"model": MODEL, "logic": LOGIC, "flow": FLOW, "detector": SCHEMATIC,
+           "power": GATES, "powerdown": GATES}
 
 
 class TableError(Exception):
