@@ -21,7 +21,7 @@ meas tran ready_time when v(ready) = $&half rise = 1
 meas tran analog_current avg i(vdda) from = 1.5m to = 3m
 * 49 whole clock cycles, from the low half of one
 meas tran digital_current avg i(vddd) from = 1.5m to = 2.99536m
-let ready_ms = 1e3 * ready_time
+let ready_ms = 1e3 * (ready_time - 100u)
 let power_uw = 1e6 * (-analog_current * v(vdda)[0] - digital_current * v(vddd)[0] + 1u * v(vdda)[0])
 let analog_ua = -1e6 * analog_current
 let digital_ua = -1e6 * digital_current
