@@ -7,12 +7,16 @@ The first nine came from the first review of the plan, rows 10 to 12 from a
 second review, which read the plan and the specification without simulating,
 rows 13 and 14 from the project's own runs, rows 15 to 22 from the review after
 the first cut, which ran the channel on input steps and corner crossings, and
-rows 23 to 32 from the project's own runs on the drawn core, and the later
-rows from the runs of the model, the sequencer's bench and its flow.
+rows 23 to 32 from the project's own runs on the drawn core, rows 33 to 37
+from the runs of the model, the sequencer's bench and its flow, and rows 38
+to 43 from a review of the signed-off channel, which read its netlists,
+benches, sequencer, layout script, model and documents and ran input steps
+on the whole channel with the core extracted.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
 reviews' own, from the plan, and those of rows 15 to 22 are that review's
-own runs. Every other figure names its bench in ``signoff/channel.toml``;
+own runs, as are the failing cases of rows 38 to 43. Every other figure
+names its bench in ``signoff/channel.toml``;
 rows 1 to 14 were met on the schematic, and rows 15 on are met with the core
 simulated from its extracted layout (capacitance only) and the other blocks
 from their schematics.
@@ -437,3 +441,101 @@ from their schematics.
        README and the datasheet give 200 and two.
      - The datasheet's area table; not covered by a run, since the arrays
        are not drawn.
+   * - 38
+     - The ``cmrr`` bench put 1 V between the electrodes for the
+       differential run and 0.5 V on both for the common-mode run, and
+       divided the two outputs, so every channel CMRR read 6.02 dB high:
+       96.6 dB at ss_cold without mismatch and 75.8 dB in the worst of 40
+       samples.
+     - serious
+     - Both runs put 1 V of input on the channel. The stimulus and ratio
+       are ``benches/cmrr.inc``, which the bench and a test share. The
+       figures fell by 6.02 dB, to 90.6 dB at ss_cold and 69.8 dB in the
+       worst sample, against the specification's 80 and 50 dB and the
+       60 dB stretch.
+     - ``cmrr`` and ``cmrr_mismatch``; ``tests/test_cmrr.py`` runs the
+       bench's stimulus and ratio on an ideal channel of 100 V/V and
+       1 mV/V (100 dB) and reads 93.98 dB with twice the common-mode gain.
+   * - 39
+     - READY fell only after OVL had passed the two synchroniser flops and
+       the READY register, 78 us after a +50 mV step and 83 us after a
+       -50 mV step at every corner, while OUT leaves its swing within
+       about 3 us. A host sampling at 500 S/s takes a railed sample as
+       valid after about one step in 25.
+     - serious
+     - OVL gates READY directly in ``rtl/sequencer.sv``, since it is the
+       detector's hysteretic level; the restore count keeps the
+       synchronised copy. READY now falls 1.3 to 1.9 us after OUT passes
+       VDDA - 0.15 V and 3.4 to 3.8 us after it passes 0.15 V, most of it
+       the detector's own delay. The flow was rerun (setup 3.82 ns, hold
+       0.150 ns).
+     - Own row ``ready_fall`` (at most 5 us) on ``overload`` at every
+       corner; ``logic_bench``, with directed cases of OVL pulses inside a
+       cycle, OVL rising in the cycles before and after READY's first
+       edge, and OVL during a wake-up's and a restore's hold; the fault
+       ``tests/faults/ready_from_synchroniser.patch`` fails it.
+   * - 40
+     - The ``wakeup`` bench held both electrodes at VREF. OUT is parked at
+       VREF in power-down, fast-settle holds it there and the bias bank's
+       tap ties it to VREF with the OTA off, so the figure read 7 to 9 us
+       with a live channel and would read the same with a dead OTA or a
+       bias bank that never restarts.
+     - serious
+     - The bench steps the electrodes by 1 mV 0.7 ms after each release,
+       once READY is high, and the own row ``wakeup_gain`` holds OUT's
+       4 ms value within 2 % of 100 times the step (0.63 to 1.42 %). The
+       specification's figure is now the time to an amplified output,
+       0.755 to 0.764 ms.
+     - ``wakeup`` and ``wakeup_gain`` at every corner. The fault
+       ``tests/faults/bias_park_wrong_phase.patch`` drives the bank's
+       vbp park switch from the wrong phase of PD, in the schematic and
+       the drawn core, so that every PMOS mirror stays off after the
+       release. ``wakeup`` still reads 0 ms with it, and ``wakeup_gain``
+       misses at 100 % at tt and ss_cold; at ff_hot READY never rises and
+       the run gives no figure.
+   * - 41
+     - A positive differential step just inside the detector's window
+       holds OUT above its swing for seconds with READY high. At ff_hot,
+       with FS open, +9 mV put OUT at 1.50 V, above 1.3 V for 3.8 s, and
+       +11.5 mV held it at 1.71 to 1.73 V for more than 2.5 s, while the
+       high threshold sits at VDDA - 0.15 V (1.80 V). Above VREF the
+       inverting stack's gate line rises with OUT and the stack nearly
+       turns off (row 16).
+     - serious
+     - Not fixed yet. The fix is in the stack, so that it clears positive
+       offsets about as fast as negative ones, and then a high threshold
+       between the largest legal excursion and the top of the swing. The
+       README and the datasheet state the case as a limit of READY.
+     - Not covered by a row yet; the failing case is the review's own run
+       and was not rerun here.
+   * - 42
+     - The ``power`` and ``powerdown`` benches ran the sequencer in
+       d_cosim, which draws no current, and read VDDA alone, so the
+       datasheet's figure for the sequencer on VDDD had no simulation
+       behind it.
+     - serious
+     - ``tools/sequencer_netlist.py`` maps the logic bench's Yosys netlist
+       onto the kit's hd cells as ``cells/sequencer.spice``, checked
+       against its generator by ``make``, and both benches run it in
+       transistors and read VDDD. VDDD draws 0.0099 uA awake at tt, and
+       at ff_hot in power-down 16.7 nA with CLK running and 5.1 nA with
+       CLK stopped; the macro draws 16.8 nA in all.
+     - Own rows ``digital_awake`` (tt, at most 0.1 uA),
+       ``digital_powerdown_running``, ``digital_powerdown_stopped`` and
+       ``powerdown_total`` (ff_hot, at most 150 nA each); the logic
+       bench's case of CLK stopped in power-down.
+   * - 43
+     - The noise stretch row rests on ``.noise``, in which the kit's BSIM4
+       gives a pseudo-resistor element at zero drain-to-source voltage
+       about 1/25 of 4kT times its conductance in noise current. The model,
+       which keeps that noise, gives 3.81 uVrms at ff_hot against the
+       stretch's 3.5 uVrms, while the README said that the stretch rows
+       were met.
+     - minor
+     - The locked rows stay as the specification defines them, on
+       ``.noise``. Own rows hold the model's noise, 3.20 to 3.81 uVrms,
+       under 6 uVrms, with the 3.5 uVrms stretch printed beside it and
+       missed at ff_hot. The README and the datasheet say which figure
+       includes the pseudo-resistors.
+     - ``model_noise`` and ``model_noise_stretch`` on ``model`` at every
+       corner.

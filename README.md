@@ -25,26 +25,32 @@ OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (
 | INP, INN | input | Electrodes, each behind 100 kOhm, DC-blocked by Cin |
 | VREF | input | 0.6 V reference, behind up to 5 kOhm |
 | IBIAS | input | 1.0 uA sourced into the pin, behind 100 MOhm in parallel with 2 pF. Turn it off in power-down |
-| CLK | input | 32.768 kHz, VDDD swing |
+| CLK | input | 32.768 kHz, VDDD swing. It may stop, held low, while PD is high; restart it before you release PD |
 | PD | input | Power-down, active high, VDDD swing. Hold PD high while VDDA and VDDD rise and until both are valid, because PD is the sequencer's only reset |
 | OUT | output | VREF + 100 (INP - INN), into up to 5 pF |
 | READY | output | High while OUT is valid |
 
 ## Operation
 
-While PD is high, every mirror gate is parked at its off rail and every cascode gate at its conducting rail, so the OTA, the bias bank and the overload detector carry no current, and OUT, xp and xn are all held at VREF with FS closed. Both input capacitors keep their operating charge through power-down. PD acts at once. Its release is synchronised to CLK, and FS then stays high for 16 clock cycles (488 us) while the OTA settles both inputs in unity gain. READY rises two cycles after FS falls.
+While PD is high, every mirror gate is parked at its off rail and every cascode gate at its conducting rail, so the OTA, the bias bank and the overload detector carry no current, and OUT, xp and xn are all held at VREF with FS closed. Both input capacitors keep their operating charge through power-down. PD acts at once. Its release is synchronised to CLK, and FS then stays high for 16 clock cycles (488 us) while the OTA settles both inputs in unity gain. READY rises two cycles after FS falls, and OVL holds it low at once whenever OUT leaves the detector's window (see Overload restore).
 
 | Step | Time |
 |---|---|
 | Bias bank start, every line within 0.5 mV (2 % of its branch current) | 107 us at tt, 122 us at ff_hot and 135 us at ss_cold (`startup` in the run below); the pseudo-resistor gate lines are the slowest |
 | Fast-settle hold | 16 CLK cycles, 488 us |
 | READY after FS falls | 2 CLK cycles, 61 us |
+| PD release to READY | 0.520 ms, and 0.542 ms after a 20 us PD pulse (`wakeup`) |
+| PD release to an amplified output | 0.755 to 0.764 ms over the corners (`wakeup`), which includes the 0.7 ms after which the bench steps the input |
 
 An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of OUT below VREF lowers the gate line of the inverting side and clears through the pseudo-resistors within a fraction of a second (`recovery`). An offset above VREF raises that gate line with OUT and turns its stack off, so OUT stays at the top rail until the overload restore below clears it. Hold the input quiet during the fast-settle phase where you can.
 
+The wake-up is measured on the whole channel with its sequencer. Once READY is high after each release, the bench steps the electrodes by 1 mV (0.7 ms after the release), and the specification's figure is the time from the release until OUT stays within 10 mV of its value 4 ms after the release. OUT's 4 ms value lies within 0.63 to 1.42 % of 100 times the step over the corners (`wakeup_gain`, at most 2 %), so the figure is the time to a valid, amplified output, and a channel whose OTA or bias bank stays off fails that row.
+
 ## Overload restore
 
-A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V (thresholds in the table below). The sequencer synchronises OVL, and READY falls at the next clock edge, so a railed sample is never marked valid. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY only while it lasts.
+A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V (thresholds in the table below). OVL gates READY directly, so READY falls within 4 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts, and for up to two cycles more if a clock edge sampled it, until the synchronised copy of OVL falls.
+
+READY is therefore low whenever OUT is beyond the detector's thresholds. It is not yet low for every output outside the 0.3 to 1.3 V swing. At ff_hot a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting stack clears positive offsets slowly, and OVL stays low there (design review, row 41). OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high.
 
 | Parameter | Value |
 |---|---|
@@ -52,14 +58,14 @@ A differential step of a few tens of millivolts at the electrodes, an electrode 
 | Low threshold | 0.127 to 0.161 V over the corners, either sweep (`detector`), 0.096 to 0.216 V over 40 mismatch samples at each corner |
 | High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
 | Detector current | 0.137 to 0.147 uA over the corners |
-| Step to READY low | 0.078 ms after a +50 mV step and 0.083 ms after a -50 mV step at every corner (`overload`) |
+| OUT past a threshold to READY low | 1.3 to 1.9 us above, 3.4 to 3.8 us below, over the corners (`ready_fall`, at most 5 us), measured from the nominal thresholds of 0.15 V and VDDA - 0.15 V; 6.5 to 9.7 us after a 50 mV step at the electrodes (`overload`) |
 | Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at tt and ff_hot, where the restore clears it, and 4.3 ms at ss_cold, where it clears by itself; 0.085 to 0.117 s after a -50 mV step (`doc/overload_full.md`) |
 
 The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`. The figures in this section and in the step table above come from the run named under Results: the detector's from its block bench on the schematic, the others from the channel with the core from its extracted layout and every other block from its schematic.
 
 ## Results
 
-The table below is generated by `tools/results_table.py` from signoff's `spec/table.md` of `signoff run signoff/channel.toml` on commit 6c16888 (SIGNOFF PASS); later commits change documents and the table tool only. The transistor figures are simulated with the core (the OTA and its bias bank) from its extracted layout, capacitance only, and every other block from its schematic, at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C) and ff_hot (1.95 V, fast, 70 C); signoff words this "on the schematic" because the channel's configuration is of kind models. The last column names the source of each figure, and rows with 40 mismatch samples use fixed seeds. `doc/datasheet.md` is the integrator's datasheet, with the same table and the main curves.
+The table below is generated by `tools/results_table.py` from signoff's `spec/table.md` of `signoff run signoff/channel.toml` on commit e49a274 (SIGNOFF PASS); later commits change documents, the table tool and a printed figure with no row (the power bench's READY time) only. The transistor figures are simulated with the core (the OTA and its bias bank) from its extracted layout, capacitance only, and every other block from its schematic, the power and power-down figures with the sequencer as its sky130_fd_sc_hd gates in transistors and the other sequenced benches with the sequencer's RTL in d_cosim, at the corners tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C) and ff_hot (1.95 V, fast, 70 C); signoff words this "on the schematic" because the channel's configuration is of kind models. The last column names the source of each figure, and rows with 40 mismatch samples use fixed seeds. `doc/datasheet.md` is the integrator's datasheet, with the same table and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -68,12 +74,12 @@ The table below is generated by `tools/results_table.py` from signoff's `spec/ta
 | Upper -3 dB corner into 5 pF | at least 1000 | 5787.2 | Hz | ss_cold | 5787.2 | 6740.6 | met on the schematic | extracted core, schematic blocks |
 | Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.443 | uVrms | ff_hot | 3.1546 | 3.443 | met on the schematic | extracted core, schematic blocks |
 | Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.443 | uVrms | ff_hot | 3.1546 | 3.443 | met on the schematic (stretch) | extracted core, schematic blocks |
-| CMRR at 50 Hz without mismatch | at least 80 | 96.62 | dB | ss_cold | 96.62 | 145.5 | met on the schematic | extracted core, schematic blocks |
-| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 75.839 | dB | ss_cold sample 12 | 75.839 | 106.27 | met on the schematic | extracted core, schematic blocks |
-| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 75.839 | dB | ss_cold sample 12 | 75.839 | 106.27 | met on the schematic (stretch) | extracted core, schematic blocks |
-| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.0091275 | ms | ss_cold | 0.0066922 | 0.0091275 | met on the schematic | extracted core, schematic blocks |
-| Active power with the bias input | at most 22 | 18.276 | uW | tt | 18.276 | 18.276 | met on the schematic | extracted core, schematic blocks |
-| Power-down current on the analog supply | at most 150 | 0.096759 | nA | ff_hot | 0.096759 | 0.096759 | met on the schematic | extracted core, schematic blocks |
+| CMRR at 50 Hz without mismatch | at least 80 | 90.599 | dB | ss_cold | 90.599 | 139.48 | met on the schematic | extracted core, schematic blocks |
+| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 69.819 | dB | ss_cold sample 12 | 69.819 | 100.25 | met on the schematic | extracted core, schematic blocks |
+| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 69.819 | dB | ss_cold sample 12 | 69.819 | 100.25 | met on the schematic (stretch) | extracted core, schematic blocks |
+| Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.76417 | ms | ss_cold | 0.75439 | 0.76417 | met on the schematic | extracted core, schematic blocks |
+| Active power with the bias input | at most 22 | 18.293 | uW | tt | 18.293 | 18.293 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Power-down current on the analog supply | at most 150 | 0.096781 | nA | ff_hot | 0.096781 | 0.096781 | met on the schematic | extracted core, schematic blocks, sequencer gates |
 | Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.99 | dB | tt | 39.99 | 39.99 | met on the schematic | extracted core, schematic blocks |
 | Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.986 | dB | ss_cold | 39.986 | 39.999 | met on the schematic | extracted core, schematic blocks |
 | Loop phase margin while amplifying, into 5 pF | at least 45 | 98.752 | deg | ff_hot | 98.752 | 100.68 | met on the schematic | extracted core, schematic blocks |
@@ -84,13 +90,14 @@ The table below is generated by `tools/results_table.py` from signoff's `spec/ta
 | Sequencer self-checking bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Sequencer through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout, OpenROAD |
-| Sequencer worst setup slack at the slow library corner | at least 0 | 3.9347 | ns | tt | 3.9347 | 3.9347 | met | routed layout, OpenROAD |
-| Sequencer worst hold slack at the fast library corner | at least 0 | 0.1608 | ns | tt | 0.1608 | 0.1608 | met | routed layout, OpenROAD |
+| Sequencer worst setup slack at the slow library corner | at least 0 | 3.8152 | ns | tt | 3.8152 | 3.8152 | met | routed layout, OpenROAD |
+| Sequencer worst hold slack at the fast library corner | at least 0 | 0.1496 | ns | tt | 0.1496 | 0.1496 | met | routed layout, OpenROAD |
 | DC offset of the non-inverting input node from VREF | at most 20 | 8.3614e-05 | mV | ss_cold | 5.8936e-06 | 8.3614e-05 | met on the schematic | extracted core, schematic blocks |
 | DC offset of the inverting input node from OUT | at most 20 | 0.11203 | mV | ss_cold | 0.0050846 | 0.11203 | met on the schematic | extracted core, schematic blocks |
 | Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.15422 | s | ss_cold | 0.054387 | 0.15422 | met on the schematic | extracted core, schematic blocks |
 | Return of OUT into its 0.3 to 1.3 V swing after a +50 mV differential step, restore after 64 cycles | at most 3 | 0.0020045 | s | ss_cold | 0.0020032 | 0.0020045 | met on the schematic | extracted core, schematic blocks |
 | Return of OUT into its 0.3 to 1.3 V swing after a -50 mV differential step, restore after 64 cycles | at most 3 | 0.0020117 | s | ss_cold | 0.0020082 | 0.0020117 | met on the schematic | extracted core, schematic blocks |
+| READY's fall after OUT passes the overload detector's nominal threshold (0.15 V, or VDDA - 0.15 V), worse polarity of a 50 mV step | at most 5 | 3.7568 | us | ss_cold | 3.3914 | 3.7568 | met on the schematic | extracted core, schematic blocks |
 | Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.16086 | V | ff_hot | 0.1524 | 0.16086 | met on the schematic | schematic |
 | Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.12738 | V | ss_cold | 0.12738 | 0.13634 | met on the schematic | schematic |
 | High threshold of the overload detector, either sweep, above the legal swing | at least 1 | 1.4292 | V | ss_cold | 1.4292 | 1.764 | met on the schematic | schematic |
@@ -98,9 +105,16 @@ The table below is generated by `tools/results_table.py` from signoff's `spec/ta
 | Supply current of the overload detector, awake, OUT at VREF | at most 0.3 | 0.1473 | uA | ff_hot | 0.13681 | 0.1473 | met on the schematic | schematic |
 | Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.0651e-10 | V | ss_cold | 9.0651e-10 | 7.0499e-09 | met on the schematic | extracted core, schematic blocks |
 | Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.3724e-10 | V | ss_cold | 1.3724e-10 | 7.0523e-09 | met on the schematic | extracted core, schematic blocks |
-| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0632e-10 | V | ss_cold | 9.0632e-10 | 7.0499e-09 | met on the schematic | extracted core, schematic blocks |
+| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0632e-10 | V | ss_cold | 9.0632e-10 | 7.0627e-09 | met on the schematic | extracted core, schematic blocks |
+| Sequencer supply current awake, after READY, CLK running | at most 0.1 | 0.0098795 | uA | tt | 0.0098795 | 0.0098795 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Sequencer supply current in power-down, CLK running | at most 150 | 16.74 | nA | ff_hot | 16.74 | 16.74 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Sequencer supply current in power-down, CLK stopped low | at most 150 | 5.1159 | nA | ff_hot | 5.1159 | 5.1159 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Power-down current of the macro, VDDA and VDDD, the worse of CLK running and stopped | at most 150 | 16.837 | nA | ff_hot | 16.837 | 16.837 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| OUT's 4 ms value after each wake-up against 100 times the differential input step applied once READY is high | at most 2 | 1.4226 | % | ff_hot | 0.62906 | 1.4226 | met on the schematic | extracted core, schematic blocks |
 | Lower -3 dB corner in each of 40 mismatch samples | at most 1 | 0.4517 | Hz | ff_hot sample 39 | 0.039499 | 0.4517 | met on the schematic | extracted core, schematic blocks |
 | DC offset of OUT from VREF in each of 40 mismatch samples | at most 20 | 9.0023 | mV | ff_hot sample 12 | 0.019202 | 9.0023 | met on the schematic | extracted core, schematic blocks |
+| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise | at most 6 | 3.8109 | uVrms | ff_hot | 3.1952 | 3.8109 | met on the schematic | model |
+| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise, stretch | at most 3.5 | 3.8109 | uVrms | ff_hot | 3.1952 | 3.8109 | missed on the schematic (stretch) | model |
 | Frozen noise of the fast-settle release at OUT, rms, an estimate from .noise with FS closed | at most 4.3 | 2 | mV | ff_hot | 1.489 | 2 | met on the schematic | extracted core, schematic blocks |
 | Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input, in each of 40 mismatch samples | at most 3 | 0.35313 | s | ss_cold sample 38 | 0.057189 | 0.35313 | met on the schematic | extracted core, schematic blocks |
 | OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.00078525 | V | ss_cold sample 35 | -0.00078525 | 0.0059206 | met on the schematic | schematic |
@@ -111,7 +125,11 @@ The table below is generated by `tools/results_table.py` from signoff's `spec/ta
 | Return of OUT after a +50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020036 | s | tt sample 12 | 0.0020031 | 0.0020036 | met on the schematic | extracted core, schematic blocks |
 | Return of OUT after a -50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020095 | s | tt sample 20 | 0.0020087 | 0.0020095 | met on the schematic | extracted core, schematic blocks |
 
-Every row is met, the stretch rows too. The rows after the sequencer's are the project's own: the input-node offsets, the recovery from an input present when FS falls, the overload restore for each polarity, the overload detector's window and current, OVL staying low while READY is high, the frozen noise of the release, and the mismatch rows of the lower edge, the output offset, the recovery, the detector and the restore.
+Every row is met. One stretch row, the model's noise against 3.5 uVrms, is missed at ff_hot (3.81 uVrms) and gates nothing. The rows after the sequencer's are the project's own: the input-node offsets, the recovery from an input present when FS falls, the overload restore for each polarity, READY's fall after OUT passes a threshold, the overload detector's window and current, OVL staying low while READY is high, the sequencer's supply current awake and in power-down and the macro's whole power-down current, OUT's amplified value after each wake-up, the model's noise, the frozen noise of the release, and the mismatch rows of the lower edge, the output offset, the recovery, the detector and the restore.
+
+The specification's noise rows are `.noise` on the transistors, 3.15 to 3.44 uVrms, in which the kit's BSIM4 model gives each pseudo-resistor element almost none of the thermal noise of its conductance. The model's noise rows add 4kT times each pseudo-resistor's conductance at rest and read 3.20 to 3.81 uVrms. Take the model's figure as the estimate that includes the pseudo-resistors.
+
+The sequencer draws 0.010 uA from VDDD awake at tt, and in power-down at ff_hot 16.7 nA with CLK running and 5.1 nA with CLK stopped, so the macro's whole power-down current there is 16.8 nA, nearly all of it the sequencer's. The specification's power-down row counts VDDA alone, 0.097 nA.
 
 The core is drawn by `layout/core.tcl` and signed off by `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own gain row, an open-loop gain of 92.3 to 118 dB over the corners). Its area is 32,256 um2 (209.8 by 153.9 um), against the plan's budget of 25,000 um2. The plot below is `doc/core_layout.png`.
 
@@ -153,5 +171,5 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 | `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run, and the model's fits and THD |
 | `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `sequencer_netlist.py`, the generator of `cells/sequencer.spice`, which synthesises `rtl/sequencer.sv` as the logic bench does; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI; `datasheet_plots.py`, which draws the datasheet's curves |
 | `signoff/` | Sign-off configurations of the channel and the core, the locked limits and the pending list |
-| `tests/` | Tests of the measurements, and the planted faults |
+| `tests/` | Tests of the measurements and generators, the ideal channel that the CMRR test runs (`tests/cases/`), and the planted faults |
 | `doc/` | The datasheet and its curves, the design review table, design notes, the crossings and long-run pages, and the layout plot |

@@ -77,9 +77,14 @@ Each entry is a design failure met while building the channel, with its cause an
 - **`.noise` misses the pseudo-resistors' thermal noise**. The kit's BSIM4 gives an element in weak inversion at zero drain-to-source voltage 6.7e-18 A/rtHz, against 1.7e-16 A/rtHz for 4kT times its conductance. The model keeps the physical noise. With the first feedback network it read 3.6, 3.3 and 4.9 uVrms at tt, ss_cold and ff_hot, against the transistors' 3.2 to 3.5 uVrms, and without the pseudo-resistor noise 3.31, 3.18 and 3.48 uVrms, as the transistors do. With the doubled Cf and the 2+2 stack it reads 3.37, 3.20 and 3.81 uVrms, against the transistors' 3.15 to 3.44 uVrms. Not fixed in the circuit; every figure is under the specification's 6 uVrms.
 - **Six max-slew violations in the sequencer's flow** (`flow`), with the pin table's 5 ns edges given straight to the sequencer's ports. Fix: the constraints give each input the buf_2 that drives it in the macro.
 - **OpenROAD crashed when asked for the max-fanout count** (`flow`) unless `report_check_types` had run first in the session. Fix: `flow/read.tcl` runs it first.
+- **READY stayed high for 78 to 83 us after OUT railed** (`overload`, at every corner). OVL reached READY only through the two synchroniser flops and the READY register, while OUT leaves its swing within about 3 us of a 50 mV step. Fix: OVL gates READY directly, and the restore count keeps the synchronised copy. READY now falls 1.3 to 3.8 us after OUT passes the detector's nominal threshold, most of it the detector's own delay (`ready_fall`).
 - **Note**: three mutants of the sequencer pass its bench: FS without the direct force from PD, a restore that leaves the overload count uncleared, and an overload count outside PD's reset. PD's edge resets the registers at once, and FS going high clears the count, so their outputs are the same cycle for cycle.
 
 ## Benches
+
+- **CMRR read 6.02 dB high** (`cmrr`). The differential run put 1 V between the electrodes and the common-mode run 0.5 V on both, and the bench divided the two outputs. Fix: 1 V of input in both runs, in `benches/cmrr.inc`, which a test also runs on an ideal channel of known CMRR (100 dB). The channel now reads 90.6 dB at ss_cold and 69.8 dB in the worst of 40 samples.
+- **The wake-up figure read the same with the channel dead** (`wakeup`). The electrodes sat at VREF, where OUT is parked in power-down, held by fast-settle and tied by the bias bank's tap, so a channel whose PMOS mirrors never restart gave a wake-up of 0 ms, met. Fix: a 1 mV input step once READY is high after each release, and the own row `wakeup_gain` on OUT's 4 ms value, which such a channel misses at 100 %.
+- **The sequencer's supply current was never simulated** (`power`, `powerdown`). d_cosim draws no current, so VDDD carried only the pin buffers. Fix: both benches run the sequencer's synthesised hd gates in transistors. In power-down at ff_hot they draw 16.7 nA with CLK running, 170 times the parked analog part.
 
 - **Start-up figure 0.5 to 1 % off on settled branches**. Trapezoidal integration rang on the held nodes. Fix: `startup` integrates with gear.
 - **False operating point in the feedback block bench** (`benches/blocks/feedback_dc.sp`). A node set on OUT and a pivot tolerance of 1e-30 left the gate loop 50 pA out of balance, with the gate 110 mV off and a lower edge of 1e-4 Hz. Fix: both removed; the bench now agrees with `ac`.
