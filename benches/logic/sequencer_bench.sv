@@ -152,10 +152,15 @@ module sequencer_bench;
         end
     endtask
 
-    task automatic wake();
+    // PD high for two cycles, then released
+    task automatic release_after_pd();
         pd = 1'b1;
         after_edges(2);
         pd = 1'b0;
+    endtask
+
+    task automatic wake();
+        release_after_pd();
         after_edges(HOLD_CYCLES + READY_CYCLES + 4);
     endtask
 
@@ -176,9 +181,7 @@ module sequencer_bench;
     // OVL rises four cycles before FS falls; the count starts two cycles short
     task automatic wake_across_case(input string name, input int cycles, input int expected_restores);
         start_case(name);
-        pd = 1'b1;
-        after_edges(2);
-        pd = 1'b0;
+        release_after_pd();
         after_edges(HOLD_CYCLES - 4);
         ovl_for(cycles);
         after_edges(HOLD_CYCLES + READY_CYCLES + 8);
@@ -194,9 +197,7 @@ module sequencer_bench;
         if (short_pulse) begin
             short_pd_pulse(0.2 * PERIOD);
         end else begin
-            pd = 1'b1;
-            after_edges(2);
-            pd = 1'b0;
+            release_after_pd();
         end
         // one cycle short of a restore counted from the release
         after_edges(RESTORE_CYCLES + HOLD_CYCLES - 3);
@@ -219,9 +220,7 @@ module sequencer_bench;
     // OVL rises some cycles after the release, around READY's first edge
     task automatic ovl_at_ready_case(input string name, input int edges_after_release);
         start_case(name);
-        pd = 1'b1;
-        after_edges(2);
-        pd = 1'b0;
+        release_after_pd();
         after_edges(edges_after_release);
         ovl_for(5);
         after_edges(HOLD_CYCLES + READY_CYCLES + 8);
@@ -235,9 +234,7 @@ module sequencer_bench;
         if (in_restore)
             ovl_for(RESTORE_CYCLES);
         else begin
-            pd = 1'b1;
-            after_edges(2);
-            pd = 1'b0;
+            release_after_pd();
         end
         after_edges(4);
         ovl = 1'b1;
@@ -259,9 +256,7 @@ module sequencer_bench;
             short_pd_pulse(0.2 * PERIOD);
             after_edges(1);
         end else begin
-            pd = 1'b1;
-            after_edges(2);
-            pd = 1'b0;
+            release_after_pd();
         end
         after_edges(HOLD_CYCLES + READY_CYCLES + 8);
         end_case(1);
@@ -363,9 +358,7 @@ module sequencer_bench;
 
         // PD during the wake-up count
         start_case("PD during the wake-up count");
-        pd = 1'b1;
-        after_edges(2);
-        pd = 1'b0;
+        release_after_pd();
         after_edges(8);
         pd = 1'b1;
         after_edges(3);
@@ -374,9 +367,7 @@ module sequencer_bench;
         end_case(0);
 
         start_case("PD pulse between edges during the wake-up count");
-        pd = 1'b1;
-        after_edges(2);
-        pd = 1'b0;
+        release_after_pd();
         after_edges(8);
         short_pd_pulse(0.2 * PERIOD);
         after_edges(HOLD_CYCLES + READY_CYCLES + 8);
