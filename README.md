@@ -50,7 +50,7 @@ The wake-up is measured on the whole channel with its sequencer. Once READY is h
 
 A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V (thresholds in the table below). OVL gates READY directly, so READY falls within 4 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts, and for up to two cycles more if a clock edge sampled it, until the synchronised copy of OVL falls.
 
-READY is therefore low whenever OUT is beyond the detector's thresholds. It is not yet low for every output outside the 0.3 to 1.3 V swing. At ff_hot a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting stack clears positive offsets slowly, and OVL stays low there (design review, row 41). OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high.
+READY is therefore low, within 4 us, whenever OUT is beyond the detector's thresholds. It is not yet low for every output outside the 0.3 to 1.3 V swing. In the design review's runs at ff_hot, a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting stack clears positive offsets slowly, and OVL stays low there (design review, row 41). OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high.
 
 | Parameter | Value |
 |---|---|

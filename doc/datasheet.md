@@ -65,7 +65,7 @@ The thresholds come from the detector's block bench on the schematic, and the st
 
 ![Overload restore](overload.png)
 
-READY is low whenever OUT is beyond the detector's thresholds, but not yet for every output outside the 0.3 to 1.3 V swing. At ff_hot a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting pseudo-resistor clears positive offsets slowly, and OVL stays low there. OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high. Keep electrode offset changes away from that range where you can, or check OUT against 1.3 V in the host.
+READY is low, within 4 us, whenever OUT is beyond the detector's thresholds, but not yet for every output outside the 0.3 to 1.3 V swing. In the design review's runs at ff_hot, a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting pseudo-resistor clears positive offsets slowly, and OVL stays low there. OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high. Keep electrode offset changes away from that range where you can, or check OUT against 1.3 V in the host.
 
 ## Sequencer
 
