@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit e9a2bd7. The 160 runs took 10.8 minutes of wall time, 4 at once.
+This page was written on 2026-12-25 from commit 8ee4e0a. The 160 runs took 17.5 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -29,29 +29,40 @@ Every run printed its figures, and every row was met.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| positive_ready_fall_ms | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 | 0.07812 |
-| positive_recovery_s | 0.0020028 | 0.002011 | 0.0020034 | 0.0020031 | 0.0020039 | 0.0020039 | 0.00026961 | 0.0020039 |
-| negative_ready_fall_ms | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 | 0.083003 |
+| positive_ready_fall_ms | 0.0072024 | 0.010445 | 0.0087418 | 0.0089947 | 0.0065527 | 0.011398 | 0.0081381 | 0.009976 |
+| positive_ready_delay_us | 1.5063 | 1.7333 | 1.7756 | 1.4829 | 1.286 | 1.8972 | 2.3884 | 1.2949 |
+| positive_recovery_s | 0.0020028 | 0.0020114 | 0.0020034 | 0.0020031 | 0.0020039 | 0.0020039 | 0.00026959 | 0.0020039 |
+| negative_ready_fall_ms | 0.0065772 | 0.0069843 | 0.0067235 | 0.0068738 | 0.0065657 | 0.0071851 | 0.0085849 | 0.0068855 |
+| negative_ready_delay_us | 3.3841 | 3.6091 | 3.5796 | 3.4565 | 3.6302 | 3.5095 | 3.6516 | 3.4569 |
 | negative_recovery_s | 0.002008 | 0.0020113 | 0.0020096 | 0.0020087 | 0.0020105 | 0.0020086 | 0.0020133 | 0.0020079 |
+| ready_delay_us | 3.3841 | 3.6091 | 3.5796 | 3.4565 | 3.6302 | 3.5095 | 3.6516 | 3.4569 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | overload | positive_recovery_s | 0.00200283 s | overload_positive | at most 3 | met on the schematic |
 | ff_1v60_70c | overload | negative_recovery_s | 0.00200801 s | overload_negative | at most 3 | met on the schematic |
-| ss_1v95_0c | overload | positive_recovery_s | 0.00201101 s | overload_positive | at most 3 | met on the schematic |
+| ff_1v60_70c | overload | ready_delay_us | 3.38415 us | ready_fall | at most 5 | met on the schematic |
+| ss_1v95_0c | overload | positive_recovery_s | 0.00201138 s | overload_positive | at most 3 | met on the schematic |
 | ss_1v95_0c | overload | negative_recovery_s | 0.00201132 s | overload_negative | at most 3 | met on the schematic |
+| ss_1v95_0c | overload | ready_delay_us | 3.60913 us | ready_fall | at most 5 | met on the schematic |
 | tt_1v80_0c | overload | positive_recovery_s | 0.00200341 s | overload_positive | at most 3 | met on the schematic |
 | tt_1v80_0c | overload | negative_recovery_s | 0.00200962 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | ready_delay_us | 3.57962 us | ready_fall | at most 5 | met on the schematic |
 | tt_1v80_70c | overload | positive_recovery_s | 0.00200315 s | overload_positive | at most 3 | met on the schematic |
 | tt_1v80_70c | overload | negative_recovery_s | 0.00200866 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | ready_delay_us | 3.45646 us | ready_fall | at most 5 | met on the schematic |
 | ss_low_rc | overload | positive_recovery_s | 0.00200385 s | overload_positive | at most 3 | met on the schematic |
 | ss_low_rc | overload | negative_recovery_s | 0.00201048 s | overload_negative | at most 3 | met on the schematic |
+| ss_low_rc | overload | ready_delay_us | 3.63017 us | ready_fall | at most 5 | met on the schematic |
 | ff_high_rc | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
 | ff_high_rc | overload | negative_recovery_s | 0.00200856 s | overload_negative | at most 3 | met on the schematic |
-| sf_cold | overload | positive_recovery_s | 0.000269606 s | overload_positive | at most 3 | met on the schematic |
+| ff_high_rc | overload | ready_delay_us | 3.50946 us | ready_fall | at most 5 | met on the schematic |
+| sf_cold | overload | positive_recovery_s | 0.000269588 s | overload_positive | at most 3 | met on the schematic |
 | sf_cold | overload | negative_recovery_s | 0.00201333 s | overload_negative | at most 3 | met on the schematic |
+| sf_cold | overload | ready_delay_us | 3.65158 us | ready_fall | at most 5 | met on the schematic |
 | fs_hot | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
 | fs_hot | overload | negative_recovery_s | 0.00200794 s | overload_negative | at most 3 | met on the schematic |
+| fs_hot | overload | ready_delay_us | 3.45688 us | ready_fall | at most 5 | met on the schematic |
 
 ## wakeup
 
@@ -60,29 +71,39 @@ Every run printed its figures, and every row was met.
 | ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
 | ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
 | ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
-| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7837e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4741e-10 | 1.0772e-08 |
-| ovl_second | 6.5216e-09 | 9.6478e-10 | 2.2589e-10 | 7.2662e-09 | 1.1375e-10 | 7.049e-09 | 8.2572e-11 | 1.0772e-08 |
-| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7838e-10 | 7.2777e-09 | 9.0636e-10 | 7.0499e-09 | 7.4741e-10 | 1.0772e-08 |
-| wakeup_ms | 0.0068734..0.0070073 | 0.0099757..0.010757 | 0.0067428..0.0070605 | 0.0064686..0.0071801 | 0.00725..0.0075426 | 0.0065455..0.0067254 | 0.010806..0.01121 | 0.006462..0.0072249 |
+| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7837e-10 | 7.2805e-09 | 9.0636e-10 | 7.0592e-09 | 7.4741e-10 | 1.0787e-08 |
+| ovl_second | 6.5306e-09 | 9.726e-10 | 2.3538e-10 | 7.2764e-09 | 1.3144e-10 | 7.0579e-09 | 1.0219e-10 | 1.0783e-08 |
+| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7838e-10 | 7.2805e-09 | 9.0636e-10 | 7.0592e-09 | 7.4741e-10 | 1.0787e-08 |
+| wakeup_ms | 0.75326..0.75583 | 0.76243..0.76279 | 0.75592..0.75735 | 0.76128..0.76337 | 0.7507..0.7516 | 0.76739..0.76996 | 0.75453..0.75592 | 0.76221..0.76386 |
+| release_gain_error_pct | 0.72568..1.4613 | 0.37314..0.55635 | 0.60541..0.80379 | 0.43907..0.9112 | 0.54702..0.76218 | 0.55129..1.1172 | 1.3326..1.3661 | 0.42396..0.74238 |
+| wakeup_gain_error_pct | 1.4613 | 0.55635 | 0.80379 | 0.9112 | 0.76218 | 1.1172 | 1.3661 | 0.74238 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | wakeup | wakeup_ms | 0.0070073 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_ms | 0.755829 ms | wakeup | at most 2 | met on the schematic |
 | ff_1v60_70c | wakeup | ovl_peak_v | 6.54078e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_ms | 0.00997568 ms | wakeup | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_gain_error_pct | 1.46127 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_ms | 0.762425 ms | wakeup | at most 2 | met on the schematic |
 | ss_1v95_0c | wakeup | ovl_peak_v | 1.18801e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.00706045 ms | wakeup | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_gain_error_pct | 0.55635 % | wakeup_gain | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.757349 ms | wakeup | at most 2 | met on the schematic |
 | tt_1v80_0c | wakeup | ovl_peak_v | 6.78375e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.00718011 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | ovl_peak_v | 7.2777e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_ms | 0.00754256 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_gain_error_pct | 0.803794 % | wakeup_gain | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.763373 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ovl_peak_v | 7.28049e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_gain_error_pct | 0.911196 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_ms | 0.750705 ms | wakeup | at most 2 | met on the schematic |
 | ss_low_rc | wakeup | ovl_peak_v | 9.06357e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.00672536 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | ovl_peak_v | 7.0499e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | wakeup | wakeup_ms | 0.010806 ms | wakeup | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_gain_error_pct | 0.762175 % | wakeup_gain | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.76996 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ovl_peak_v | 7.05919e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_gain_error_pct | 1.11722 % | wakeup_gain | at most 2 | met on the schematic |
+| sf_cold | wakeup | wakeup_ms | 0.75453 ms | wakeup | at most 2 | met on the schematic |
 | sf_cold | wakeup | ovl_peak_v | 7.47414e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | wakeup | wakeup_ms | 0.00722494 ms | wakeup | at most 2 | met on the schematic |
-| fs_hot | wakeup | ovl_peak_v | 1.07721e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | wakeup | wakeup_gain_error_pct | 1.36615 % | wakeup_gain | at most 2 | met on the schematic |
+| fs_hot | wakeup | wakeup_ms | 0.763859 ms | wakeup | at most 2 | met on the schematic |
+| fs_hot | wakeup | ovl_peak_v | 1.07866e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_gain_error_pct | 0.742376 % | wakeup_gain | at most 2 | met on the schematic |
 
 ## recovery
 
@@ -115,40 +136,80 @@ Every run printed its figures, and every row was met.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ready_time | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
+| ready_time | 0.00062035 | 0.0005288 | 0.00086449 | 0.00062035 | 0.00068139 | 0.00062035 | 0.00055932 | 0.00058984 |
 | analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | -9.1319e-06 | -9.1593e-06 |
-| digital_current | -1.0459e-09 | -4.3951e-10 | -5.1205e-10 | -7.5201e-10 | -3.5317e-10 | -2.5158e-09 | -2.7336e-10 | -2.187e-09 |
+| digital_current | -1.1172e-08 | -1.081e-08 | -9.7568e-09 | -1.0296e-08 | -8.6375e-09 | -1.5558e-08 | -9.0202e-09 | -1.3517e-08 |
+| ready_ms | 0.62035 | 0.5288 | 0.8645 | 0.62035 | 0.68139 | 0.62035 | 0.55932 | 0.58984 |
 | analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.1471 | 9.1536 | 9.1319 | 9.1593 |
-| power_uw | 16.235 | 19.818 | 18.288 | 18.262 | 16.236 | 19.804 | 16.212 | 19.815 |
+| digital_ua | 0.011172 | 0.01081 | 0.0097568 | 0.010296 | 0.0086375 | 0.015558 | 0.0090202 | 0.013517 |
+| power_uw | 16.252 | 19.838 | 18.305 | 18.279 | 16.249 | 19.83 | 16.226 | 19.837 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | power | power_uw | 16.2355 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ss_1v95_0c | power | power_uw | 19.8178 uW | power (stated at tt) | at most 22 | met on the schematic |
-| tt_1v80_0c | power | power_uw | 18.2881 uW | power (stated at tt) | at most 22 | met on the schematic |
-| tt_1v80_70c | power | power_uw | 18.2622 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ss_low_rc | power | power_uw | 16.2358 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ff_high_rc | power | power_uw | 19.8044 uW | power (stated at tt) | at most 22 | met on the schematic |
-| sf_cold | power | power_uw | 16.2115 uW | power (stated at tt) | at most 22 | met on the schematic |
-| fs_hot | power | power_uw | 19.8149 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_1v60_70c | power | power_uw | 16.2517 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_1v60_70c | power | digital_ua | 0.0111724 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| ss_1v95_0c | power | power_uw | 19.8381 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_1v95_0c | power | digital_ua | 0.0108098 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| tt_1v80_0c | power | power_uw | 18.3047 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_0c | power | digital_ua | 0.00975683 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| tt_1v80_70c | power | power_uw | 18.2794 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_70c | power | digital_ua | 0.0102964 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| ss_low_rc | power | power_uw | 16.2491 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_low_rc | power | digital_ua | 0.00863747 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| ff_high_rc | power | power_uw | 19.8298 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_high_rc | power | digital_ua | 0.0155584 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| sf_cold | power | power_uw | 16.2255 uW | power (stated at tt) | at most 22 | met on the schematic |
+| sf_cold | power | digital_ua | 0.00902024 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| fs_hot | power | power_uw | 19.837 uW | power (stated at tt) | at most 22 | met on the schematic |
+| fs_hot | power | digital_ua | 0.0135166 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
 
 ## powerdown
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_current | -8.6723e-11 | -1.4427e-11 | -8.3602e-12 | -3.0398e-11 | -5.629e-12 | -9.6759e-11 | -4.9396e-12 | -2.6107e-10 |
-| ipd_na | 0.086723 | 0.014427 | 0.0083602 | 0.030398 | 0.005629 | 0.096759 | 0.0049396 | 0.26107 |
+| analog_running | -8.6718e-11 | -1.4266e-11 | -8.2326e-12 | -3.0397e-11 | -5.4441e-12 | -9.6758e-11 | -2.3767e-12 | -2.6107e-10 |
+| digital_running | -1.1763e-08 | -1.1204e-08 | -1.0084e-08 | -1.0601e-08 | -8.9008e-09 | -1.674e-08 | -9.3004e-09 | -1.4491e-08 |
+| analog_stopped | -8.6709e-11 | -1.1982e-11 | -5.8899e-12 | -3.0402e-11 | -3.1305e-12 | -9.678e-11 | -1.6784e-12 | -2.6108e-10 |
+| digital_stopped | -2.7357e-09 | -8.7024e-10 | -3.7781e-10 | -5.8821e-10 | -8.5056e-11 | -5.1159e-09 | -1.0478e-10 | -3.4485e-09 |
+| ipd_na | 0.086718 | 0.014266 | 0.0082326 | 0.030402 | 0.0054441 | 0.09678 | 0.0023767 | 0.26108 |
+| digital_running_na | 11.763 | 11.204 | 10.084 | 10.601 | 8.9008 | 16.74 | 9.3004 | 14.491 |
+| digital_stopped_na | 2.7357 | 0.87024 | 0.37781 | 0.58821 | 0.085056 | 5.1159 | 0.10478 | 3.4484 |
+| total_na | 11.85 | 11.219 | 10.092 | 10.631 | 8.9063 | 16.837 | 9.3028 | 14.752 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | powerdown | ipd_na | 0.0867227 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.0144269 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00836019 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0303984 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00562903 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0967592 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | 0.00493964 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | ipd_na | 0.261073 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | ipd_na | 0.0867178 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | digital_running_na | 11.763 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | digital_stopped_na | 2.73569 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | total_na | 11.8497 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | ipd_na | 0.0142664 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | digital_running_na | 11.2045 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | digital_stopped_na | 0.870241 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | total_na | 11.2187 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.00823261 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | digital_running_na | 10.0839 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | digital_stopped_na | 0.37781 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | total_na | 10.0921 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0304021 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | digital_running_na | 10.6009 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | digital_stopped_na | 0.588206 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | total_na | 10.6313 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00544414 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | digital_running_na | 8.90082 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | digital_stopped_na | 0.085056 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | total_na | 8.90627 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0967796 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | digital_running_na | 16.7398 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | digital_stopped_na | 5.11588 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | total_na | 16.8365 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | 0.00237675 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | digital_running_na | 9.30039 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | digital_stopped_na | 0.104784 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | total_na | 9.30276 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | ipd_na | 0.261079 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | digital_running_na | 14.4906 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | digital_stopped_na | 3.44845 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | total_na | 14.7517 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
 
@@ -285,18 +346,18 @@ Every run printed its figures, and every row was met.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 120.84 | 128.26 | 131.13 | 126.61 | 97.46 | 115.78 | 93.636 | 92.002 |
+| cmrr_db | 114.82 | 122.24 | 125.11 | 120.59 | 91.439 | 109.76 | 87.616 | 85.981 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | cmrr | cmrr_db | 120.839 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | 128.259 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_0c | cmrr | cmrr_db | 131.134 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_70c | cmrr | cmrr_db | 126.61 dB | cmrr | at least 80 | met on the schematic |
-| ss_low_rc | cmrr | cmrr_db | 97.4595 dB | cmrr | at least 80 | met on the schematic |
-| ff_high_rc | cmrr | cmrr_db | 115.782 dB | cmrr | at least 80 | met on the schematic |
-| sf_cold | cmrr | cmrr_db | 93.6365 dB | cmrr | at least 80 | met on the schematic |
-| fs_hot | cmrr | cmrr_db | 92.0017 dB | cmrr | at least 80 | met on the schematic |
+| ff_1v60_70c | cmrr | cmrr_db | 114.819 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | 122.238 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_0c | cmrr | cmrr_db | 125.113 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_70c | cmrr | cmrr_db | 120.589 dB | cmrr | at least 80 | met on the schematic |
+| ss_low_rc | cmrr | cmrr_db | 91.4389 dB | cmrr | at least 80 | met on the schematic |
+| ff_high_rc | cmrr | cmrr_db | 109.762 dB | cmrr | at least 80 | met on the schematic |
+| sf_cold | cmrr | cmrr_db | 87.6159 dB | cmrr | at least 80 | met on the schematic |
+| fs_hot | cmrr | cmrr_db | 85.9811 dB | cmrr | at least 80 | met on the schematic |
 
 ## detector
 
