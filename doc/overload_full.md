@@ -2,7 +2,7 @@
 
 The channel with its sequencer as shipped (RESTORE_CYCLES = 4096) takes a +50 mV differential step at 1 ms and steps back at 140 ms, at every sign-off corner, on the schematic with the core from its extracted layout. Each restore starts about 125 ms after its step, so this run takes about 40 minutes of CPU a corner and stays outside CI. At ss_cold a positive step clears by itself before the restore starts.
 
-This page was written by `make overload-full` on 2026-12-25 from commit e37184f. The table is signoff's `spec/table.md` of that run.
+This page was written by `make overload-full` on 2026-12-25 from commit 8ee4e0a with uncommitted changes. The table is signoff's `spec/table.md` of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
