@@ -195,10 +195,10 @@ The THD is taken over the last 100 periods of a 12 s record of the model alone. 
 |---|---|---|
 | Core (OTA and bias bank), drawn | 32,256 um2 (209.8 by 153.9 um) | `layout/core.tcl` |
 | Capacitor arrays, 404 MIM units with dummies | about 58,000 um2 | estimate at the minimum MIM spacing |
-| Sequencer, routed | 4,226 um2 | stock flow |
+| Sequencer, routed | 3,960 um2 (die, at 30 % utilisation) | `make flow` on commit cee4345, whose RTL the run under Results signs off |
 | Feedback networks, switch drivers, overload detector | about 1,500 um2 | estimate from device areas |
 | Macro, with 15 % for wiring and guard rings | about 0.11 mm2 | estimate |
 
-Only the core is drawn. The other areas are estimates and no drawn layout backs them.
+Only the core and the sequencer are laid out. The other areas are estimates and no drawn layout backs them.
 
 ![Core layout](core_layout.png)
