@@ -5,9 +5,9 @@ import os
 import sys
 
 from measure.table import column, read_table, read_transient
-from measure.waveform import (MeasurementError, band_edges, gain_error,
-                              phase_margin, settle_time, tail_mean,
-                              value_at_time, window_time, worst)
+from measure.waveform import (MeasurementError, band_edges, crossings,
+                              gain_error, phase_margin, settle_time,
+                              tail_mean, value_at_time, window_time, worst)
 
 
 def _path(name):
@@ -20,12 +20,7 @@ def _falling_edges(time, level):
     threshold = (max(level) + min(level)) / 2
     if max(level) - min(level) < 0.5:
         raise MeasurementError("the logic waveform never switches")
-    edges = []
-    for index in range(len(time) - 1):
-        if level[index] >= threshold > level[index + 1]:
-            share = (level[index] - threshold) / (level[index] - level[index + 1])
-            edges.append(time[index] + share * (time[index + 1] - time[index]))
-    return edges
+    return crossings(time, level, threshold, rising=False)
 
 
 def band(arguments):
@@ -116,15 +111,11 @@ def recovery(arguments):
 
 def _first_crossing(time, values, start, level, rising):
     """First time after start at which the values pass the level in one direction."""
-    for index in range(len(time) - 1):
-        if time[index + 1] <= start:
-            continue
-        left, right = values[index], values[index + 1]
-        if (left < level <= right) if rising else (left > level >= right):
-            share = (level - left) / (right - left)
-            return time[index] + share * (time[index + 1] - time[index])
-    direction = "rises above" if rising else "falls below"
-    raise MeasurementError(f"OUT never {direction} {level:.3g} V after {start} s")
+    later = [moment for moment in crossings(time, values, level, rising) if moment > start]
+    if not later:
+        direction = "rises above" if rising else "falls below"
+        raise MeasurementError(f"OUT never {direction} {level:.3g} V after {start} s")
+    return later[0]
 
 
 def overload(arguments):

@@ -134,6 +134,18 @@ def value_at_time(time, values, moment):
     raise MeasurementError(f"value_at_time: {moment} s not bracketed")
 
 
+def crossings(time, values, level, rising):
+    """Times at which the values pass the level, rising or falling, interpolated linearly."""
+    _check_series(time, values, "crossings")
+    found = []
+    for index in range(len(time) - 1):
+        left, right = values[index], values[index + 1]
+        if (left < level <= right) if rising else (left >= level > right):
+            share = (level - left) / (right - left)
+            found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
 def gain_error(time, output, reference, differential, stored, moment, gain, least):
     """Error of an output against gain times its input's change, in percent.
 

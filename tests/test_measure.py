@@ -7,9 +7,9 @@ import pytest
 
 from measure.__main__ import main
 from measure.table import read_table, read_transient
-from measure.waveform import (MeasurementError, band_edges, gain_error,
-                              phase_margin, settle_time, tail_mean,
-                              window_time, worst)
+from measure.waveform import (MeasurementError, band_edges, crossings,
+                              gain_error, phase_margin, settle_time,
+                              tail_mean, window_time, worst)
 
 
 def log_sweep(start, stop, per_decade):
@@ -538,3 +538,14 @@ def test_read_transient_merges_repeated_time(tmp_path):
     write_table(untimed, ["frequency", "out"], [(0.0, 1.0), (1.0, 2.0), (2.0, 3.0)])
     with pytest.raises(MeasurementError):
         read_transient(untimed)
+
+
+def test_crossings_both_directions():
+    print("crossings: a triangle passes 0.5 rising at 0.5 and falling at 1.5")
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 0.0]
+    assert crossings(time, values, 0.5, rising=True) == [pytest.approx(0.5)]
+    assert crossings(time, values, 0.25, rising=False) == [pytest.approx(1.75)]
+    assert crossings(time, values, 2.0, rising=True) == []
+    with pytest.raises(MeasurementError):
+        crossings(time, values[:2], 0.5, rising=True)

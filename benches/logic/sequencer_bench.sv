@@ -233,9 +233,8 @@ module sequencer_bench;
         wake();
         if (in_restore)
             ovl_for(RESTORE_CYCLES);
-        else begin
+        else
             release_after_pd();
-        end
         after_edges(4);
         ovl = 1'b1;
         #(0.3 * PERIOD);
