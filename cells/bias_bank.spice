@@ -34,40 +34,45 @@ xmpr pr_ref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd
 * W=64 L=1: wide diode, deep in weak inversion, so each loop sink unit copies about 1/700
 xmnr pr_ref pr_ref vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * non-inverting side, referred to VREF
-xgate_p vref vpr vbp pr_ref pd vdda vss gate_loop
+xgate_p vref vref vpr vbp pr_ref pd vdda vss gate_loop
 
-* inverting side, referred to a tap on OUT
-* The same loop with its follower's gate on a tap 0.45 of the way from VREF to
-* OUT. A stack whose gate stays put while one end swings conducts more one
-* way than the other and pumps the inverting input: 5 mVpp at 10 Hz moved
-* OUT's mean by -190 mV. With the gate following 0.45 of OUT the mean moves
-* by +3 to +172 mV over the corners, inside the swing. An offset of OUT below
-* VREF lowers the gate and clears within 0.3 s. Above VREF the gate rises
-* with OUT and the first element turns off, so a railed-high OUT stays railed
-* until the overload restore re-zeroes the inputs.
-* tap: 11 + 9 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
-* which moves VREF behind 5 kOhm by 0.14 % of OUT
-xrtop1 sense tap1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop2 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop3 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop4 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop5 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop6 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop7 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop8 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop10 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrtop11 tap10 tap vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom1 tap tap11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom2 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom3 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom4 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom5 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom6 tap15 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom7 tap16 tap17 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom8 tap17 tap18 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrbottom9 tap18 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
-xgate_n tap vpn vbp pr_ref pd vdda vss gate_loop
+* inverting side, referred to two taps on OUT
+* A stack whose gate stays put while one end swings conducts more one way
+* than the other and pumps the inverting input: 5 mVpp at 10 Hz moved OUT's
+* mean by -190 mV. Below VREF the elements' source is xn and the line must
+* fall with OUT, here by 0.75 of its swing. Above VREF the current reaches xn
+* through the first two elements, whose well sits on VREF, and their inner
+* junctions into that well take it from xn as soon as those elements' gate
+* rises by more than a few n UT; a line that followed 0.45 of OUT both ways
+* held a +9 mV step at the top rail for seconds at ff_hot. So above VREF the
+* line follows only 0.15 of OUT. The loop's follower takes the lower of the
+* two taps. OUT's mean under 5 mVpp at 10 Hz moves by -7 to +24 mV over the
+* corners, and an offset of either sign returns within 100 mV of VREF in
+* 0.13 to 0.48 s.
+* divider: 20 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
+* which moves VREF behind 5 kOhm by 0.14 % of OUT; tap_fall 15 units and
+* tap_rise 3 units above VREF
+xrdivider1 sense divider1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider5 divider4 tap_fall vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider6 tap_fall divider6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider7 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider8 divider7 divider8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider9 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider10 divider9 divider10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider11 divider10 divider11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider12 divider11 divider12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider13 divider12 divider13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider14 divider13 divider14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider15 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider16 divider15 divider16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider17 divider16 tap_rise vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider18 tap_rise divider18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider19 divider18 divider19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider20 divider19 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
+xgate_n tap_fall tap_rise vpn vbp pr_ref pd vdda vss gate_loop
 
 * power-down park
 * W=0.42 L=1: minimum width, long regular-Vt, leaks picoamperes when open

@@ -257,7 +257,7 @@ say "drawing the bank's resistor strings"
 device rstr sky130_fd_pr__res_high_po_0p35 {w 0.35 l 200 nx 22 guard 0}
 device rref sky130_fd_pr__res_high_po_0p35 {w 0.35 l 120 nx 4 guard 0}
 set rdx 0.83
-# tap string: dummy, 20 units, dummy, turned to run along x
+# divider string: dummy, 20 units, dummy, turned to run along x
 lassign [dict get $geo(rstr) box] a b c d
 set rs_x1 2.0
 set rs_y1 1.0
@@ -302,11 +302,13 @@ proc res_pin {xp yp x} {
 set x_vref [expr {$sxl + 3.0}]
 set x_ibias [expr {$sxl + 4.2}]
 set x_vbn [expr {$sxl + 5.4}]
-set x_tap [expr {$sxr - 3.0}]
+set x_tap_fall [expr {$sxr - 3.0}]
+set x_tap_rise [expr {$sxr - 4.2}]
 res_pin [expr {$sxl + 1.2}] [s_y 20] $x_vref
 res_pin [expr {$sxl + 1.2}] [r_y 1] $x_ibias
 res_pin [expr {$sxl + 1.2}] [r_y 2] $x_vbn
-res_pin [expr {$sxr - 1.2}] [s_y 11] $x_tap
+res_pin [expr {$sxr - 1.2}] [s_y 5] $x_tap_fall
+res_pin [expr {$sxr - 1.2}] [s_y 17] $x_tap_rise
 rect m1 [expr {$sxl + 0.95}] [expr {[s_y 1] - 0.2}] [expr {$sxl + 1.45}] [expr {[s_y 1] + 0.2}]
 set y [expr {$rs_y2 + 1.0}]
 
@@ -354,7 +356,7 @@ set gB2_y [expr {$gB1_y + 2.1}]
 set yb2 [expr {$gB2_y - 0.3 - [top bp_1]}]
 set b2_y0 [expr {$yb2 - 0.3 - 7 * $pitch}]
 channel sdB2 $b2_y0 {vdda vbp px2 vcp pr_ref pt nt}
-set y [channel gB2 $gB2_y {pdb pd vcp vbp vss tap}]
+set y [channel gB2 $gB2_y {pdb pd vcp vbp vss tap_fall tap_rise}]
 set b2_x1 [expr {$b1_x2 + 2.5}]
 set xs [row [expr {$b2_x1 + 1.0}] $yb2 gB2 sdB2 {
     {bp_s pdb {vbp vdda}}
@@ -382,9 +384,9 @@ set b3_y0 $y
 set y [channel sdB3p $y {pt pm vss pd pr_ref}]
 set yb3 [expr {$y + 0.3}]
 set gB3_y [expr {$yb3 + [top gl_d] + 0.3}]
-set y [channel gB3p $gB3_y {vref pm vss gap vpr gap vss}]
+set y [channel gB3p $gB3_y {vref rise pm vss gap vpr gap vss}]
 set y3m [expr {$y + 0.15}]
-set swaps3 {pt nt pm nm vref tap vpr vpn}
+set swaps3 {pt nt pm nm vref tap_fall rise tap_rise vpr vpn}
 mirror_channel gB3n gB3p $y3m $swaps3
 mirror_channel sdB3n sdB3p $y3m $swaps3
 set b3_y1 [expr {$b3_y0 + 0.1}]
@@ -406,15 +408,16 @@ proc loop_n {net} {
     return $mark[expr {[dict exists $swaps3 $net] ? [dict get $swaps3 $net] : $net}]
 }
 # a row of loop p, and its mirror image in loop n with each device's diffusion
-# edge mirrored
+# edge mirrored; an item's fourth element, where given, is loop n's gates
 proc loop_row {x0 ybot gch sdch items flip} {
     global y3m geo
     set xs [row $x0 $ybot ${gch}p ${sdch}p $items 0.8 $flip]
     foreach item $items x $xs {
-        lassign $item cell gates cols
+        lassign $item cell gates cols gates_n
         set w [dict get $geo($cell) w]
+        if {$gates_n eq {}} { set gates_n [lmap n $gates {loop_n $n}] }
         mos $cell $x [expr {2 * $y3m - $ybot - $w}] ${gch}n ${sdch}n \
-            [lmap n $gates {loop_n $n}] [lmap n $cols {loop_n $n}] [expr {!$flip}]
+            $gates_n [lmap n $cols {loop_n $n}] [expr {!$flip}]
     }
     return $xs
 }
@@ -429,9 +432,11 @@ proc loop_tie {x y name net} {
     tie $x [expr {2 * $y3m - $y}] ${name}n [loop_n $net]
 }
 # follower and first diode in the well on top, second diode in the well on mid
+# Loop n's follower splits its fingers between the two taps.
 set x1 2.0
+set follower_n [concat [lrepeat 16 tap_fall] [lrepeat 16 tap_rise]]
 set xs [loop_row [expr {$x1 + 1.0}] $yb3 gB3 sdB3 [list \
-    [list gl_d vref [loop_cols 32 pt vss]] [list gl_a pm [loop_cols 10 pt pm]]] 0]
+    [list gl_d vref [loop_cols 32 pt vss] $follower_n] [list gl_a pm [loop_cols 10 pt pm]]] 0]
 set x2 [expr {[lindex $xs end] + [width gl_a] / 2.0 + 1.0}]
 loop_ring n $x1 $b3_y1 $x2 $b3_y2
 loop_tie $x1 [lindex [track sdB3p pt] 1] sdB3 pt
@@ -474,10 +479,12 @@ set band_x2 [expr {$x + 8.4}]
 # trunks inside the bank
 trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
 trunk ibias $x_ibias {gB1} [r_y 1]
-# the tap comes round the bank's left end, shielded from vbp
-trunk tap $x_tap {gB2} [s_y 11]
-extend gB2 vss 2.6 $x_tap
-trunk tap 1.0 {gB2 gB3n}
+# the taps come round the bank's left end, shielded from vbp
+trunk tap_fall $x_tap_fall {gB2} [s_y 5]
+trunk tap_rise $x_tap_rise {gB2} [s_y 17]
+extend gB2 vss 2.6 $x_tap_fall
+trunk tap_fall 1.0 {gB2 gB3n}
+trunk tap_rise 0.2 {gB2 gB3n}
 set vss_ring_y $rs_y2
 }
 

@@ -108,6 +108,33 @@ def recovery(arguments):
     overload = column(table, "ovl", path)
     print(f"ovl_peak_v = {max(v for t, v in zip(time, overload) if t >= time[-1] - arguments.average):.6g}")
 
+    # the largest excursion after the release, and OVL over the same span
+    print(f"out_peak_v = {max(v for t, v in zip(time, output) if t >= release):.6g}")
+    print(f"ovl_release_peak_v = {max(v for t, v in zip(time, overload) if t >= release):.6g}")
+
+
+def baseline(arguments):
+    for polarity in ("positive", "negative"):
+        path, table, time, output = _transient_output(f"baseline_{polarity}.dat")
+        offset = [out - reference for out, reference in zip(output, column(table, "vref", path))]
+        differential = column(table, "input", path)
+        step = value_at_time(time, differential, time[-1]) - value_at_time(time, differential, time[0])
+        if (step > 0) != (polarity == "positive") or abs(step) < arguments.least:
+            raise MeasurementError(f"{path}: the input steps by {step * 1e3:.3g} mV")
+        moment = crossings(time, differential, value_at_time(time, differential, time[0]) + step / 2,
+                           rising=step > 0)
+        if len(moment) != 1:
+            raise MeasurementError(f"{path}: the input steps {len(moment)} times")
+
+        # a channel that does not amplify never leaves the band
+        peak = max(abs(value) for t, value in zip(time, offset) if t >= moment[0])
+        if peak < arguments.reach * arguments.gain * abs(step):
+            raise MeasurementError(f"{path}: OUT moves by {peak * 1e3:.3g} mV, "
+                                   f"less than {arguments.reach:.0%} of {arguments.gain:g} times the step")
+        settle = window_time(time, offset, moment[0], -arguments.band, arguments.band)
+        print(f"{polarity}_peak_mv = {peak * 1e3:.6g}")
+        print(f"{polarity}_return_s = {settle:.6g}")
+
 
 def _first_crossing(time, values, start, level, rising):
     """First time after start at which the values pass the level in one direction."""
@@ -199,6 +226,13 @@ def main(argv=None):
     command.add_argument("--high", type=float, default=1.3)
     command.add_argument("--average", type=float, default=1.0, help="span of the final mean and OVL peak, s")
     command.set_defaults(run=recovery)
+
+    command = commands.add_parser("baseline", help="return of OUT near VREF after a step of each polarity")
+    command.add_argument("--band", type=float, default=0.1, help="band about VREF, V")
+    command.add_argument("--gain", type=float, default=100.0, help="gain from the input to OUT - VREF")
+    command.add_argument("--reach", type=float, default=0.8, help="least share of the ideal excursion")
+    command.add_argument("--least", type=float, default=1e-3, help="smallest input step, V")
+    command.set_defaults(run=baseline)
 
     command = commands.add_parser("overload", help="READY's fall and OUT's return after input steps")
     command.add_argument("table")
