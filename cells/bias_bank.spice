@@ -40,36 +40,36 @@ xgate_p vref vref vpr vbp pr_ref pd vdda vss gate_loop
 * A stack whose gate stays put while one end swings conducts more one way
 * than the other and pumps the inverting input: 5 mVpp at 10 Hz moved OUT's
 * mean by -190 mV. Below VREF the elements' source is xn and the line must
-* fall with OUT, here by 0.75 of its swing. Above VREF the current reaches xn
+* fall with OUT, here by half of its swing. Above VREF the current reaches xn
 * through the first two elements, whose well sits on VREF, and their inner
 * junctions into that well take it from xn as soon as those elements' gate
 * rises by more than a few n UT; a line that followed 0.45 of OUT both ways
 * held a +9 mV step at the top rail for seconds at ff_hot. So above VREF the
-* line follows only 0.15 of OUT. The loop's follower takes the lower of the
+* line follows only 0.3 of OUT. The loop's follower takes the lower of the
 * two taps. OUT's mean under 5 mVpp at 10 Hz moves by -7 to +24 mV over the
 * corners, and an offset of either sign returns within 100 mV of VREF in
 * 0.13 to 0.48 s.
 * divider: 20 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
-* which moves VREF behind 5 kOhm by 0.14 % of OUT; tap_fall 15 units and
-* tap_rise 3 units above VREF
+* which moves VREF behind 5 kOhm by 0.14 % of OUT; tap_fall 10 units and
+* tap_rise 6 units above VREF
 xrdivider1 sense divider1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider5 divider4 tap_fall vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider6 tap_fall divider6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider7 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider8 divider7 divider8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider9 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider10 divider9 divider10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider11 divider10 divider11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider10 divider9 tap_fall vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider11 tap_fall divider11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider12 divider11 divider12 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider13 divider12 divider13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider14 divider13 divider14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider15 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider14 divider13 tap_rise vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider15 tap_rise divider15 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider16 divider15 divider16 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider17 divider16 tap_rise vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdivider18 tap_rise divider18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider17 divider16 divider17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdivider18 divider17 divider18 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider19 divider18 divider19 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdivider20 divider19 vref vss sky130_fd_pr__res_high_po w=0.35 l=200
 xgate_n tap_fall tap_rise vpn vbp pr_ref pd vdda vss gate_loop

@@ -302,13 +302,13 @@ proc res_pin {xp yp x} {
 set x_vref [expr {$sxl + 3.0}]
 set x_ibias [expr {$sxl + 4.2}]
 set x_vbn [expr {$sxl + 5.4}]
-set x_tap_fall [expr {$sxr - 3.0}]
-set x_tap_rise [expr {$sxr - 4.2}]
+set x_tap_fall [expr {$sxl + 6.6}]
+set x_tap_rise [expr {$sxl + 7.8}]
 res_pin [expr {$sxl + 1.2}] [s_y 20] $x_vref
 res_pin [expr {$sxl + 1.2}] [r_y 1] $x_ibias
 res_pin [expr {$sxl + 1.2}] [r_y 2] $x_vbn
-res_pin [expr {$sxr - 1.2}] [s_y 5] $x_tap_fall
-res_pin [expr {$sxr - 1.2}] [s_y 17] $x_tap_rise
+res_pin [expr {$sxl + 1.2}] [s_y 10] $x_tap_fall
+res_pin [expr {$sxl + 1.2}] [s_y 14] $x_tap_rise
 rect m1 [expr {$sxl + 0.95}] [expr {[s_y 1] - 0.2}] [expr {$sxl + 1.45}] [expr {[s_y 1] + 0.2}]
 set y [expr {$rs_y2 + 1.0}]
 
@@ -480,9 +480,9 @@ set band_x2 [expr {$x + 8.4}]
 trunk vbn $x_vbn {sdB1 gB1} [r_y 2]
 trunk ibias $x_ibias {gB1} [r_y 1]
 # the taps come round the bank's left end, shielded from vbp
-trunk tap_fall $x_tap_fall {gB2} [s_y 5]
-trunk tap_rise $x_tap_rise {gB2} [s_y 17]
-extend gB2 vss 2.6 $x_tap_fall
+trunk tap_fall $x_tap_fall {gB2} [s_y 10]
+trunk tap_rise $x_tap_rise {gB2} [s_y 14]
+extend gB2 vss 2.6 $x_tap_rise
 trunk tap_fall 1.0 {gB2 gB3n}
 trunk tap_rise 0.2 {gB2 gB3n}
 set vss_ring_y $rs_y2
