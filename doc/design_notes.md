@@ -24,6 +24,24 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Input-node offsets of -145 mV at ff_hot** (feedback network trials) with four wells on inner nodes. Each well leaks about 20 fA into the substrate, and a gate-biased element carries at most its forward current from the driven end. Fix: no well on an inner node; the well of the last element sits on b.
 - **OUT's mean moved by -190 mV at tt under a 5 mVpp, 10 Hz input** (`recovery`, with its record lengthened to 30 s for these trials), which clipped OUT below 0.3 V for as long as the input lasted. A stack whose gate stays fixed while one end swings conducts exponentially one way and saturates the other, and pumps the inverting input. Gate lines referred to OUT on half the stack over-corrected (+131 mV at tt, +209 mV at ff_hot, -65 mV at ss_cold), and on one element of four under-corrected (-130 mV). A tap 0.4 of the way from VREF to OUT left -32, -14 and +105 mV at tt, ss_cold and ff_hot, 19 mV from the bottom of the swing at tt, and the last element's well on n3 instead of b left -45, -29 and +47 mV. Fix: the inverting side's gate line follows a tap 0.45 of the way from VREF to OUT, with the last element's well on b. The mean now moves by +2.5, +27.5 and +172.9 mV at tt, ss_cold and ff_hot (`recovery` as committed, figure `mean_shift_mv`), and an offset of OUT below VREF lowers the gate and clears within 0.16 s (`recovery_s`). An offset above VREF raises the gate with OUT, turns the stack off and does not clear by itself (see Overload restore).
 
+- **A positive offset of OUT held for seconds, and OUT's mean moved by +109 mV at ff_hot under 5 mVpp at 10 Hz** (`baseline` and `recovery`, the inverting gate line on a tap 0.45 of the way from VREF to OUT). A +7 mV step at ff_hot left OUT at 0.86 V, 0.26 V above VREF, 2 s later, while a -3 mV step was back within 100 mV in 0.15 s. Above VREF the current reaches xn through the first two elements, whose well sits on VREF. Their gate rose with OUT, so their channel current fell as exp(-0.45 V / n UT), while the inner nodes' junctions into the VREF well took the current that the last two elements passed. Fix: the inverting gate loop's follower is split, 16 fingers on each of two taps of OUT, and follows the lower of the two, so the line falls with a steep tap below VREF and rises with a shallow one above it. The taps were chosen by trials on the schematic (scratch copies of the bias bank, `recovery` and `baseline` at each corner, with the core's schematic), which trade the mean shift, the return times and the distortion at 10 Hz (THD of OUT over the last 2 s of `recovery`):
+
+  | Steep tap, shallow tap | Mean shift ss_cold, tt, ff_hot (mV) | Return after +7 mV (s) | Return after -3 mV (s) | THD (%) |
+  |---|---|---|---|---|
+  | 0.45 both ways (before) | +9, +4, +109 | 1.04, 0.51, more than 2 | 0.76, 0.41, 0.15 | 0.34, 0.59, 0.49 |
+  | 0.55, 0.20 | -31, -34, +7 | 0.46, 0.22, 0.35 | 0.89, 0.48, 0.23 | 0.73, 1.23, 0.96 |
+  | 0.55, 0.25 | -20, -24, +28 | 0.57, 0.27, 0.48 | 0.83, 0.45, 0.22 | 0.63, 1.07, 0.69 |
+  | 0.65, 0.25 | +0.4, -3.9, +49 | 0.69, 0.32, 0.61 | 0.59, 0.33, 0.16 | 0.82, 1.36, 0.86 |
+  | 0.65, 0.15 | -21, -24, +9 | 0.42, 0.21, 0.31 | 0.66, 0.37, 0.18 | 1.21, 1.92, 1.69 |
+  | 0.75, 0.25 | +18, +13, +65 | 0.80, 0.37, 0.73 | 0.42, 0.24, 0.12 | 1.07, 1.73, 1.07 |
+  | 0.75, 0.15 | -4, -7, +24 | 0.48, 0.24, 0.35 | 0.46, 0.26, 0.13 | 1.68, 2.58, 2.23 |
+  | 0.45, 0.25 | -44, -47, +1 | 0.46, 0.23, 0.36 | 1.16, 0.61, 0.29 | 0.49, 0.87, 0.61 |
+  | 0.55, 0.35 | +6, +1, +87 | 0.92, 0.43, 1.26 | 0.71, 0.39, 0.19 | 0.44, 0.76, 0.49 |
+  | 0.50, 0.25 | -32, -35, +15 | 0.52, 0.25, 0.42 | 0.99, 0.53, 0.25 | 0.55, 0.96, 0.64 |
+  | 0.50, 0.30 (kept) | -20, -24, +39 | 0.64, 0.30, 0.61 | 0.91, 0.49, 0.24 | 0.48, 0.85, 0.48 |
+
+  A stronger expansion on either side clears faster and distorts more, and the hot corner's junctions weaken the positive side, so the mean shift spreads over about 60 mV between tt and ff_hot whatever the taps. The kept taps, 0.5 and 0.3, give the lowest distortion among those that meet the mean-shift and return rows at every corner. On the extracted core they give a mean shift of -21, -25 and +38 mV at ss_cold, tt and ff_hot (`recovery`), returns of 0.55, 0.28 and 0.58 s after +7 mV and 0.81, 0.46 and 0.23 s after -3 mV (`baseline`), and an unchanged lower edge, noise, CMRR and phase margin. The cost is distortion: the transistors' THD at 10 Hz rises from 0.34, 0.59 and 0.49 % to 0.55, 0.90 and 0.49 %, because the positive half now expands as the negative half did (the model's THD, 0.57, 0.93 and 0.50 %, agrees). A stack of one element in the VREF well and three in the well on b, tried with three pairs of taps, raised the lower edge at ff_hot from 0.29 to 0.53 Hz and the THD to 0.85 to 1.33 %, and was not kept.
+
 ## Bias bank (pseudo-resistor gate loop)
 
 - **No operating point at ss_cold with a W = 0.42, L = 20 NMOS sink** (gate loop trials). That bin gives no convergent solution at 0 C on the slow corner. Fix: the sink is 0.5 um wide.
