@@ -10,8 +10,11 @@ vinn inn_source 0 sin(0.6 -0.5m 100 1m)
 vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0)
 
 .control
-save out ready ovl vddd
+set wr_singlescale
+set wr_vecnames
+save out ready ovl vddd vdda
 tran 5u 31m
+wrdata function.dat out ready vdda
 let half = v(vddd)[0] / 2
 
 * sequencer finished before the sine

@@ -18,11 +18,11 @@ vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0 4.3m 0 4.300005m {vddd} 4.32
 .control
 set wr_singlescale
 set wr_vecnames
-save out pd ready ovl fs vddd vref inp_source inn_source
+save out pd ready ovl fs vddd vdda vref inp_source inn_source
 tran 2u 8.4m
 let half = v(vddd)[0] / 2
 let input = v(inp_source) - v(inn_source)
-wrdata wakeup.dat out pd ready fs vref input
+wrdata wakeup.dat out pd ready fs vref input vdda
 meas tran ready_first when v(ready) = $&half rise = 1
 meas tran ready_second when v(ready) = $&half rise = 2
 let ready_first_ms = 1000 * (ready_first - 100u)

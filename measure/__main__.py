@@ -1,13 +1,16 @@
 """Bench figures from written tables."""
 
 import argparse
+import cmath
+import math
 import os
 import sys
 
 from measure.table import column, read_table, read_transient
 from measure.waveform import (MeasurementError, band_edges, crossings,
-                              gain_error, phase_margin, settle_time,
-                              tail_mean, value_at_time, window_time, worst)
+                              gain_error, phase_margin, ready_outside,
+                              settle_time, swing_edges, tail_mean, tone_fit,
+                              value_at_time, window_time, worst)
 
 
 def _path(name):
@@ -73,6 +76,7 @@ def wakeup(arguments):
                                  arguments.gain, arguments.least))
         print(f"release_gain_error_pct = {errors[-1]:.6g}")
     print(f"wakeup_gain_error_pct = {worst(errors):.6g}")
+    _print_ready_outside(arguments, path, table)
 
 
 def _one_release(name, signal, what):
@@ -164,6 +168,120 @@ def overload(arguments):
         print(f"{polarity}_ready_delay_us = {delays[-1] * 1e6:.6g}")
         print(f"{polarity}_recovery_s = {settle:.6g}")
     print(f"ready_delay_us = {worst(delays) * 1e6:.6g}")
+    _print_ready_outside(arguments, path, table)
+
+
+def _ready_outside_time(arguments, path, table):
+    """Time with READY high while OUT lies outside the swing, in seconds."""
+    return ready_outside(column(table, "time", path), column(table, "out", path),
+                         column(table, "ready", path), column(table, "vdda", path),
+                         arguments.swing_low, arguments.swing_high_margin, arguments.allowance,
+                         arguments.swing_high)
+
+
+def _print_ready_outside(arguments, path, table):
+    if arguments.swing_low is None and arguments.swing_high_margin is None:
+        if arguments.swing_high is not None:
+            raise MeasurementError("--swing-high needs --swing-low and --swing-high-margin")
+        return
+    if arguments.swing_low is None or arguments.swing_high_margin is None:
+        raise MeasurementError("the swing needs both --swing-low and --swing-high-margin")
+    print(f"ready_outside_us = {_ready_outside_time(arguments, path, table) * 1e6:.6g}")
+
+
+def ready(arguments):
+    path = _path(arguments.table)
+    _print_ready_outside(arguments, path, read_transient(path))
+
+
+def steps(arguments):
+    path, table, time, output = _transient_output(arguments.table)
+    signal = column(table, "ready", path)
+    differential = column(table, "input", path)
+    supply = column(table, "vdda", path)
+    moments = sorted(arguments.steps)
+    if not time[0] < moments[0] - arguments.edge or moments[-1] + arguments.edge >= time[-1]:
+        raise MeasurementError("a step lies outside the record")
+    half = (max(signal) + min(signal)) / 2
+    if value_at_time(time, signal, moments[0] - arguments.edge) < half:
+        raise MeasurementError("READY is low before the first step")
+    # each step's record ends just before the next step
+    ends = [moment - arguments.edge for moment in moments[1:]] + [time[-1]]
+    unrestored = 0
+    for number, (step, end) in enumerate(zip(moments, ends), start=1):
+        change = (value_at_time(time, differential, step + arguments.edge)
+                  - value_at_time(time, differential, step - arguments.edge))
+        if abs(change) < arguments.least:
+            raise MeasurementError(f"the input changes by {change * 1e3:.3g} mV at {step} s")
+        inside = [value for moment, value in zip(time, output) if step <= moment <= end]
+        peak = max(inside) if change > 0 else min(inside)
+        final = value_at_time(time, output, end)
+        top = value_at_time(time, supply, end) - arguments.swing_high_margin
+        if arguments.swing_high is not None:
+            top = min(top, arguments.swing_high)
+        restored = (arguments.swing_low <= final <= top
+                    and value_at_time(time, signal, end) > half)
+        unrestored += 0 if restored else 1
+        print(f"step_{number}_input_mv = {change * 1e3:.6g}")
+        print(f"step_{number}_peak_v = {peak:.6g}")
+        print(f"step_{number}_end_v = {final:.6g}")
+        print(f"step_{number}_restored = {1 if restored else 0}")
+    print(f"ready_outside_us = {_ready_outside_time(arguments, path, table) * 1e6:.6g}")
+    print(f"steps_unrestored = {unrestored}")
+
+
+def swing(arguments):
+    path, table, time, output = _transient_output(arguments.table)
+    differential = column(table, "input", path)
+    reference = column(table, "vref", path)
+    supply = column(table, "vdda", path)
+    releases = _falling_edges(time, column(table, "fs", path))
+    closes = crossings(time, column(table, "fs", path),
+                       (max(column(table, "fs", path)) + min(column(table, "fs", path))) / 2, rising=True)
+    if len(releases) % 2:
+        raise MeasurementError(f"fast-settle falls {len(releases)} times, not in pairs")
+    levels, gains, phases = [], [], []
+    # each level runs twice, with the tone's sign swapped
+    for first, second in zip(releases[0::2], releases[1::2]):
+        for release in (first, second):
+            start = release + arguments.start
+            if any(start < close < start + 1.0 / arguments.frequency for close in closes):
+                raise MeasurementError(f"fast-settle closes within the period after {release:.6g} s")
+        level, response = tone_fit(time, output, first + arguments.start, arguments.frequency,
+                                   subtract=second + arguments.start)
+        _, stimulus = tone_fit(time, differential, first + arguments.start, arguments.frequency,
+                               subtract=second + arguments.start)
+        if abs(stimulus) < arguments.least:
+            raise MeasurementError(f"no tone at the input after {first:.6g} s")
+        ratio = response / stimulus
+        # a raised lower edge leads by up to 90 deg; an inverted channel is near 180 deg
+        if abs(math.degrees(cmath.phase(ratio))) > arguments.phase:
+            raise MeasurementError(f"the tone's phase is {math.degrees(cmath.phase(ratio)):.3g} deg "
+                                   f"after {first:.6g} s")
+        levels.append(level)
+        gains.append(abs(ratio))
+        phases.append(math.degrees(cmath.phase(ratio)))
+    middle = value_at_time(time, reference, time[-1])
+    low, high = swing_edges(levels, gains, middle, arguments.tolerance)
+    centre = min(range(len(levels)), key=lambda index: abs(levels[index] - middle))
+    for level, gain, phase in sorted(zip(levels, gains, phases)):
+        print(f"level_v = {level:.6g}")
+        print(f"gain_change_pct = {100 * (gain / gains[centre] - 1):.6g}")
+        print(f"gain_phase_deg = {phase:.6g}")
+    print(f"midband_gain = {gains[centre]:.6g}")
+    print(f"swing_low_v = {low:.6g}")
+    print(f"swing_high_v = {high:.6g}")
+    print(f"swing_high_margin_v = {min(supply) - high:.6g}")
+
+
+def _swing_arguments(command, required):
+    command.add_argument("--swing-low", type=float, required=required, help="bottom of OUT's swing, V")
+    command.add_argument("--swing-high-margin", type=float, required=required,
+                         help="top of OUT's swing below VDDA, V")
+    command.add_argument("--swing-high", type=float,
+                         help="top of OUT's swing, V, where it lies below VDDA less the margin")
+    command.add_argument("--allowance", type=float, default=5e-6,
+                         help="time after OUT leaves its swing before READY must be low, s")
 
 
 def main(argv=None):
@@ -186,6 +304,7 @@ def main(argv=None):
     command.add_argument("--after", type=float, default=4e-3, help="time of the final value after each release, s")
     command.add_argument("--gain", type=float, default=100.0, help="gain from the input to OUT - VREF")
     command.add_argument("--least", type=float, default=0.5e-3, help="smallest input change, V")
+    _swing_arguments(command, required=False)
     command.set_defaults(run=wakeup)
 
     command = commands.add_parser("startup", help="settling of every bias line")
@@ -211,7 +330,30 @@ def main(argv=None):
                          help="the detector's nominal low threshold, V")
     command.add_argument("--high-threshold-margin", type=float, default=0.15,
                          help="the detector's nominal high threshold below VDDA, V")
+    _swing_arguments(command, required=False)
     command.set_defaults(run=overload)
+
+    command = commands.add_parser("ready", help="READY high while OUT lies outside its swing")
+    command.add_argument("table")
+    _swing_arguments(command, required=True)
+    command.set_defaults(run=ready)
+
+    command = commands.add_parser("steps", help="restore or swing after each input step")
+    command.add_argument("table")
+    command.add_argument("--steps", type=float, nargs="+", required=True, help="step times, s")
+    command.add_argument("--edge", type=float, default=20e-6, help="span either side of a step, s")
+    command.add_argument("--least", type=float, default=1e-3, help="smallest input change, V")
+    _swing_arguments(command, required=True)
+    command.set_defaults(run=steps)
+
+    command = commands.add_parser("swing", help="output range of the 10 Hz gain within its tolerance")
+    command.add_argument("table")
+    command.add_argument("--start", type=float, required=True, help="start of the period after each release, s")
+    command.add_argument("--frequency", type=float, default=10.0, help="tone frequency, Hz")
+    command.add_argument("--tolerance", type=float, default=0.01, help="relative change of the gain")
+    command.add_argument("--least", type=float, default=1e-5, help="smallest input tone, V")
+    command.add_argument("--phase", type=float, default=100.0, help="largest phase of the gain, deg")
+    command.set_defaults(run=swing)
 
     arguments = parser.parse_args(argv)
     try:

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 
 class MeasurementError(ValueError):
     """A measurement found no answer in its data."""
@@ -206,3 +208,138 @@ def worst(figures):
         if value is None or not math.isfinite(value):
             raise MeasurementError("worst: a figure is missing")
     return max(figures)
+
+
+def _series_array(time, values, name):
+    """Checked series as NumPy arrays."""
+    _check_series(time, values, name)
+    return np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+
+
+def _period(time, values, start, frequency, points):
+    """One period of the values from start, resampled uniformly."""
+    stop = start + 1.0 / frequency
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"tone_fit: the period from {start:.6g} s lies outside the record")
+    return np.interp(np.linspace(start, stop, points), time, values)
+
+
+def _fit_tone(sampled, frequency, degree):
+    """Baseline mean and sine + j cosine amplitude of one uniformly sampled period."""
+    share = np.linspace(0.0, 1.0, len(sampled))
+    scaled = 2.0 * share - 1.0
+    phase = 2.0 * math.pi * share
+    basis = [scaled ** power for power in range(degree + 1)] + [np.sin(phase), np.cos(phase)]
+    matrix = np.stack(basis, axis=1)
+    coefficients = np.linalg.lstsq(matrix, sampled, rcond=None)[0]
+    baseline = matrix[:, :degree + 1] @ coefficients[:degree + 1]
+    return float(np.mean(baseline)), complex(coefficients[-2], coefficients[-1])
+
+
+def tone_fit(time, values, start, frequency, degree=3, points=2000, subtract=None):
+    """Mean baseline and complex amplitude of a tone over one period from start.
+
+    The values are resampled uniformly over the period and fitted by a
+    polynomial baseline of the given degree plus a sine and a cosine at the
+    frequency, in the phase of the period's start. The amplitude is sine +
+    j cosine, so two fits' ratio gives a gain and a phase. With subtract, the
+    period from that time is taken away first, point by point, and the mean
+    is the two periods' mean.
+    """
+    time, values = _series_array(time, values, "tone_fit")
+    if frequency <= 0:
+        raise MeasurementError("tone_fit: the frequency must be positive")
+    sampled = _period(time, values, start, frequency, points)
+    if subtract is None:
+        return _fit_tone(sampled, frequency, degree)
+    other = _period(time, values, subtract, frequency, points)
+    level = (_fit_tone(sampled, frequency, degree)[0] + _fit_tone(other, frequency, degree)[0]) / 2
+    return level, _fit_tone(sampled - other, frequency, degree)[1]
+
+
+def swing_edges(levels, gains, reference, tolerance):
+    """Lowest and highest level reached outward from the reference before the gain leaves its band.
+
+    Each level's gain is compared with the gain at the level nearest the
+    reference. Going down and going up from there, the edge is interpolated
+    linearly in level where the gain's relative change first passes the
+    tolerance; a side without such a level fails.
+    """
+    if len(levels) != len(gains) or len(levels) < 3:
+        raise MeasurementError("swing_edges: need at least three levels, each with a gain")
+    for value in list(levels) + list(gains):
+        if value is None or not math.isfinite(value):
+            raise MeasurementError("swing_edges: a level or gain is not finite")
+    if tolerance <= 0:
+        raise MeasurementError("swing_edges: the tolerance must be positive")
+    order = sorted(range(len(levels)), key=lambda index: levels[index])
+    ordered = [levels[index] for index in order]
+    if any(right <= left for left, right in zip(ordered, ordered[1:])):
+        raise MeasurementError("swing_edges: two levels coincide")
+    centre = min(range(len(ordered)), key=lambda index: abs(ordered[index] - reference))
+    base = gains[order[centre]]
+    if base == 0:
+        raise MeasurementError("swing_edges: no gain at the reference level")
+    change = [abs(gains[index] / base - 1.0) for index in order]
+
+    def edge(step):
+        index = centre
+        while 0 <= index + step < len(ordered):
+            inner, outer = index, index + step
+            if change[outer] > tolerance:
+                share = (tolerance - change[inner]) / (change[outer] - change[inner])
+                return ordered[inner] + share * (ordered[outer] - ordered[inner])
+            index = outer
+        side = "lowest" if step < 0 else "highest"
+        raise MeasurementError(f"swing_edges: the gain stays within its band at the {side} level")
+
+    return edge(-1), edge(1)
+
+
+def ready_outside(time, output, ready, supply, low, margin, allowance, high=None):
+    """Time with READY high while the output lies outside [low, supply - margin].
+
+    With high, the top is the lower of supply - margin and high. READY is
+    high above half of its swing. The first allowance after each exit of
+    the output from the window is not counted, nor any time before it. The
+    signals are taken as linear between samples.
+    """
+    time, output = _series_array(time, output, "ready_outside")
+    _, ready = _series_array(time, ready, "ready_outside")
+    _, supply = _series_array(time, supply, "ready_outside")
+    if allowance < 0:
+        raise MeasurementError("ready_outside: the allowance is negative")
+    ceiling = math.inf if high is None else high
+    if not low < min(float(np.min(supply)) - margin, ceiling):
+        raise MeasurementError("ready_outside: the window is empty")
+    if np.max(ready) - np.min(ready) < np.min(supply) / 2:
+        raise MeasurementError("ready_outside: READY never switches")
+    half = (np.max(ready) + np.min(ready)) / 2
+
+    # every crossing splits the record into pieces of one state
+    points = set(time.tolist())
+    for left in range(len(time) - 1):
+        right = left + 1
+        for first, second, level in ((output[left], output[right], low),
+                                     (output[left] - supply[left], output[right] - supply[right], -margin),
+                                     (output[left], output[right], ceiling),
+                                     (ready[left], ready[right], half)):
+            if (first - level) * (second - level) < 0:
+                share = (level - first) / (second - first)
+                points.add(float(time[left] + share * (time[right] - time[left])))
+    edges = np.array(sorted(points))
+    middle = (edges[:-1] + edges[1:]) / 2
+    out_middle = np.interp(middle, time, output)
+    top_middle = np.minimum(np.interp(middle, time, supply) - margin, ceiling)
+    outside = (out_middle < low) | (out_middle > top_middle)
+    high = np.interp(middle, time, ready) > half
+
+    total = 0.0
+    exit_time = None
+    for index in range(len(middle)):
+        if outside[index] and (index == 0 or not outside[index - 1]):
+            exit_time = edges[index]
+        if outside[index] and high[index]:
+            counted_from = max(edges[index], exit_time + allowance)
+            total += max(0.0, edges[index + 1] - counted_from)
+    return total

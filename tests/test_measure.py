@@ -8,8 +8,9 @@ import pytest
 from measure.__main__ import main
 from measure.table import read_table, read_transient
 from measure.waveform import (MeasurementError, band_edges, crossings,
-                              gain_error, phase_margin, settle_time,
-                              tail_mean, window_time, worst)
+                              gain_error, phase_margin, ready_outside,
+                              settle_time, swing_edges, tail_mean, tone_fit,
+                              window_time, worst)
 
 
 def log_sweep(start, stop, per_decade):
@@ -549,3 +550,368 @@ def test_crossings_both_directions():
     assert crossings(time, values, 2.0, rising=True) == []
     with pytest.raises(MeasurementError):
         crossings(time, values[:2], 0.5, rising=True)
+
+
+def figures_of(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+# tone on a drifting baseline
+
+def test_tone_fit_on_curved_drift():
+    print("tone fit: 10 mV at 10 Hz on a curved 0.2 V drift, uneven samples")
+    time = [0.0]
+    while time[-1] < 0.3:
+        time.append(time[-1] + (50e-6 if len(time) % 3 else 170e-6))
+    for amplitude, phase in ((10e-3, 0.3), (20e-3, -2.0)):
+        values = [0.4 + 0.5 * t + 3 * t * t + amplitude * math.sin(2 * math.pi * 10 * t + phase) for t in time]
+        level, response = tone_fit(time, values, 0.1, 10.0)
+        assert abs(response) == pytest.approx(amplitude, rel=1e-4)
+        assert cmath.phase(response) == pytest.approx(phase, abs=1e-3)
+        # mean of 0.4 + 0.5 t + 3 t^2 from 0.1 to 0.2 s
+        assert level == pytest.approx(0.4 + 0.5 * 0.15 + 3 * (0.2 ** 3 - 0.1 ** 3) / 3 / 0.1, abs=1e-5)
+    with pytest.raises(MeasurementError):
+        tone_fit(time, values, 0.25, 10.0)
+    with pytest.raises(MeasurementError):
+        tone_fit(time, values[:-1], 0.1, 10.0)
+
+
+def test_swing_edges_known_curve_in_both_orders():
+    print("swing edges: gain falls 2 % at 0.1 V and 1.7 V, levels in either order")
+    levels = [0.1, 0.2, 0.3, 0.6, 0.9, 1.5, 1.6, 1.7]
+    gains = [98.0, 99.5, 100.0, 100.0, 100.0, 100.0, 99.6, 97.0]
+    low, high = swing_edges(levels, gains, 0.6, 0.01)
+    # 1 % between 0.5 % at 0.2 V and 2 % at 0.1 V; between 0.4 % at 1.6 V and 3 % at 1.7 V
+    assert low == pytest.approx(0.2 - 0.1 / 3, abs=1e-9)
+    assert high == pytest.approx(1.6 + 0.1 * 0.6 / 2.6, abs=1e-9)
+    assert swing_edges(levels[::-1], gains[::-1], 0.6, 0.01) == (pytest.approx(low), pytest.approx(high))
+    # a gain that rises past the band also ends the swing
+    assert swing_edges(levels, [103.0] + gains[1:], 0.6, 0.01)[0] == pytest.approx(0.18, abs=1e-9)
+    # the reference is the level nearest VREF, not the largest gain
+    shifted = swing_edges(levels, [value * (1.015 if level == 0.6 else 1.0) for level, value in zip(levels, gains)],
+                          0.6, 0.01)
+    share = 0.01 / (1 - 1 / 1.015)
+    assert shifted == (pytest.approx(0.6 - 0.3 * share), pytest.approx(0.6 + 0.3 * share))
+
+
+def test_swing_edges_fail_without_an_edge():
+    levels = [0.1, 0.6, 1.7]
+    with pytest.raises(MeasurementError):
+        swing_edges(levels, [100.0, 100.0, 90.0], 0.6, 0.01)
+    with pytest.raises(MeasurementError):
+        swing_edges(levels, [90.0, 100.0, 100.0], 0.6, 0.01)
+    with pytest.raises(MeasurementError):
+        swing_edges(levels, [90.0, 100.0], 0.6, 0.01)
+    with pytest.raises(MeasurementError):
+        swing_edges(levels, [90.0, float("nan"), 90.0], 0.6, 0.01)
+
+
+SWING_NAMES = ["time", "out", "fs", "input", "vref", "vdda"]
+
+
+def swing_record(levels, gain_of, step=100e-6, segment=0.11):
+    """Two segments for each stored level, with a 10 Hz tone of either sign and a drift of OUT toward VREF."""
+    time = [index * step for index in range(int(2 * len(levels) * segment / step) + 1)]
+    rows = []
+    for t in time:
+        number = min(int(t / segment), 2 * len(levels) - 1)
+        local = t - number * segment
+        level = levels[number // 2]
+        tone = (1 if number % 2 == 0 else -1) * 0.3e-3 * math.sin(2 * math.pi * 10 * (local - 1e-3))
+        if local < 1e-3:
+            fs, out = 1.8, 0.6
+        else:
+            fs = 0.0
+            drift = (0.6 - level) * 0.02 * (local / segment) ** 2
+            out = level + drift + gain_of(level + drift) * tone
+        rows.append((t, out, fs, tone, 0.6, 1.8))
+    return rows
+
+
+def test_swing_command_known_edges(tmp_path, monkeypatch, capsys):
+    print("swing command: gain 100 between 0.15 and 1.5 V, 90 beyond")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    levels = [0.6, 0.45, 0.3, 0.2, 0.1, 0.05, 0.9, 1.3, 1.45, 1.55, 1.7]
+    def gain_of(level):
+        return 100.0 if 0.15 <= level <= 1.5 else 90.0
+    for order in (levels, levels[::-1]):
+        write_table(tmp_path / "swing.dat", SWING_NAMES, swing_record(order, gain_of))
+        assert main(["swing", "swing.dat", "--start", "6e-3"]) == 0
+        figures = figures_of(capsys)
+        assert figures["midband_gain"] == [pytest.approx(100.0, rel=1e-3)]
+        # each mean level drifts 0.0067 of its distance toward VREF; the edge lies
+        # a tenth of the way from the last flat level to the first 10 % low
+        def mean(level):
+            return level + 0.00675 * (0.6 - level)
+        assert figures["swing_low_v"] == [pytest.approx(mean(0.2) + 0.1 * (mean(0.1) - mean(0.2)), abs=5e-4)]
+        assert figures["swing_high_v"] == [pytest.approx(mean(1.45) + 0.1 * (mean(1.55) - mean(1.45)), abs=5e-4)]
+        assert figures["swing_high_margin_v"][0] == pytest.approx(1.8 - figures["swing_high_v"][0], abs=1e-5)
+        assert len(figures["level_v"]) == len(levels)
+
+
+def test_swing_command_rejects_bad_records(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    levels = [0.6, 0.3, 0.1, 1.3, 1.7]
+    good = swing_record(levels, lambda level: 100.0 if 0.2 <= level <= 1.5 else 90.0)
+    # an inverted channel
+    write_table(tmp_path / "inverted.dat", SWING_NAMES, swing_record(levels, lambda level: -100.0))
+    assert main(["swing", "inverted.dat", "--start", "6e-3"]) == 1
+    # an unpaired segment
+    write_table(tmp_path / "odd.dat", SWING_NAMES, [row for row in good if row[0] < 0.11 * 9])
+    assert main(["swing", "odd.dat", "--start", "6e-3"]) == 1
+    # no tone at the input
+    write_table(tmp_path / "quiet.dat", SWING_NAMES, [(t, out, fs, 0.0, vref, vdda)
+                                                      for t, out, fs, tone, vref, vdda in good])
+    assert main(["swing", "quiet.dat", "--start", "6e-3"]) == 1
+    # gain flat everywhere: no edge
+    flat = swing_record(levels, lambda level: 100.0)
+    write_table(tmp_path / "flat.dat", SWING_NAMES, flat)
+    assert main(["swing", "flat.dat", "--start", "6e-3"]) == 1
+    # no fast-settle column
+    write_table(tmp_path / "nofs.dat", ["time", "out", "input", "vref", "vdda"],
+                [(row[0], row[1], row[3], row[4], row[5]) for row in good])
+    assert main(["swing", "nofs.dat", "--start", "6e-3"]) == 1
+    # a tone of one sign in both segments of a level cancels in their difference
+    unsigned = [(t, 0.6 + abs(out - 0.6), fs, abs(tone), vref, vdda) for t, out, fs, tone, vref, vdda in good]
+    write_table(tmp_path / "unsigned.dat", SWING_NAMES, unsigned)
+    assert main(["swing", "unsigned.dat", "--start", "6e-3"]) == 1
+    # a period that runs into the next fast-settle hold
+    write_table(tmp_path / "good.dat", SWING_NAMES, good)
+    assert main(["swing", "good.dat", "--start", "20e-3"]) == 1
+    assert main(["swing", "good.dat", "--start", "6e-3"]) == 0
+
+
+# READY outside the swing
+
+def test_ready_outside_known_answer():
+    print("READY outside: 20 us high above the top, 5 us allowed, then 30 us below the bottom")
+    time = [0.0, 10e-6, 10.001e-6, 30e-6, 30.001e-6, 50e-6, 50.001e-6, 80e-6, 80.001e-6, 100e-6]
+    # OUT above the top (1.8 - 0.25) from 10 to 30 us, below 0.15 V from 50 to 80 us
+    output = [0.6, 0.6, 1.7, 1.7, 0.6, 0.6, 0.1, 0.1, 0.6, 0.6]
+    supply = [1.8] * len(time)
+    ready = [1.8] * len(time)
+    total = ready_outside(time, output, [0.0] + ready[1:], supply, 0.15, 0.25, 5e-6)
+    assert total == pytest.approx(15e-6 + 25e-6, abs=1e-8)
+    assert ready_outside(time, output, [0.0] + ready[1:], supply, 0.15, 0.25, 0.0) == pytest.approx(50e-6, abs=1e-8)
+    # READY ramps down over 12 us from each exit, passing half at 6 us, so 1 us counts each
+    # time; it rises again at 62 us with OUT still low, and counts to the end
+    falling = [0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 1.8, 1.8]
+    shaped_time = [0.0, 10e-6, 10.001e-6, 22e-6, 22.001e-6, 50e-6, 50.001e-6, 62e-6, 62.001e-6, 100e-6]
+    shaped_out = [0.6, 0.6, 1.7, 1.7, 1.7, 0.6, 0.1, 0.1, 0.1, 0.1]
+    first_exit = 10e-6 + 1e-9 * 0.95 / 1.1
+    second_exit = 50e-6 + 1e-9 * 0.45 / 0.5
+    expected = ((16.0005e-6 - first_exit - 5e-6) + (56.0005e-6 - second_exit - 5e-6)
+                + (100e-6 - 62.0005e-6))
+    total = ready_outside(shaped_time, shaped_out, falling, supply, 0.15, 0.25, 5e-6)
+    assert total == pytest.approx(expected, abs=1e-11)
+    # swapped: READY high from 6 us after each exit until OUT returns at 25.8 us, or until 62 us
+    rising = [1.8 - value for value in falling]
+    back = 22.001e-6 + 27.999e-6 * 0.15 / 1.1
+    assert ready_outside(shaped_time, shaped_out, rising, supply, 0.15, 0.25, 5e-6) == pytest.approx(
+        (back - 16.0005e-6) + (62.0005e-6 - 56.0005e-6), abs=1e-11)
+    # a top that follows VDDA: at 1.6 V, 1.4 V lies above 1.6 - 0.25
+    level = [1.4] * 3
+    assert ready_outside([0.0, 1e-3, 2e-3], level, [0.0, 1.8, 1.8], [1.6] * 3, 0.15, 0.25, 0.0) == \
+        pytest.approx(1.5e-3, rel=1e-6)
+    assert ready_outside([0.0, 1e-3, 2e-3], level, [0.0, 1.8, 1.8], [1.8] * 3, 0.15, 0.25, 0.0) == 0.0
+
+
+def test_ready_outside_counts_only_after_the_allowance_and_with_ready_high():
+    print("READY outside: a ramp leaves the swing at 1 ms; READY falls at 1.002 or 1.010 ms")
+    time = [index * 1e-6 for index in range(3001)]
+    output = [0.6 + 1.2 * max(0.0, t - 0.5e-3) / 1e-3 for t in time]
+    # OUT passes 1.55 V (1.8 - 0.25) at 0.5 + 0.95 / 1.2 ms
+    exit_time = 0.5e-3 + 0.95e-3 / 1.2
+    supply = [1.8] * len(time)
+    for delay, expected in ((2e-6, 0.0), (10e-6, 5e-6), (40e-6, 35e-6)):
+        ready = [0.0 if t < 0.1e-3 or t >= exit_time + delay else 1.8 for t in time]
+        total = ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6)
+        assert total == pytest.approx(expected, abs=1.01e-6)
+    # a READY that only falls again when OUT has returned counts in full
+    ready = [0.0 if t < 0.1e-3 else 1.8 for t in time]
+    assert ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6) == pytest.approx(
+        time[-1] - exit_time - 5e-6, abs=1e-6)
+    # READY low throughout outside
+    ready = [1.8 if t < exit_time else 0.0 for t in time]
+    assert ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ready_outside_rejects_bad_input():
+    time = [0.0, 1.0, 2.0]
+    with pytest.raises(MeasurementError):
+        ready_outside(time, [0.6, 0.6], [0.0, 1.8, 1.8], [1.8] * 3, 0.15, 0.25, 5e-6)
+    with pytest.raises(MeasurementError):
+        ready_outside(time, [0.6] * 3, [0.0, 0.0, 0.0], [1.8] * 3, 0.15, 0.25, 5e-6)
+    with pytest.raises(MeasurementError):
+        ready_outside(time, [0.6] * 3, [0.0, 1.8, 1.8], [1.8] * 3, 1.7, 0.25, 5e-6)
+    with pytest.raises(MeasurementError):
+        ready_outside(time, [0.6, float("nan"), 0.6], [0.0, 1.8, 1.8], [1.8] * 3, 0.15, 0.25, 5e-6)
+
+
+def test_ready_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = [index * 1e-6 for index in range(201)]
+    output = [0.1 if 50 <= index < 150 else 0.6 for index in range(201)]
+    ready = [0.0 if index < 20 else 1.8 for index in range(201)]
+    write_table(tmp_path / "ready.dat", ["time", "out", "ready", "vdda"], zip(time, output, ready, [1.8] * 201))
+    arguments = ["ready", "ready.dat", "--swing-low", "0.15", "--swing-high-margin", "0.25"]
+    assert main(arguments) == 0
+    # OUT passes 0.15 V at 49.9 us and again at 149.1 us
+    assert figures_of(capsys)["ready_outside_us"] == [pytest.approx(99.2 - 5.0, abs=0.01)]
+    assert main(arguments + ["--allowance", "20e-6"]) == 0
+    assert figures_of(capsys)["ready_outside_us"] == [pytest.approx(99.2 - 20.0, abs=0.01)]
+    write_table(tmp_path / "novdda.dat", ["time", "out", "ready"], zip(time, output, ready))
+    assert main(["ready", "novdda.dat", "--swing-low", "0.15", "--swing-high-margin", "0.25"]) == 1
+    with pytest.raises(SystemExit):
+        main(["ready", "ready.dat", "--swing-low", "0.15"])
+
+
+def test_wakeup_and_overload_print_ready_outside(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    record = overload_record(50e-6, 100e-6, (12e-6, 9e-6))
+    write_table(tmp_path / "overload.dat", OVERLOAD_NAMES, zip(*record))
+    swing = ["--swing-low", "0.15", "--swing-high-margin", "0.25"]
+    assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"] + swing) == 0
+    figures = figures_of(capsys)
+    # OUT passes 1.55 V and 0.15 V in its ramps; READY falls 12 and 9 us after each step
+    exits = {"positive": 1e-3 + (1.55 - 0.6) / 1.19 * OVERLOAD_RAMP,
+             "negative": 6e-3 + (0.6 - 0.15) / 0.59 * OVERLOAD_RAMP}
+    falls = {"positive": 1e-3 + 12e-6 - OVERLOAD_SAMPLE / 2, "negative": 6e-3 + 9e-6 - OVERLOAD_SAMPLE / 2}
+    # the restored OUT decays back into the swing after READY rises again 0.6 ms after the restore
+    expected = sum(max(0.0, falls[polarity] - exits[polarity] - 5e-6) for polarity in exits)
+    assert figures["ready_outside_us"] == [pytest.approx(expected * 1e6, abs=0.5)]
+    assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3", "--swing-low", "0.15"]) == 1
+    assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"]) == 0
+    assert "ready_outside_us" not in figures_of(capsys)
+
+
+# steps
+
+STEPS_NAMES = ["time", "out", "ready", "input", "vdda"]
+
+
+def steps_record(steps, sample=1e-6, stop=8e-3):
+    """OUT follows 100 times each input change from 0.6 V; a railing step is restored after 1 ms.
+
+    steps: (time, input level, restored) for each change.
+    """
+    time = [index * sample for index in range(int(stop / sample) + 1)]
+    rows = []
+    for t in time:
+        level, out, ready = 0.0, 0.6, 0.0 if t < 0.5e-3 else 1.8
+        base = 0.6
+        for moment, new_level, restored in steps:
+            if t < moment:
+                break
+            target = base + 100 * (new_level - level)
+            level = new_level
+            clipped = min(max(target, 0.02), 1.78)
+            if restored and t >= moment + 1e-3:
+                base = 0.6
+                out = 0.6
+                ready = 1.8
+            else:
+                base = clipped if not restored else base
+                out = clipped
+                ready = 0.0 if (clipped < 0.13 or clipped > 1.65) and t >= moment + 3e-6 else 1.8
+        rows.append((t, out, ready, level, 1.8))
+    return rows
+
+
+def test_steps_command_counts_unrestored_and_ready_outside(tmp_path, monkeypatch, capsys):
+    print("steps: +4 mV in the swing, +9 mV above it with READY high, -20 mV restored")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps = [(1e-3, 4e-3, False), (2.5e-3, 0.0, False), (4e-3, 9e-3, False), (5.5e-3, 0.0, False),
+             (6e-3, -20e-3, True)]
+    write_table(tmp_path / "steps.dat", STEPS_NAMES, steps_record(steps))
+    arguments = ["steps", "steps.dat", "--steps", "1e-3", "2.5e-3", "4e-3", "5.5e-3", "6e-3",
+                 "--swing-low", "0.15", "--swing-high-margin", "0.25"]
+    assert main(arguments) == 0
+    figures = figures_of(capsys)
+    assert figures["step_1_peak_v"] == [pytest.approx(1.0, abs=1e-6)]
+    assert figures["step_3_peak_v"] == [pytest.approx(1.5, abs=1e-6)]
+    assert figures["step_4_peak_v"] == [pytest.approx(0.6, abs=1e-6)]
+    assert figures["step_5_peak_v"] == [pytest.approx(0.02, abs=1e-6)]
+    assert [figures[f"step_{number}_restored"][0] for number in range(1, 6)] == [1, 1, 1, 1, 1]
+    # 1.5 V lies inside 1.8 - 0.25; the -20 mV step is low 3 us after it rails
+    assert figures["steps_unrestored"] == [0]
+    assert figures["ready_outside_us"] == [pytest.approx(0.0, abs=1e-6)]
+    # a narrower top: 1.5 V lies outside for 1.5 ms with READY high, and the record ends there
+    assert main(arguments[:-1] + ["0.35"]) == 0
+    figures = figures_of(capsys)
+    assert figures["step_3_restored"] == [0]
+    assert figures["steps_unrestored"] == [1]
+    assert figures["ready_outside_us"] == [pytest.approx(1500.0 - 5.0, abs=1.5)]
+
+
+def test_steps_command_catches_a_step_left_railed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for level in (-20e-3, 20e-3):
+        steps = [(1e-3, level, False), (4e-3, 0.0, False)]
+        write_table(tmp_path / "steps.dat", STEPS_NAMES, steps_record(steps, stop=5e-3))
+        assert main(["steps", "steps.dat", "--steps", "1e-3", "4e-3",
+                     "--swing-low", "0.15", "--swing-high-margin", "0.25"]) == 0
+        figures = figures_of(capsys)
+        # railed and never restored, so the return to zero rails it the other way
+        assert figures["step_1_restored"] == [0]
+        assert figures["step_2_restored"] == [0]
+        assert figures["steps_unrestored"] == [2]
+        assert figures["step_1_peak_v"] == [pytest.approx(1.78 if level > 0 else 0.02)]
+
+
+def test_steps_command_rejects_bad_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps = [(1e-3, 4e-3, False), (2.5e-3, 0.0, False)]
+    record = steps_record(steps, stop=4e-3)
+    swing = ["--swing-low", "0.15", "--swing-high-margin", "0.25"]
+    write_table(tmp_path / "steps.dat", STEPS_NAMES, record)
+    # a step time where the input does not move
+    assert main(["steps", "steps.dat", "--steps", "1e-3", "2e-3"] + swing) == 1
+    # a step beyond the record
+    assert main(["steps", "steps.dat", "--steps", "1e-3", "5e-3"] + swing) == 1
+    # READY low before the first step
+    write_table(tmp_path / "late.dat", STEPS_NAMES, [(t, out, 0.0 if t < 1.5e-3 else ready, level, vdda)
+                                                     for t, out, ready, level, vdda in record])
+    assert main(["steps", "late.dat", "--steps", "1e-3", "2.5e-3"] + swing) == 1
+    # no input column
+    write_table(tmp_path / "noinput.dat", ["time", "out", "ready", "vdda"],
+                [(row[0], row[1], row[2], row[4]) for row in record])
+    assert main(["steps", "noinput.dat", "--steps", "1e-3", "2.5e-3"] + swing) == 1
+    assert main(["steps", "steps.dat", "--steps", "1e-3", "2.5e-3"] + swing) == 0
+
+
+def test_ready_outside_with_a_fixed_top():
+    print("READY outside: a fixed top of 1.2 V below VDDA - 0.25 V moves the exit earlier")
+    time = [index * 1e-6 for index in range(3001)]
+    output = [0.6 + 1.2 * max(0.0, t - 0.5e-3) / 1e-3 for t in time]
+    ready = [0.0 if t < 0.1e-3 else 1.8 for t in time]
+    supply = [1.8] * len(time)
+    for high, top in ((1.2, 1.2), (1.7, 1.55)):
+        exit_time = 0.5e-3 + (top - 0.6) / 1.2 * 1e-3
+        total = ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6, high)
+        assert total == pytest.approx(time[-1] - exit_time - 5e-6, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6, 0.1)
+
+
+def test_steps_command_with_a_fixed_top(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps = [(1e-3, 4e-3, False), (2.5e-3, 0.0, False)]
+    write_table(tmp_path / "steps.dat", STEPS_NAMES, steps_record(steps, stop=4e-3))
+    arguments = ["steps", "steps.dat", "--steps", "1e-3", "2.5e-3", "--swing-low", "0.15",
+                 "--swing-high-margin", "0.25"]
+    # OUT at 1.0 V for 1.5 ms: inside below 1.55 V, outside above a top of 0.9 V
+    assert main(arguments) == 0
+    assert figures_of(capsys)["steps_unrestored"] == [0]
+    assert main(arguments + ["--swing-high", "0.9"]) == 0
+    figures = figures_of(capsys)
+    assert figures["steps_unrestored"] == [1]
+    assert figures["ready_outside_us"] == [pytest.approx(1500.0 - 5.0, abs=1.5)]
+    with pytest.raises(SystemExit):
+        main(["ready", "steps.dat", "--swing-high", "0.9"])
+    assert main(["wakeup", "steps.dat", "--releases", "1", "--swing-high", "0.9"]) == 1
