@@ -311,6 +311,18 @@ def _swing_arguments(command, required):
                          help="time after OUT leaves its swing before READY must be low, s")
 
 
+def output_swing(arguments):
+    path = _path(arguments.table)
+    table = read_table(path)
+    levels = column(table, "level", path)
+    gains = column(table, "gain", path)
+    reference = column(table, "vref", path)
+    supply = column(table, "vdda", path)
+    low, high = swing_edges(levels, gains, sum(reference) / len(reference), arguments.tolerance)
+    print(f"swing_low_v = {low:.6g}")
+    print(f"swing_high_v = {high:.6g}")
+    print(f"swing_high_margin_v = {max(supply) - high:.6g}")
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -345,6 +357,11 @@ def main(argv=None):
     command.add_argument("--high", type=float, default=1.3)
     command.add_argument("--average", type=float, default=1.0, help="span of the final mean and OVL peak, s")
     command.set_defaults(run=recovery)
+
+    command = commands.add_parser("output-swing", help="swing of the amplifier from its gain at each level")
+    command.add_argument("table")
+    command.add_argument("--tolerance", type=float, default=0.01, help="relative change of the gain")
+    command.set_defaults(run=output_swing)
 
     command = commands.add_parser("baseline", help="return of OUT near VREF after a step of each polarity")
     command.add_argument("--band", type=float, default=0.1, help="band about VREF, V")
