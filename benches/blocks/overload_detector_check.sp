@@ -53,8 +53,9 @@ let low_threshold_v = max(low_rise, low_fall)
 let high_threshold_v = min(high_rise, high_fall)
 let low_floor_v = min(low_rise, low_fall)
 let high_margin_v = v(vdda_s)[0]-max(high_rise, high_fall)
+let high_top_v = max(high_rise, high_fall)
 print low_threshold_rise_v low_threshold_fall_v high_threshold_rise_v high_threshold_fall_v
-print low_threshold_v low_floor_v high_threshold_v high_margin_v
+print low_threshold_v low_floor_v high_threshold_v high_top_v high_margin_v
 
 * width of OUT that holds each comparator node between 30 and 70 % of VDDA
 let lo = 0.3*v(vdda_s)[0]

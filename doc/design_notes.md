@@ -39,6 +39,14 @@ Each entry is a design failure met while building the channel, with its cause an
 - **A 100 mV lag between the rising and falling sweeps**, from a large mirror copy (W = 16 um, L = 4 um, about 0.5 pF) charged by tens of picoamperes. Fix: small mirror devices.
 - **Comparator nodes took 12 mV of OUT to cross mid-rail**. Fix: switched hysteresis and a longer copy; the band from 30 to 70 % of VDDA is now 2.6 to 6.2 mV of OUT.
 - **No hysteresis on the low side**. The second device of the low side's hysteresis stack had its gate on its own source, so it was off and the stack added no current. Fix: its gate on vbp, like the first; the low side now opens 25 mV below where it closes (`detector`, tt).
+- **The high threshold sat at VDDA - 0.15 V, above the channel's linear swing at VDDA = 1.6 V** (1.38 to 1.49 V over the processes at 1.6 V, `overload_detector_check` with `benches/blocks/detector_corners.toml`). It has to lie between OUT's largest legal excursion (about 1.17 V) and VDDA - 0.3 V. A ratio offset n UT ln(k) of 0.35 V needs ln(k) near 10 and drifts with absolute temperature. Fix: the pair's gate on OUT is a native nfet_05v0_nvt, so the high side trips where OUT is the native's Vt offset against a regular nfet below VDDA, about VDDA - 0.35 V. At equal current density and L = 8 um that offset spread only 0.365 to 0.408 V over the five processes at 0 and 70 C (scratch diodes at 24 nA, sources at 1.0 V), against 0.43 to 0.63 V for pfet_01v8 against pfet_01v8_lvt and 0.02 to 0.16 V for the native's own Vgs.
+- **The native's drain had 29 mV of headroom at sf, 1.6 V, 0 C** (first native attempt, `overload_detector_check`, sf_1v6). xhigh_a was W = 1, L = 25 um against a W = 4, L = 1 um nfet, with the old 0.84/8 low-Vt mirror and the trip at 1/40 of the tail. The low-Vt diode's Vsg is 0.52 V there, and the hysteresis grew to 37 mV. Fix: the trip at about a quarter of the tail (load 13.5 nA, standing 4.5 nA), so that the rail side runs denser with a larger Vgs, and the mirror scaled up to the same density (W = 6.8, L = 8 um); 0.11 V of headroom there now.
+- **OVL stuck high at fs, 1.6 V, 70 C again, with 1.1 to 3.9 nA parked** (W = 4, L = 2 um low-Vt mirror at the old standing current, `overload_detector_check`, fs_1v6 and ff_hot). A wider low-Vt mirror with the same standing current sits at a lower Vsg, and its copy leaks through. Fix: the standing current and the load scaled with the mirror's W/L (4.5 nA through W/L 0.85).
+- **Parked leakage of 0.39 nA at ff_hot and 1.35 nA at fs, 1.6 V, 70 C** with the scaled mirror (`overload_detector_check`, `powerdown_na`). With PD high the copy, at zero Vsg, leaked into the switch that parked high_over at VSS. Fix: high_over parks at VDDA, so the copy has no Vds; 19 pA at ff_hot.
+- **The high threshold spread by 17 mV (sigma) over 40 mismatch samples**, down to 1.190 V on the falling sweep at ff, 1.6 V, 70 C and 1.1997 V at ss_cold. The rail-side device was one nfet of W = 0.42, L = 1 um, whose Vt mismatch the kit's model multiplies by 1.85 for its narrow, short channel (9.6 mV), and the tail against the load was W = 1, L = 1 um. Fix: the rail side is 18 such units, three stacks of six, and the sink diode, the tail and the mirror are larger; sigma is 5.0 to 5.4 mV at ss_cold, tt, ff_hot and ff, 1.6 V, 70 C.
+- **The supply rose to 0.23 uA** when only the tail grew to W = 4, L = 4 um against the W = 1, L = 1 um sink diode (`overload_detector_check`, fs_1v6, 0 C). A copy of another length does not scale with W/L. Fix: the sink diode has the tail's geometry; 0.142 to 0.152 uA over the corners.
+- **The high threshold fell by 17 mV from 0 to 70 C at ss, 1.6 V, and the processes spread it by 19 mV at 0 C** (`overload_detector_check`, `detector_corners.toml`), with one native, the rail side at W/L 0.21 and the load at a fifth of the tail. The rail side at W/L 0.42 had held both within 9 and 8 mV, but put the threshold 27 mV too high. Fix: two natives in series and a third more load, which make xhigh_a denser and raise the threshold by 33 and 13 mV. The drift is now 7 to 10 mV from 0 to 70 C at every process, and the threshold at 1.6 V lies at 1.226 to 1.271 V over the five processes, both sweeps, at 0 and 70 C.
+- **Note**: the natives load OUT with 21 to 33 fF (tt, OUT at 0.6 to 1.3 V), against 1.4 fF before. In a scratch run with OUT ramped at 0.1 V/us, OVL rises 1.8 to 2.2 us after OUT passes VDDA - 0.35 V at tt, ss_cold, ff_hot, sf and fs at 1.6 V, against 1.2 to 2.0 us after VDDA - 0.15 V for the old detector. The `overload` bench's post still takes VDDA - 0.15 V as the nominal high threshold for `ready_delay_us`, and the README's table still gives the old thresholds.
 - **Note**: a DC sweep at tt still holds a comparator node between 20 and 80 % of VDDA over about 7 mV of OUT, where the detector's logic draws up to 1.4 uA at tt and 4.4 uA at ff_hot. OUT passes through that band only on its way into or out of an overload.
 
 ## Drawn core
