@@ -46,7 +46,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **The high threshold spread by 17 mV (sigma) over 40 mismatch samples**, down to 1.190 V on the falling sweep at ff, 1.6 V, 70 C and 1.1997 V at ss_cold. The rail-side device was one nfet of W = 0.42, L = 1 um, whose Vt mismatch the kit's model multiplies by 1.85 for its narrow, short channel (9.6 mV), and the tail against the load was W = 1, L = 1 um. Fix: the rail side is 18 such units, three stacks of six, and the sink diode, the tail and the mirror are larger; sigma is 5.0 to 5.4 mV at ss_cold, tt, ff_hot and ff, 1.6 V, 70 C.
 - **The supply rose to 0.23 uA** when only the tail grew to W = 4, L = 4 um against the W = 1, L = 1 um sink diode (`overload_detector_check`, fs_1v6, 0 C). A copy of another length does not scale with W/L. Fix: the sink diode has the tail's geometry; 0.142 to 0.152 uA over the corners.
 - **The high threshold fell by 17 mV from 0 to 70 C at ss, 1.6 V, and the processes spread it by 19 mV at 0 C** (`overload_detector_check`, `detector_corners.toml`), with one native, the rail side at W/L 0.21 and the load at a fifth of the tail. The rail side at W/L 0.42 had held both within 9 and 8 mV, but put the threshold 27 mV too high. Fix: two natives in series and a third more load, which make xhigh_a denser and raise the threshold by 33 and 13 mV. The drift is now 7 to 10 mV from 0 to 70 C at every process, and the threshold at 1.6 V lies at 1.226 to 1.271 V over the five processes, both sweeps, at 0 and 70 C.
-- **Note**: the natives load OUT with 21 to 33 fF (tt, OUT at 0.6 to 1.3 V), against 1.4 fF before. In a scratch run with OUT ramped at 0.1 V/us, OVL rises 1.8 to 2.2 us after OUT passes VDDA - 0.35 V at tt, ss_cold, ff_hot, sf and fs at 1.6 V, against 1.2 to 2.0 us after VDDA - 0.15 V for the old detector. The `overload` bench's post still takes VDDA - 0.15 V as the nominal high threshold for `ready_delay_us`, and the README's table still gives the old thresholds.
+- **Note**: the natives load OUT with 21 to 33 fF (tt, OUT at 0.6 to 1.3 V), against 1.4 fF before. After a +50 mV step READY falls 1.5 to 1.8 us after OUT passes VDDA - 0.35 V (`overload` at tt, ss_cold and ff_hot without mismatch, its post rerun with `--high-threshold-margin 0.35`), against 1.3 to 1.9 us after VDDA - 0.15 V before, and the restore still brings OUT back within 2.0 ms. The `overload` bench's post in `signoff/channel.toml` still takes VDDA - 0.15 V as the nominal high threshold, so its `positive_ready_delay_us` reads 0.17 to 0.41 us, and the README's table still gives the old thresholds.
 - **Note**: a DC sweep at tt still holds a comparator node between 20 and 80 % of VDDA over about 7 mV of OUT, where the detector's logic draws up to 1.4 uA at tt and 4.4 uA at ff_hot. OUT passes through that band only on its way into or out of an overload.
 
 ## Drawn core
