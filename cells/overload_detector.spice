@@ -15,12 +15,13 @@ xsink_feed nbias vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 xsink_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the tail's geometry, so the tail carries 48 nA; weak inversion, so the long copies scale with W/L
 
 * low side pair
-xlow_a low_drain out low_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.21 um2 keeps OUT's load near 2 fF
-xlow_b vss vss low_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; the same geometry as xlow_a, gate on the rail
+xlow_a low_drain out low_source vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 um2: the pair's offset moves the threshold one to one, 5 mV sigma
+xlow_b vss vss low_source vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the same geometry as xlow_a, gate on the rail
 
 * low side gain
-xlow_diode low_drain low_drain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow and long, a weak diode for a large copy ratio
-xlow_copy low_ok low_drain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 17 times the diode in W/L, sets k; L=8 for gain
+xlow_diode1 low_drain low_drain low_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow and long, a weak diode for a large copy ratio
+xlow_diode2 low_diode low_drain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in series with xlow_diode1, twice its length, which lifts the threshold by n UT ln 2 into the amplifier's swing
+xlow_copy low_ok low_drain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 33 times the diode in W/L, sets k; L=8 for gain
 xlow_load low_ok vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 48 nA, flows only while OUT is below the threshold
 
 * low side hysteresis
