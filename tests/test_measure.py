@@ -470,7 +470,8 @@ def test_overload_command_both_polarities(tmp_path, monkeypatch, capsys):
     for order in ((1, -1), (-1, 1)):
         record = overload_record(50e-6, 100e-6, (12e-6, 9e-6), order)
         write_table(tmp_path / "overload.dat", OVERLOAD_NAMES, zip(*record))
-        assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"]) == 0
+        assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3",
+                     "--low-threshold", "0.15", "--high-threshold-margin", "0.15"]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                        if " = " in line)
         first, second = ("positive", "negative") if order[0] > 0 else ("negative", "positive")
@@ -521,7 +522,8 @@ def test_overload_command_rejects_bad_records(tmp_path, monkeypatch):
     # OUT that slews only to 1.5 V, below the high threshold
     short = [min(value, 1.5) for value in out]
     write_table(tmp_path / "short.dat", names, zip(time, short, ready, level, supply))
-    assert main(["overload", "short.dat", "--steps", "1e-3", "6e-3"]) == 1
+    assert main(["overload", "short.dat", "--steps", "1e-3", "6e-3",
+                 "--low-threshold", "0.15", "--high-threshold-margin", "0.15"]) == 1
 
 
 def test_read_transient_merges_repeated_time(tmp_path):
@@ -786,7 +788,8 @@ def test_wakeup_and_overload_print_ready_outside(tmp_path, monkeypatch, capsys):
     expected = sum(max(0.0, falls[polarity] - exits[polarity] - 5e-6) for polarity in exits)
     assert figures["ready_outside_us"] == [pytest.approx(expected * 1e6, abs=0.5)]
     assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3", "--swing-low", "0.15"]) == 1
-    assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3"]) == 0
+    assert main(["overload", "overload.dat", "--steps", "1e-3", "6e-3",
+                     "--low-threshold", "0.15", "--high-threshold-margin", "0.15"]) == 0
     assert "ready_outside_us" not in figures_of(capsys)
 
 
