@@ -377,7 +377,7 @@ def main(argv=None):
     command.add_argument("--high", type=float, default=1.3)
     command.add_argument("--edge", type=float, default=20e-6, help="span either side of a step, s")
     command.add_argument("--least", type=float, default=10e-3, help="smallest input change, V")
-    command.add_argument("--low-threshold", type=float, default=0.16,
+    command.add_argument("--low-threshold", type=float, default=0.18,
                          help="the detector's nominal low threshold, V")
     command.add_argument("--high-threshold-margin", type=float, default=0.35,
                          help="the detector's nominal high threshold below VDDA, V")
