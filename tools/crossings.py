@@ -14,7 +14,8 @@ CHANNEL_CONFIG = "benches/crossings.toml"
 BLOCK_CONFIG = "benches/blocks/crossings.toml"
 
 # channel benches, longest first, without function
-CHANNEL_BENCHES = ["overload", "wakeup", "recovery", "power", "powerdown", "startup", "stability", "ac", "noise",
+CHANNEL_BENCHES = ["overload", "wakeup", "recovery", "recovery_negative", "baseline", "output_swing", "power",
+                   "powerdown", "startup", "stability", "ac", "noise",
                    "cmrr", "detector"]
 
 # channel benches whose deck is a block deck, with no sequencer supply
