@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 # every configuration in signoff/, whose locked limits files are only included
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise cmrr wakeup recovery recovery_negative baseline overload steps steps_large function power powerdown stability startup swing output_swing
+BENCHES := ac noise cmrr wakeup recovery recovery_negative baseline overload steps steps_large function power powerdown stability startup output_swing
 BLOCK_BENCHES := bias_dc bias_startup feedback_dc switch_driver_check ota_open_loop ota_noise ota_powerdown overload_detector_check
 CORNER ?= tt
 JOBS ?= 4

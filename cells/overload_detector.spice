@@ -19,10 +19,10 @@ xlow_a low_drain out low_source vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=
 xlow_b vss vss low_source vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the same geometry as xlow_a, gate on the rail
 
 * low side gain
-xlow_diode1 low_drain low_drain low_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow and long, a weak diode for a large copy ratio
-xlow_diode2 low_diode low_drain low_diode2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three units in series, so that OVL rises 20 mV or more inside the amplifier's swing
-xlow_diode3 low_diode2 low_drain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xlow_diode2
-xlow_copy low_ok low_drain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 50 times the diode in W/L, sets k; L=8 for gain
+xlow_diode1 low_drain low_drain low_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow, a weak diode for a large copy ratio
+xlow_diode2 low_diode low_drain low_diode2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three units in series, so that OVL rises 20 mV or more inside the amplifier's swing
+xlow_diode3 low_diode2 low_drain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xlow_diode2
+xlow_copy low_ok low_drain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 50 times the diode in W/L, sets k; short, so that the diode node's 12 um2 of gate lets OVL rise within 2 us of a slow crossing
 xlow_load low_ok vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 48 nA, flows only while OUT is below the threshold
 
 * low side hysteresis

@@ -8,10 +8,12 @@ second review, which read the plan and the specification without simulating,
 rows 13 and 14 from the project's own runs, rows 15 to 22 from the review after
 the first cut, which ran the channel on input steps and corner crossings, and
 rows 23 to 32 from the project's own runs on the drawn core, rows 33 to 37
-from the runs of the model, the sequencer's bench and its flow, and rows 38
+from the runs of the model, the sequencer's bench and its flow, rows 38
 to 43 from a review of the signed-off channel, which read its netlists,
 benches, sequencer, layout script, model and documents and ran input steps
-on the whole channel with the core extracted.
+on the whole channel with the core extracted, row 44 from the review of the
+changed plan, and rows 45 and 46 from the project's own runs of the new
+stack and detector.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
 reviews' own, from the plan, and those of rows 15 to 22 are that review's
@@ -498,16 +500,25 @@ from their schematics.
        holds OUT above its swing for seconds with READY high. At ff_hot,
        with FS open, +9 mV put OUT at 1.50 V, above 1.3 V for 3.8 s, and
        +11.5 mV held it at 1.71 to 1.73 V for more than 2.5 s, while the
-       high threshold sits at VDDA - 0.15 V (1.80 V). Above VREF the
-       inverting stack's gate line rises with OUT and the stack nearly
-       turns off (row 16).
+       high threshold sat at VDDA - 0.15 V (1.80 V). Above VREF the
+       inverting stack's gate line rose with OUT, and the stack's first two
+       elements, in the well on VREF, turned off while their inner junctions
+       took the current. The same asymmetry moved OUT's mean by +109 mV at
+       ff_hot under 5 mVpp at 10 Hz, and left OUT 0.26 V above VREF 2 s
+       after a +7 mV step.
      - serious
-     - Not fixed yet. The fix is in the stack, so that it clears positive
-       offsets about as fast as negative ones, and then a high threshold
-       between the largest legal excursion and the top of the swing. The
-       README and the datasheet state the case as a limit of READY.
-     - Not covered by a row yet; the failing case is the review's own run
-       and was not rerun here.
+     - The inverting gate loop's follower is split over two taps of OUT and
+       follows the lower, 0.5 of OUT's swing below VREF and 0.3 above it,
+       so the stack clears offsets of either sign (trials in the design
+       notes). OUT's mean moves by -25 to +38 mV, and a +7 mV or -3 mV step
+       returns within 100 mV of VREF in 0.23 to 0.81 s. The distortion at
+       10 Hz rises from 0.34 to 0.59 % to 0.49 to 0.90 %. The high
+       threshold then moves inside the swing (row 44).
+     - Own rows ``mean_shift`` (at most 50 mV), ``baseline_positive`` and
+       ``baseline_negative`` (at most 1 s), on ``recovery`` and
+       ``baseline`` at every corner; ``recovery_negative``, FS falling at
+       the input's negative peak, with ``quiet_recovery_negative`` and
+       ``legal_excursion``.
    * - 42
      - The ``power`` and ``powerdown`` benches ran the sequencer in
        d_cosim, which draws no current, and read VDDA alone, so the
@@ -539,3 +550,62 @@ from their schematics.
        includes the pseudo-resistors.
      - ``model_noise`` and ``model_noise_stretch`` on ``model`` at every
        corner.
+   * - 44
+     - The detector's high threshold at VDDA - 0.15 V lay above the top of
+       the swing at 1.6 V (1.38 to 1.49 V over the processes), and below
+       1.3 V there was little room above the largest legal excursion, which
+       reached about 1.09 V at ff_hot with the old stack's mean shift and
+       more when FS fell at the input's negative peak. The detector's own
+       mismatch spread the threshold by 81 mV.
+     - serious
+     - With the stack of row 41 the legal excursion shrinks to 0.93 to
+       1.02 V (``recovery_negative``, FS falling at the negative peak). The
+       high side compares OUT with VDDA through a native device against
+       regular ones, so the threshold sits a native Vt offset, about
+       0.35 V, below VDDA: 1.23 to 1.27 V at 1.6 V over every process and
+       0 to 70 C, with 5 mV of mismatch sigma. The low threshold stays near
+       where row 20 put it, lifted to about 0.18 V (row 46).
+     - Own rows ``detector_high_window`` (at least 1.15 V) and
+       ``detector_high_in_swing`` (at least 0.3 V below VDDA) at every
+       corner and over 40 samples, ``detector_legal_low_supply_mismatch``
+       at ff, 1.6 V, 70 C and ``detector_swing_top_mismatch`` at ss_cold
+       and ff, 1.6 V, 70 C, each over 40 samples; ``legal_excursion``
+       (at most 1.08 V).
+   * - 45
+     - The channel's linear swing, the range over which the 10 Hz gain at
+       a stored offset stays within 1 % of midband, is only 0.41 to 0.80 V
+       at tt with the old stack and 0.39 to 0.72 V with the new one
+       (``swing``), narrower than the legal excursion. A stack that returns
+       a 0.7 V baseline within 1 s conducts strongly at a few hundred
+       millivolts, and that lifts the lower edge toward 10 Hz while an
+       offset lasts, so that figure cannot place the detector or READY.
+     - minor
+     - ``output_swing`` measures the amplifier's own swing, with bench
+       resistors in place of the feedback networks and OUT held at each
+       level: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA
+       at the top. The detector and READY are held inside it. The README
+       gives the swing under a stored offset as what a decaying baseline
+       costs in gain, and READY does not cover it.
+     - Own rows ``output_swing_low`` (at most 0.15 V) and
+       ``output_swing_high`` (at most 0.19 V below VDDA) at every corner;
+       ``swing`` in ``benches/long.toml``, outside CI, prints the figure
+       under a stored offset.
+   * - 46
+     - OVL rose at 0.127 to 0.136 V as OUT fell, at or below the bottom of
+       the amplifier's swing, and over 40 samples the low side spread from
+       0.096 to 0.216 V. In slow negative steps READY stayed high up to
+       6.8 us after OUT left 0.15 V, 2.4 us past the 5 us allowance, because
+       the low side's diode node carried 48 um2 of gate (``steps`` at
+       ff_hot).
+     - minor
+     - A matched low pair (W = 2, L = 2 um) and a three-unit diode lift the
+       threshold to about 0.17 V where OVL rises and 0.19 V where it
+       clears, with 5 mV of sigma, below the legal excursion's 0.30 V, and
+       the low mirror at a quarter of its length lets READY fall within
+       2 us of OUT leaving the swing.
+     - ``detector_low_in_swing`` (at least 0.15 V) at every corner, the
+       low-threshold rows over 40 samples, and ``ready_in_swing_*`` on
+       every sequenced bench (``wakeup``, ``function``, ``overload``,
+       ``steps``, ``steps_large``), which count the time with READY high
+       and OUT outside the amplifier's swing beyond the detector's 5 us
+       allowance, at every corner.

@@ -65,6 +65,7 @@ Each entry is a design failure met while building the channel, with its cause an
 - **The supply rose to 0.23 uA** when only the tail grew to W = 4, L = 4 um against the W = 1, L = 1 um sink diode (`overload_detector_check`, fs_1v6, 0 C). A copy of another length does not scale with W/L. Fix: the sink diode has the tail's geometry; 0.142 to 0.152 uA over the corners.
 - **The high threshold fell by 17 mV from 0 to 70 C at ss, 1.6 V, and the processes spread it by 19 mV at 0 C** (`overload_detector_check`, `detector_corners.toml`), with one native, the rail side at W/L 0.21 and the load at a fifth of the tail. The rail side at W/L 0.42 had held both within 9 and 8 mV, but put the threshold 27 mV too high. Fix: two natives in series and a third more load, which make xhigh_a denser and raise the threshold by 33 and 13 mV. The drift is now 7 to 10 mV from 0 to 70 C at every process, and the threshold at 1.6 V lies at 1.226 to 1.271 V over the five processes, both sweeps, at 0 and 70 C.
 - **OVL rose below the amplifier's swing, and READY stayed high for 5.1 us after a slow crossing** (`steps` at ss_cold, and `output_swing` against `overload_detector_check`). OVL rose at 0.127 to 0.136 V as OUT fell, while the amplifier's 10 Hz gain leaves 1 % of midband at 0.127 to 0.146 V, and over 40 mismatch samples the low side spread from 0.096 to 0.216 V, because its pair was W = 0.42, L = 0.5 um. A step that took OUT slowly to 0.136 V at ss_cold then kept READY high 0.12 us past the 5 us allowance after OUT left 0.15 V, since the comparator is slow at a small overdrive. Fix: the low pair is W = 2, L = 2 um (5 mV sigma), and its diode three L = 16 um units in series, 50 times the copy ratio, which lifts the threshold by n UT ln 3. OVL now rises at 0.176 to 0.186 V and falls again at 0.202 to 0.211 V over the corners, and over 40 samples it rises no lower than 0.167 V (ss_cold) and falls no higher than 0.224 V (ff_hot), or 0.246 V at fs, 1.6 V, 70 C. A first try with the copy also 1.4 times wider put it 30 mV higher again, too near the 0.25 V row.
+- **READY stayed high 6.8 us after OUT left the amplifier's swing in a slow negative step** (`steps` at ff_hot, 2.4 us past the 5 us allowance, and 0.2 to 0.6 us at ss_cold and tt in `steps` and `steps_large`; full sign-off run on dcf47bf). The low side's diode node carried 48 um2 of gate (three W = 0.42, L = 16 um units and a W = 3.5, L = 8 um copy), which the few nanoamperes of a small overdrive charge slowly. Fix: the same ratios at a quarter of the length, L = 4 um units and an L = 2 um copy, 12 um2 in all. READY now falls within 2 us of OUT leaving the swing in every step of `steps` and `steps_large` at ss_cold and ff_hot; the threshold falls by 10 to 16 mV, to 0.168 to 0.170 V where OVL rises and 0.187 to 0.189 V where it clears.
 - **Note**: the natives load OUT with 21 to 33 fF (tt, OUT at 0.6 to 1.3 V), against 1.4 fF before. After a +50 mV step READY falls 1.5 to 1.8 us after OUT passes VDDA - 0.35 V (`overload` at tt, ss_cold and ff_hot without mismatch, its post rerun with `--high-threshold-margin 0.35`), against 1.3 to 1.9 us after VDDA - 0.15 V before, and the restore still brings OUT back within 2.0 ms. The `overload` bench's post in `signoff/channel.toml` still takes VDDA - 0.15 V as the nominal high threshold, so its `positive_ready_delay_us` reads 0.17 to 0.41 us, and the README's table still gives the old thresholds.
 - **Note**: a DC sweep at tt still holds a comparator node between 20 and 80 % of VDDA over about 7 mV of OUT, where the detector's logic draws up to 1.4 uA at tt and 4.4 uA at ff_hot. OUT passes through that band only on its way into or out of an overload.
 
@@ -124,4 +125,4 @@ Each entry is a design failure met while building the channel, with its cause an
 - **A level's two segments held OUT about 5 mV apart** (`swing`). The servo's target was OUT taken 1 ms after the release, where the tone's response is +-1.9 mV. Fix: the target is VREF - 100 times the stored input, taken while that input is applied.
 - **No operating point in `swing`**: the target node hung on a capacitor alone while its track was off, and ngspice's gmin stepping failed on a singular matrix. Fix: 1 TOhm from it to ground.
 - **The step benches cost 5.4 minutes of CPU a corner** (`steps`, `steps_large`, 41 ms each) while the machine carried a load of 9 to 13 on 8 cores; `function` took 4.0 minutes there against its usual 100 s, so each step bench is about 2.2 minutes on a quiet machine.
-- **Linear swing of 0.41 to 0.80 V at tt under a stored offset** (`swing`, with the stack of the signed-off channel; 0.38 to 0.83 V at ss_cold, 0.45 to 1.74 V at ff_hot, 0.45 to 1.41 V at ff, 1.6 V, 70 C). The pseudo-resistors' conductance rises steeply with a stored offset and lifts the lower edge toward 10 Hz: at tt the 10 Hz gain leads by 9.5 deg and is 1.2 % low at 0.40 V, 47 deg and 27 % low at 0.26 V, 21 deg and 5.3 % low at 0.90 V, and lags by 28 deg at 1.29 V. Where the stacks stay off the gain is flat: at ff_hot within 0.05 % from 0.65 to 1.6 V, and 2.4 % low at VDDA - 0.15 V, the output stage's own limit. A scratch copy of the deck with a 100 Hz tone gives 0.22 to 1.60 V at tt. With the stack that clears both polarities the figure narrows further, to 0.39 to 0.72 V at tt, 0.36 to 0.77 V at ss_cold and 0.43 to 0.84 V at ff_hot, because the positive side now expands too. A stack that returns a 0.7 V baseline within 1 s must conduct strongly at a few hundred millivolts, so this figure sits inside the legal excursion of a 5 mVpp input (0.32 to 1.02 V) and cannot bound the detector or READY. Fix: the amplifier's own swing is measured by `output_swing`, with 10 TOhm bench resistors in place of the two feedback networks and OUT held at each level by a bench current out of xn: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners (ff, 1.6 V, 70 C included). The detector's thresholds and READY's rows are held inside that swing, and `swing` stays as a printed figure, which the README gives as the gain that a stored offset costs while it decays.
+- **Linear swing of 0.41 to 0.80 V at tt under a stored offset** (`swing`, with the stack of the signed-off channel; 0.38 to 0.83 V at ss_cold, 0.45 to 1.74 V at ff_hot, 0.45 to 1.41 V at ff, 1.6 V, 70 C). The pseudo-resistors' conductance rises steeply with a stored offset and lifts the lower edge toward 10 Hz: at tt the 10 Hz gain leads by 9.5 deg and is 1.2 % low at 0.40 V, 47 deg and 27 % low at 0.26 V, 21 deg and 5.3 % low at 0.90 V, and lags by 28 deg at 1.29 V. Where the stacks stay off the gain is flat: at ff_hot within 0.05 % from 0.65 to 1.6 V, and 2.4 % low at VDDA - 0.15 V, the output stage's own limit. A scratch copy of the deck with a 100 Hz tone gives 0.22 to 1.60 V at tt. With the stack that clears both polarities the figure narrows further, to 0.39 to 0.72 V at tt, 0.36 to 0.77 V at ss_cold and 0.43 to 0.84 V at ff_hot, because the positive side now expands too. A stack that returns a 0.7 V baseline within 1 s must conduct strongly at a few hundred millivolts, so this figure sits inside the legal excursion of a 5 mVpp input (0.32 to 1.02 V) and cannot bound the detector or READY. Fix: the amplifier's own swing is measured by `output_swing`, with 10 TOhm bench resistors in place of the two feedback networks and OUT held at each level by a bench current out of xn: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners (ff, 1.6 V, 70 C included). The detector's thresholds and READY's rows are held inside that swing. `swing` moves to `benches/long.toml`, outside CI, and the README gives its figure as the gain that a stored offset costs while it decays.
