@@ -46,9 +46,10 @@ xgate_p vref vref vpr vbp pr_ref pd vdda vss gate_loop
 * rises by more than a few n UT; a line that followed 0.45 of OUT both ways
 * held a +9 mV step at the top rail for seconds at ff_hot. So above VREF the
 * line follows only 0.3 of OUT. The loop's follower takes the lower of the
-* two taps. OUT's mean under 5 mVpp at 10 Hz moves by -7 to +24 mV over the
+* two taps. OUT's mean under 5 mVpp at 10 Hz moves by -25 to +38 mV over the
 * corners, and an offset of either sign returns within 100 mV of VREF in
-* 0.13 to 0.48 s.
+* 0.23 to 0.81 s. Steeper taps clear faster but distort a 10 Hz signal
+* more.
 * divider: 20 units of 182 kOhm, 3.6 MOhm, at most 70 nA of OUT's swing,
 * which moves VREF behind 5 kOhm by 0.14 % of OUT; tap_fall 10 units and
 * tap_rise 6 units above VREF

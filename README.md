@@ -13,7 +13,7 @@ Gauven is a single-channel ECG and EEG front end for wearable monitor chips, bui
  CLK, PD, OVL --> sequencer --> FS, READY        PD --> park switches
 ```
 
-OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (200 units of Cin against two units of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The first two elements sit in a well on VREF and the last two in a well on the driven end, and the input node carries a single diffusion, shared with the fast-settle switch, so that little junction current flows from it to VREF. The bias bank drives the elements' gates from a translinear loop, so that each element carries a fixed current density at every corner. The gate line of the inverting side follows 0.45 of OUT's swing, which keeps a large output swing from pumping the inverting input. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open. The OTA and its bias bank are one drawn cell, the core, and every figure of the channel below is simulated with the core from its extracted layout.
+OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (200 units of Cin against two units of Cf), so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the DC level of each input node and the lower band edge. The first two elements sit in a well on VREF and the last two in a well on the driven end, and the input node carries a single diffusion, shared with the fast-settle switch, so that little junction current flows from it to VREF. The bias bank drives the elements' gates from a translinear loop, so that each element carries a fixed current density at every corner. The gate line of the inverting side follows the lower of two taps of OUT, half of its swing below VREF and 0.3 of it above, so that the stack clears offsets of either sign and a large output swing does not pump the inverting input. A fast-settle T-switch across each pseudo-resistor holds both inputs at VREF while FS is high, and its inner node is tied to VREF while it is open. The OTA and its bias bank are one drawn cell, the core, and every figure of the channel below is simulated with the core from its extracted layout.
 
 ## Pins
 
@@ -165,8 +165,8 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 | `rtl/sequencer.sv` | Wake-up and overload-restore sequencer |
 | `model/frontend.va` | Verilog-A model of the channel, whose parameters the `model` bench takes from block runs at each corner |
 | `flow/` | The sequencer's configuration, constraints and script for the stock OpenROAD flow, and the reading of its routed result |
-| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim, `sequencer_gates.inc` and `sequenced_gates.inc` for its gates in transistors (the power and power-down benches); `crossings.toml` and `long.toml` for runs outside CI |
-| `benches/blocks/`, `benches/core/` | Block benches and their working configurations, and the core's own bench |
+| `benches/` | The channel's benches, with `pins.inc` and `channel.inc` for the pin sources, `recovery.inc` for the two recovery decks, `sequencer_cosim.inc` and `sequencer_clock.inc` for the sequencer in d_cosim, `sequencer_gates.inc` and `sequenced_gates.inc` for its gates in transistors (the power and power-down benches); `crossings.toml` and `long.toml` for runs outside CI (the shipped-count overload and the swing under a stored offset) |
+| `benches/blocks/`, `benches/core/` | Block benches and their working configurations (`detector_corners.toml` runs the overload detector at 1.6 V on every process), and the core's own bench |
 | `benches/model/`, `benches/logic/` | The model's command bench with its block decks, and the sequencer's testbench and reset test |
 | `measure/` | Edge, phase-margin, settling, recovery and overload measurements that the benches' post steps run, and the model's fits and THD |
 | `tools/` | `capacitor_array.py`, the generator of `cells/capacitor_array.spice`; `sequencer_netlist.py`, the generator of `cells/sequencer.spice`, which synthesises `rtl/sequencer.sv` as the logic bench does; `crossings.py` and `record_run.py`, which write the pages of the runs outside CI; `datasheet_plots.py`, which draws the datasheet's curves |
