@@ -12,7 +12,7 @@ Gauven is a single-channel ECG and EEG front end, delivered as a hard macro in S
  CLK, PD, OVL --> sequencer --> FS, READY
 ```
 
-OUT is VREF + 100 (INP - INN). Both OTA inputs see the same divider of 200 units of Cin against two units of Cf, so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the input nodes' DC level and the lower band edge, and its gate line comes from a translinear loop in the bias bank, so that the edge holds over process and temperature. A fast-settle switch across each pseudo-resistor holds both inputs at VREF while FS is high. The OTA and its bias bank form the drawn core.
+OUT is VREF + 100 (INP - INN). Both OTA inputs see the same divider of 200 units of Cin against two units of Cf, so a common-mode input cancels. A pseudo-resistor of four stacked PMOS elements across each Cf sets the input nodes' DC level and the lower band edge, and its gate line comes from a translinear loop in the bias bank, so that the edge holds over process and temperature. On the inverting side the gate line follows the lower of two taps of OUT, half of its swing below VREF and 0.3 of it above, so that an offset of either sign clears within a second. A fast-settle switch across each pseudo-resistor holds both inputs at VREF while FS is high. The OTA and its bias bank form the drawn core.
 
 ## Pins
 
@@ -35,29 +35,29 @@ You start the channel by releasing PD. While PD is high, the OTA, the bias bank 
 
 | Step | Time |
 |---|---|
-| Bias bank start, every line within 2 % of its branch current | 107 to 135 us |
+| Bias bank start, every line within 2 % of its branch current | 104 to 135 us |
 | Fast-settle hold | 16 CLK cycles, 488 us |
 | READY after FS falls | 2 CLK cycles, 61 us |
 | PD release to READY | 0.520 ms, and 0.542 ms after a 20 us PD pulse |
 | PD release to an amplified output | 0.755 to 0.764 ms, after a 1 mV input step 0.7 ms after the release |
 
-The wake-up is measured with an input that only an amplifying channel follows. Once READY is high after each release, the bench steps the electrodes by 1 mV, up after the first release and back down after the second, and the specification's wake-up figure is the time from the release until OUT stays within 10 mV of its value 4 ms after the release. That value lies within 0.63 to 1.42 % of 100 times the step over the corners (`wakeup_gain`), most of the error being the lower edge's droop over the 3.3 ms after the step. The figures come from `startup` and `wakeup` in the run named under Results, simulated with the core from its extracted layout and every other block from its schematic. The plot shows the wake-up and a 20 us power-down pulse at tt. The spikes on OUT at each edge of PD come while FS is high and READY is low, as the bias bank starts or parks.
+The wake-up is measured with an input that only an amplifying channel follows. Once READY is high after each release, the bench steps the electrodes by 1 mV, up after the first release and back down after the second, and the specification's wake-up figure is the time from the release until OUT stays within 10 mV of its value 4 ms after the release. That value lies within 0.59 to 1.31 % of 100 times the step over the corners (`wakeup_gain`), most of the error being the lower edge's droop over the 3.3 ms after the step. The figures come from `startup` and `wakeup` in the run named under Results, simulated with the core from its extracted layout and every other block from its schematic. The plot shows the wake-up and a 20 us power-down pulse at tt. The spikes on OUT at each edge of PD come while FS is high and READY is low, as the bias bank starts or parks.
 
 ![Wake-up](wakeup.png)
 
-An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of OUT below VREF clears through the pseudo-resistors within 0.36 s at the slowest corner and mismatch sample (`recovery`). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
+An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors: after a step that takes OUT to 1.3 V or 0.3 V, OUT is back within 100 mV of VREF in 0.23 to 0.81 s over the corners (`baseline`), and after a release at the input's peak OUT is back in 0.3 to 1.3 V within 0.35 s at the slowest corner and mismatch sample (`recovery`). Under a 5 mVpp, 10 Hz input OUT's mean sits -25 to +38 mV from VREF. While an offset of more than about 0.2 V lasts, the pseudo-resistors' rising conductance also lifts the lower band edge toward 10 Hz, so the 10 Hz gain at a stored level stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing`, run outside CI). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
 
 ## Overload restore
 
-A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.15 V or above about VDDA - 0.15 V, and OVL gates READY directly, so READY falls within 4 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts, and for up to two cycles more if a clock edge sampled it. With slow PMOS at 1.6 V and 0 C (ss_cold, and sf at the crossings) a positive step clears by itself, within 4.3 ms and 0.3 ms, to OUT a few hundred millivolts above VREF, which then decays through the pseudo-resistors; OVL falls and READY rises again before the restore count ends.
+A differential step of a few tens of millivolts at the electrodes, such as an electrode offset change, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.17 V or above about VDDA - 0.35 V, both inside the amplifier's linear swing, and OVL gates READY directly, so READY falls within 2 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts, and for up to two cycles more if a clock edge sampled it. With slow devices at 1.6 V and 0 C a positive step can clear by itself through the pseudo-resistors before the restore count ends; OVL then falls and READY rises again with OUT inside its swing.
 
 | Parameter | Value |
 |---|---|
 | RESTORE_CYCLES | 4096 (125 ms), a parameter of the sequencer |
-| Low threshold | 0.127 to 0.161 V over the corners, 0.096 to 0.216 V over 40 mismatch samples at each corner |
-| High threshold, below VDDA | 0.144 to 0.151 V over the corners, at least 0.109 V over the mismatch samples |
-| OUT past a threshold to READY low | 1.3 to 1.9 us above, 3.4 to 3.8 us below, from the nominal thresholds of 0.15 V and VDDA - 0.15 V |
-| Input step to READY low | 7.6 to 9.7 us after a +50 mV step, 6.5 to 7.2 us after a -50 mV step |
+| Low threshold | OVL rises at 0.168 to 0.170 V as OUT falls and falls at 0.187 to 0.189 V as it rises, over the corners; 0.157 to 0.204 V over 40 mismatch samples at each corner |
+| High threshold, below VDDA | 0.335 to 0.349 V over the corners (1.238 V at ss_cold), 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C, at least 0.326 V below VDDA over the mismatch samples |
+| OUT past a threshold to READY low | 1.77 to 1.78 us, the worse polarity of a 50 mV step, from the nominal thresholds of 0.18 V and VDDA - 0.35 V |
+| Input step to READY low | 6.4 to 8.3 us after a +50 mV step, 4.6 to 5.0 us after a -50 mV step |
 | Restore to OUT within its swing, 64-cycle build | 2.0 ms after the step, at every corner and in 40 mismatch samples at tt |
 | Restore to OUT within its swing, shipped count | 0.125 s after a +50 mV step (4.3 ms at ss_cold, cleared by itself), 0.085 to 0.117 s after a -50 mV step |
 
@@ -65,7 +65,7 @@ The thresholds come from the detector's block bench on the schematic, and the st
 
 ![Overload restore](overload.png)
 
-READY is low, within 4 us, whenever OUT is beyond the detector's thresholds, but not yet for every output outside the 0.3 to 1.3 V swing. In the design review's runs at ff_hot, a positive differential step of about 9 to 12 mV leaves OUT between 1.3 V and the high threshold for seconds, because the inverting pseudo-resistor clears positive offsets slowly, and OVL stays low there. OUT is still linear in that range, but larger signals on that baseline clip at the top rail with READY high. Keep electrode offset changes away from that range where you can, or check OUT against 1.3 V in the host.
+READY guarantees that OUT lies inside the amplifier's linear swing, where its 10 Hz gain at a held output level stays within 1 % of midband: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners (`output_swing`). The sign-off counts, on every sequenced bench at every corner and through steps of +-3 to +-300 mV at the electrodes, the time with READY high and OUT outside 0.15 V to VDDA - 0.19 V beyond 5 us after OUT leaves it, and finds none. READY does not guarantee the 10 Hz gain while a stored offset decays (see Operation), nor the thresholds beyond the 40 mismatch samples of the sign-off.
 
 ## Sequencer
 
@@ -79,65 +79,83 @@ The sequencer passes its self-checking testbench, with directed cases of OVL aga
 
 ## Results
 
-The table below is generated by `tools/results_table.py` from signoff's `spec/table.md` of `signoff run signoff/channel.toml` on commit e49a274 (2026-12-25, SIGNOFF PASS); later commits change documents, the table tool, a printed figure with no row (the power bench's READY time), and the measurements' search for level crossings, which gives the same figures on that run's records. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C, high resistance and capacitance) and ff_hot (1.95 V, fast, 70 C, low resistance and capacitance), and rows with 40 mismatch samples use fixed seeds. The last column says where each figure comes from: the model, the schematic, the core from its extracted layout (capacitance only) with every other block from its schematic, the same with the sequencer as its sky130_fd_sc_hd gates in transistors (the power rows), the sequencer's RTL and gates in Icarus, or its routed layout. The other sequenced benches run the sequencer's RTL in d_cosim. signoff words every transistor figure "on the schematic", because the channel's configuration is of kind models.
+The table below is generated by `tools/results_table.py` from signoff's `spec/table.md` of `signoff run signoff/channel.toml` on commit 94fe3c0 (2026-12-26, SIGNOFF PASS); later commits change documents, a comment in the bias bank, and add a planted fault that the run did not apply. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, slow, 0 C, high resistance and capacitance) and ff_hot (1.95 V, fast, 70 C, low resistance and capacitance), and rows with 40 mismatch samples use fixed seeds. The last column says where each figure comes from: the model, the schematic, the core from its extracted layout (capacitance only) with every other block from its schematic, the same with the sequencer as its sky130_fd_sc_hd gates in transistors (the power rows), the sequencer's RTL and gates in Icarus, or its routed layout. The other sequenced benches run the sequencer's RTL in d_cosim. signoff words every transistor figure "on the schematic", because the channel's configuration is of kind models.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | Midband gain at 10 Hz | at least 39, at most 41 | 39.986 | dB | ss_cold | 39.986 | 39.989 | met on the schematic | extracted core, schematic blocks |
-| Lower -3 dB corner | at most 1 | 0.29581 | Hz | ff_hot | 0.075899 | 0.29581 | met on the schematic | extracted core, schematic blocks |
-| Upper -3 dB corner into 5 pF | at least 1000 | 5787.2 | Hz | ss_cold | 5787.2 | 6740.6 | met on the schematic | extracted core, schematic blocks |
-| Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.443 | uVrms | ff_hot | 3.1546 | 3.443 | met on the schematic | extracted core, schematic blocks |
-| Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.443 | uVrms | ff_hot | 3.1546 | 3.443 | met on the schematic (stretch) | extracted core, schematic blocks |
-| CMRR at 50 Hz without mismatch | at least 80 | 90.599 | dB | ss_cold | 90.599 | 139.48 | met on the schematic | extracted core, schematic blocks |
-| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 69.819 | dB | ss_cold sample 12 | 69.819 | 100.25 | met on the schematic | extracted core, schematic blocks |
-| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 69.819 | dB | ss_cold sample 12 | 69.819 | 100.25 | met on the schematic (stretch) | extracted core, schematic blocks |
+| Lower -3 dB corner | at most 1 | 0.29581 | Hz | ff_hot | 0.075935 | 0.29581 | met on the schematic | extracted core, schematic blocks |
+| Upper -3 dB corner into 5 pF | at least 1000 | 5787.1 | Hz | ss_cold | 5787.1 | 6740.4 | met on the schematic | extracted core, schematic blocks |
+| Input-referred noise, 0.5 Hz to 1 kHz | at most 6 | 3.443 | uVrms | ff_hot | 3.1547 | 3.443 | met on the schematic | extracted core, schematic blocks |
+| Input-referred noise, 0.5 Hz to 1 kHz, stretch | at most 3.5 | 3.443 | uVrms | ff_hot | 3.1547 | 3.443 | met on the schematic (stretch) | extracted core, schematic blocks |
+| CMRR at 50 Hz without mismatch | at least 80 | 91.302 | dB | ss_cold | 91.302 | 121.54 | met on the schematic | extracted core, schematic blocks |
+| CMRR at 50 Hz in each of 40 mismatch samples | at least 50 | 67.7 | dB | ss_cold sample 36 | 67.7 | 100.99 | met on the schematic | extracted core, schematic blocks |
+| CMRR at 50 Hz in each of 40 mismatch samples, stretch | at least 60 | 67.7 | dB | ss_cold sample 36 | 67.7 | 100.99 | met on the schematic (stretch) | extracted core, schematic blocks |
 | Wake-up, power-down release to within 10 mV of the 4 ms output | at most 2 | 0.76417 | ms | ss_cold | 0.75439 | 0.76417 | met on the schematic | extracted core, schematic blocks |
-| Active power with the bias input | at most 22 | 18.293 | uW | tt | 18.293 | 18.293 | met on the schematic | extracted core, schematic blocks, sequencer gates |
-| Power-down current on the analog supply | at most 150 | 0.096781 | nA | ff_hot | 0.096781 | 0.096781 | met on the schematic | extracted core, schematic blocks, sequencer gates |
-| Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.99 | dB | tt | 39.99 | 39.99 | met on the schematic | extracted core, schematic blocks |
-| Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.986 | dB | ss_cold | 39.986 | 39.999 | met on the schematic | extracted core, schematic blocks |
+| Active power with the bias input | at most 22 | 18.302 | uW | tt | 18.302 | 18.302 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Power-down current on the analog supply | at most 150 | 0.044972 | nA | ff_hot | 0.044972 | 0.044972 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| Whole channel with its sequencer, 100 Hz transient gain, typical | at least 39, at most 41 | 39.996 | dB | tt | 39.996 | 39.996 | met on the schematic | extracted core, schematic blocks |
+| Whole channel with its sequencer, 100 Hz transient gain | at least 39, at most 41 | 39.987 | dB | ss_cold | 39.987 | 39.996 | met on the schematic | extracted core, schematic blocks |
 | Loop phase margin while amplifying, into 5 pF | at least 45 | 98.752 | deg | ff_hot | 98.752 | 100.68 | met on the schematic | extracted core, schematic blocks |
-| Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 54.048 | deg | ff_hot | 54.048 | 72.356 | met on the schematic | extracted core, schematic blocks |
-| Bias bank settles within 2% after power-down release | at most 200 | 135.04 | us | ss_cold | 106.77 | 135.04 | met on the schematic | extracted core, schematic blocks |
-| Model's upper -3 dB corner against the transistors | at most 10 | 0.62421 | % | ff_hot | 0.21032 | 0.62421 | met on the schematic | model |
-| THD of a 10 Hz, 5 mVpp input, from the model | no limit | 0.65717 | % | tt | 0.40468 | 0.65717 | measured on the schematic (stretch) | model |
+| Loop phase margin with fast-settle closed, into 5 pF | at least 45 | 54.01 | deg | ff_hot | 54.01 | 72.333 | met on the schematic | extracted core, schematic blocks |
+| Bias bank settles within 2% after power-down release | at most 200 | 135.07 | us | ss_cold | 104.03 | 135.07 | met on the schematic | extracted core, schematic blocks |
+| Model's upper -3 dB corner against the transistors | at most 10 | 0.62817 | % | ff_hot | 0.21055 | 0.62817 | met on the schematic | model |
+| THD of a 10 Hz, 5 mVpp input, from the model | no limit | 0.93424 | % | tt | 0.50433 | 0.93424 | measured on the schematic (stretch) | model |
 | Sequencer self-checking bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and gates, Icarus |
 | Sequencer through the stock flow, routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout, OpenROAD |
 | Sequencer worst setup slack at the slow library corner | at least 0 | 3.8152 | ns | tt | 3.8152 | 3.8152 | met | routed layout, OpenROAD |
 | Sequencer worst hold slack at the fast library corner | at least 0 | 0.1496 | ns | tt | 0.1496 | 0.1496 | met | routed layout, OpenROAD |
-| DC offset of the non-inverting input node from VREF | at most 20 | 8.3614e-05 | mV | ss_cold | 5.8936e-06 | 8.3614e-05 | met on the schematic | extracted core, schematic blocks |
-| DC offset of the inverting input node from OUT | at most 20 | 0.11203 | mV | ss_cold | 0.0050846 | 0.11203 | met on the schematic | extracted core, schematic blocks |
-| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.15422 | s | ss_cold | 0.054387 | 0.15422 | met on the schematic | extracted core, schematic blocks |
-| Return of OUT into its 0.3 to 1.3 V swing after a +50 mV differential step, restore after 64 cycles | at most 3 | 0.0020045 | s | ss_cold | 0.0020032 | 0.0020045 | met on the schematic | extracted core, schematic blocks |
-| Return of OUT into its 0.3 to 1.3 V swing after a -50 mV differential step, restore after 64 cycles | at most 3 | 0.0020117 | s | ss_cold | 0.0020082 | 0.0020117 | met on the schematic | extracted core, schematic blocks |
-| READY's fall after OUT passes the overload detector's nominal threshold (0.15 V, or VDDA - 0.15 V), worse polarity of a 50 mV step | at most 5 | 3.7568 | us | ss_cold | 3.3914 | 3.7568 | met on the schematic | extracted core, schematic blocks |
-| Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.16086 | V | ff_hot | 0.1524 | 0.16086 | met on the schematic | schematic |
-| Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.12738 | V | ss_cold | 0.12738 | 0.13634 | met on the schematic | schematic |
-| High threshold of the overload detector, either sweep, above the legal swing | at least 1 | 1.4292 | V | ss_cold | 1.4292 | 1.764 | met on the schematic | schematic |
-| Distance of the overload detector's high threshold below VDDA, either sweep | at least 0.06 | 0.14356 | V | tt | 0.14356 | 0.15093 | met on the schematic | schematic |
-| Supply current of the overload detector, awake, OUT at VREF | at most 0.3 | 0.1473 | uA | ff_hot | 0.13681 | 0.1473 | met on the schematic | schematic |
-| Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.0651e-10 | V | ss_cold | 9.0651e-10 | 7.0499e-09 | met on the schematic | extracted core, schematic blocks |
-| Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.3724e-10 | V | ss_cold | 1.3724e-10 | 7.0523e-09 | met on the schematic | extracted core, schematic blocks |
-| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.0632e-10 | V | ss_cold | 9.0632e-10 | 7.0627e-09 | met on the schematic | extracted core, schematic blocks |
+| DC offset of the non-inverting input node from VREF | at most 20 | 0.00018881 | mV | ss_cold | 6.5746e-05 | 0.00018881 | met on the schematic | extracted core, schematic blocks |
+| DC offset of the inverting input node from OUT | at most 20 | 0.11031 | mV | ss_cold | 0.0048545 | 0.11031 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input | at most 3 | 0.25091 | s | ss_cold | 0.056684 | 0.25091 | met on the schematic | extracted core, schematic blocks |
+| Shift of OUT's mean from VREF under a 5 mVpp, 10 Hz input, over the last second of a 10 s record | at least -50, at most 50 | 37.573 | mV | ff_hot | -24.826 | 37.573 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT within 100 mV of VREF after a +7 mV differential step, which takes it to 1.3 V, fast-settle open | at most 1 | 0.58273 | s | ff_hot | 0.28471 | 0.58273 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT within 100 mV of VREF after a -3 mV differential step, which takes it to 0.3 V, fast-settle open | at most 1 | 0.81204 | s | ss_cold | 0.23138 | 0.81204 | met on the schematic | extracted core, schematic blocks |
+| Peak of OVL from a fast-settle release at the negative peak of a 5 mVpp, 10 Hz input to the end of the 10 s record | at least -0.1, at most 0.2 | 4.7742e-08 | V | tt | 4.7742e-08 | 2.1787e-07 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT into its 0.3 to 1.3 V swing after a +50 mV differential step, restore after 64 cycles | at most 3 | 0.0020033 | s | ff_hot | 0.0019405 | 0.0020033 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT into its 0.3 to 1.3 V swing after a -50 mV differential step, restore after 64 cycles | at most 3 | 0.0020118 | s | ss_cold | 0.0020082 | 0.0020118 | met on the schematic | extracted core, schematic blocks |
+| READY's fall after OUT passes the overload detector's nominal threshold (0.18 V, or VDDA - 0.35 V), worse polarity of a 50 mV step | at most 5 | 1.7826 | us | ff_hot | 1.7666 | 1.7826 | met on the schematic | extracted core, schematic blocks |
+| Low threshold of the overload detector, either sweep, below the legal swing | at most 0.25 | 0.18864 | V | ff_hot | 0.18673 | 0.18864 | met on the schematic | schematic |
+| Low threshold of the overload detector, either sweep, above a railed OUT | at least 0.06 | 0.16764 | V | tt | 0.16764 | 0.16991 | met on the schematic | schematic |
+| High threshold of the overload detector, either sweep, above the largest legal excursion | at least 1.15 | 1.2376 | V | ss_cold | 1.2376 | 1.5956 | met on the schematic | schematic |
+| Distance of the overload detector's high threshold below VDDA, either sweep | at least 0.06 | 0.33515 | V | ff_hot | 0.33515 | 0.34861 | met on the schematic | schematic |
+| Distance of the overload detector's higher high threshold below VDDA, inside the top of the swing | at least 0.3 | 0.33515 | V | ff_hot | 0.33515 | 0.34861 | met on the schematic | schematic |
+| Level at which OVL rises as OUT falls, inside the bottom of the amplifier's swing | at least 0.15 | 0.16764 | V | tt | 0.16764 | 0.16991 | met on the schematic | schematic |
+| Peak of OUT after a fast-settle release at the negative peak of a 5 mVpp, 10 Hz input, below the detector's high threshold with room for 41 dB, the release step, frozen noise and offset | at most 1.08 | 1.02 | V | ff_hot | 0.93223 | 1.02 | met on the schematic | extracted core, schematic blocks |
+| Supply current of the overload detector, awake, OUT at VREF | at most 0.3 | 0.1521 | uA | ff_hot | 0.1418 | 0.1521 | met on the schematic | schematic |
+| Peak of OVL after READY under a 2 mVpp, 100 Hz input | at least -0.1, at most 0.2 | 9.1525e-10 | V | ss_cold | 9.1525e-10 | 7.0489e-09 | met on the schematic | extracted core, schematic blocks |
+| Peak of OVL over the last second of a 5 mVpp, 10 Hz input | at least -0.1, at most 0.2 | 1.2457e-08 | V | ff_hot | 1.2457e-08 | 2.4442e-08 | met on the schematic | extracted core, schematic blocks |
+| Peak of OVL after READY through a wake-up and a short power-down pulse | at least -0.1, at most 0.2 | 9.1509e-10 | V | ss_cold | 9.1509e-10 | 7.0488e-09 | met on the schematic | extracted core, schematic blocks |
 | Sequencer supply current awake, after READY, CLK running | at most 0.1 | 0.0098795 | uA | tt | 0.0098795 | 0.0098795 | met on the schematic | extracted core, schematic blocks, sequencer gates |
 | Sequencer supply current in power-down, CLK running | at most 150 | 16.74 | nA | ff_hot | 16.74 | 16.74 | met on the schematic | extracted core, schematic blocks, sequencer gates |
 | Sequencer supply current in power-down, CLK stopped low | at most 150 | 5.1159 | nA | ff_hot | 5.1159 | 5.1159 | met on the schematic | extracted core, schematic blocks, sequencer gates |
-| Power-down current of the macro, VDDA and VDDD, the worse of CLK running and stopped | at most 150 | 16.837 | nA | ff_hot | 16.837 | 16.837 | met on the schematic | extracted core, schematic blocks, sequencer gates |
-| OUT's 4 ms value after each wake-up against 100 times the differential input step applied once READY is high | at most 2 | 1.4226 | % | ff_hot | 0.62906 | 1.4226 | met on the schematic | extracted core, schematic blocks |
-| Lower -3 dB corner in each of 40 mismatch samples | at most 1 | 0.4517 | Hz | ff_hot sample 39 | 0.039499 | 0.4517 | met on the schematic | extracted core, schematic blocks |
-| DC offset of OUT from VREF in each of 40 mismatch samples | at most 20 | 9.0023 | mV | ff_hot sample 12 | 0.019202 | 9.0023 | met on the schematic | extracted core, schematic blocks |
-| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise | at most 6 | 3.8109 | uVrms | ff_hot | 3.1952 | 3.8109 | met on the schematic | model |
-| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise, stretch | at most 3.5 | 3.8109 | uVrms | ff_hot | 3.1952 | 3.8109 | missed on the schematic (stretch) | model |
-| Frozen noise of the fast-settle release at OUT, rms, an estimate from .noise with FS closed | at most 4.3 | 2 | mV | ff_hot | 1.489 | 2 | met on the schematic | extracted core, schematic blocks |
-| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input, in each of 40 mismatch samples | at most 3 | 0.35313 | s | ss_cold sample 38 | 0.057189 | 0.35313 | met on the schematic | extracted core, schematic blocks |
-| OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.00078525 | V | ss_cold sample 35 | -0.00078525 | 0.0059206 | met on the schematic | schematic |
-| Low threshold of the overload detector in each of 40 mismatch samples, below the legal swing | at most 0.25 | 0.21595 | V | ff_hot sample 39 | 0.1208 | 0.21595 | met on the schematic | schematic |
-| Low threshold of the overload detector in each of 40 mismatch samples, above a railed OUT | at least 0.06 | 0.09579 | V | ss_cold sample 26 | 0.09579 | 0.19117 | met on the schematic | schematic |
-| High threshold of the overload detector in each of 40 mismatch samples, above the legal swing | at least 1 | 1.39 | V | ss_cold sample 34 | 1.39 | 1.8019 | met on the schematic | schematic |
-| Distance of the overload detector's high threshold below VDDA in each of 40 mismatch samples | at least 0.06 | 0.10871 | V | tt sample 7 | 0.10871 | 0.18993 | met on the schematic | schematic |
-| Return of OUT after a +50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020036 | s | tt sample 12 | 0.0020031 | 0.0020036 | met on the schematic | extracted core, schematic blocks |
-| Return of OUT after a -50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020095 | s | tt sample 20 | 0.0020087 | 0.0020095 | met on the schematic | extracted core, schematic blocks |
+| Power-down current of the macro, VDDA and VDDD, the worse of CLK running and stopped | at most 150 | 16.785 | nA | ff_hot | 16.785 | 16.785 | met on the schematic | extracted core, schematic blocks, sequencer gates |
+| OUT's 4 ms value after each wake-up against 100 times the differential input step applied once READY is high | at most 2 | 1.3062 | % | ff_hot | 0.59415 | 1.3062 | met on the schematic | extracted core, schematic blocks |
+| Bottom of the amplifier's linear swing, where its 10 Hz gain at a held output level leaves 1 % of its value at VREF, with bench resistors in place of the pseudo-resistors | at most 0.15 | 0.14259 | V | ff_hot | 0.1269 | 0.14259 | met on the schematic | extracted core, schematic blocks |
+| Top of the amplifier's linear swing below VDDA, where its 10 Hz gain at a held output level leaves 1 % of its value at VREF, with bench resistors in place of the pseudo-resistors | at most 0.19 | 0.18319 | V | ff_hot | 0.16943 | 0.18319 | met on the schematic | extracted core, schematic blocks |
+| Time with READY high while OUT lies outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V), counted from 5 us after OUT leaves it, the detector's allowance, through two wake-ups | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Time with READY high while OUT lies outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V), counted from 5 us after OUT leaves it, the detector's allowance, under a 2 mVpp, 100 Hz input | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Time with READY high while OUT lies outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V), counted from 5 us after OUT leaves it, the detector's allowance, through a +50 mV and a -50 mV step | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Time with READY high while OUT lies outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V), counted from 5 us after OUT leaves it, the detector's allowance, through steps of +6, -3, +8, -4.5 and +20 mV and their returns | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Time with READY high while OUT lies outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V), counted from 5 us after OUT leaves it, the detector's allowance, through steps of -20, +50, -50, +300 and -300 mV and their returns | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Steps of +6, -3, +8, -4.5 and +20 mV and their returns that end their 4 ms record with OUT outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V) or READY low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Steps of -20, +50, -50, +300 and -300 mV and their returns that end their 4 ms record with OUT outside the amplifier's linear swing (0.15 V to VDDA - 0.19 V) or READY low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, schematic blocks |
+| Lower -3 dB corner in each of 40 mismatch samples | at most 1 | 0.38465 | Hz | ff_hot sample 16 | 0.042572 | 0.38465 | met on the schematic | extracted core, schematic blocks |
+| DC offset of OUT from VREF in each of 40 mismatch samples | at most 20 | 6.742 | mV | ff_hot sample 40 | 0.074522 | 6.742 | met on the schematic | extracted core, schematic blocks |
+| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise | at most 6 | 3.8107 | uVrms | ff_hot | 3.1952 | 3.8107 | met on the schematic | model |
+| Input-referred noise, 0.5 Hz to 1 kHz, from the model, with the pseudo-resistors' thermal noise, stretch | at most 3.5 | 3.8107 | uVrms | ff_hot | 3.1952 | 3.8107 | missed on the schematic (stretch) | model |
+| Frozen noise of the fast-settle release at OUT, rms, an estimate from .noise with FS closed | at most 4.3 | 2.0002 | mV | ff_hot | 1.489 | 2.0002 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT into its 0.3 to 1.3 V swing after fast-settle falls at the peak of a 5 mVpp, 10 Hz input, in each of 40 mismatch samples | at most 3 | 0.35389 | s | ss_cold sample 27 | 0.15488 | 0.35389 | met on the schematic | extracted core, schematic blocks |
+| OVL of the overload detector at 0.9 V on the falling sweep, after the high overload, in each of 40 mismatch samples | at least -0.1, at most 0.2 | -0.016037 | V | tt sample 8 | -0.016037 | 0.0046282 | met on the schematic | schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, below the legal swing | at most 0.25 | 0.204 | V | ss_cold sample 6 | 0.17573 | 0.204 | met on the schematic | schematic |
+| Low threshold of the overload detector in each of 40 mismatch samples, above a railed OUT | at least 0.06 | 0.1569 | V | tt sample 26 | 0.1569 | 0.18466 | met on the schematic | schematic |
+| High threshold of the overload detector in each of 40 mismatch samples, above the largest legal excursion | at least 1.15 | 1.2297 | V | ss_cold sample 22 | 1.2297 | 1.6049 | met on the schematic | schematic |
+| Distance of the overload detector's high threshold below VDDA in each of 40 mismatch samples | at least 0.06 | 0.32569 | V | ff_hot sample 30 | 0.32569 | 0.35669 | met on the schematic | schematic |
+| High threshold of the overload detector in each of 40 mismatch samples at ff, 1.6 V, 70 C, above the largest legal excursion | at least 1.15 | 1.2312 | V | ff_hot vdd=1.6 sample 40 | 1.2312 | 1.2484 | met on the schematic | schematic |
+| Distance of the overload detector's higher high threshold below VDDA in each of 40 mismatch samples at 1.6 V, inside VDDA - 0.3 V | at least 0.3 | 0.33302 | V | ff_hot vdd=1.6 sample 30 | 0.33302 | 0.35669 | met on the schematic | schematic |
+| Return of OUT after a +50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020036 | s | tt sample 6 | 0.0020031 | 0.0020036 | met on the schematic | extracted core, schematic blocks |
+| Return of OUT after a -50 mV differential step in each of 40 mismatch samples | at most 3 | 0.0020095 | s | tt sample 17 | 0.0020086 | 0.0020095 | met on the schematic | extracted core, schematic blocks |
 
 The curves in this datasheet are drawn by `tools/datasheet_plots.py` (`make datasheet-plots`) from the bench output of that run, with the core extracted; the layout plot is drawn from the core's GDS. Gain against frequency at the three corners, from `ac`:
 
@@ -156,17 +174,17 @@ The kit's transistor model gives a pseudo-resistor element, in weak inversion at
 | Branch | Current at tt | Source |
 |---|---|---|
 | Core (OTA tail 4 uA, second stage 3 uA, bias bank) | 9.007 uA | `supply` |
-| Overload detector | 0.146 uA | `supply` |
+| Overload detector | 0.151 uA | `supply` |
 | Switch drivers | 0.001 nA | `supply` |
 | IBIAS input | 1.0 uA | pin table |
 | Sequencer on VDDD, CLK running | 0.0099 uA | `power` |
-| Total at 1.8 V | 18.29 uW | `power` |
+| Total at 1.8 V | 18.30 uW | `power` |
 
-The split comes from `signoff sim signoff/channel.toml supply --samples 0` on commit e49a274, with the core extracted, in which each block has its own source of VDDA; the core draws 9.00 to 9.02 uA over the corners. The `power` and `powerdown` benches run the sequencer as its synthesised sky130_fd_sc_hd gates in transistors (`cells/sequencer.spice`, generated by `tools/sequencer_netlist.py`), so that VDDD carries the logic's own current.
+The split comes from `signoff sim signoff/channel.toml supply --samples 0` on commit 94fe3c0, with the core extracted, in which each block has its own source of VDDA; the core draws 9.00 to 9.02 uA over the corners. The `power` and `powerdown` benches run the sequencer as its synthesised sky130_fd_sc_hd gates in transistors (`cells/sequencer.spice`, generated by `tools/sequencer_netlist.py`), so that VDDD carries the logic's own current.
 
 | Power-down current at ff_hot | Current | Source |
 |---|---|---|
-| VDDA | 0.097 nA | `powerdown`, the specification's row |
+| VDDA | 0.045 nA | `powerdown`, the specification's row |
 | VDDD, CLK running | 16.7 nA | `powerdown` |
 | VDDD, CLK stopped low | 5.1 nA | `powerdown` |
 | Macro, VDDA and VDDD, CLK running | 16.8 nA | `powerdown`, own row at most 150 nA |
@@ -184,16 +202,16 @@ Nearly all of the macro's power-down current is the sequencer's, and most of it 
 | OTA gain, GBW | 92.6 dB, 764 kHz | 91.2 dB, 711 kHz | 92.0 dB, 810 kHz |
 | Upper edge, model and transistors | 6264 and 6291 Hz | 5775 and 5787 Hz | 6699 and 6741 Hz |
 | Lower edge, model and transistors | 0.163 and 0.154 Hz | 0.080 and 0.076 Hz | 0.305 and 0.296 Hz |
-| THD of a 10 Hz, 5 mVpp input, from the model | 0.66 % | 0.40 % | 0.52 % |
+| THD of a 10 Hz, 5 mVpp input, from the model | 0.93 % | 0.57 % | 0.50 % |
 | Input noise, from the model | 3.37 uVrms | 3.20 uVrms | 3.81 uVrms |
 
-The THD is taken over the last 100 periods of a 12 s record of the model alone. Its main cause is the pseudo-resistors' rectification, which also moves OUT's mean by 4.6, 9.1 and 110 mV at the three corners.
+The THD is taken over the last 100 periods of a 12 s record of the model alone. Its main cause is the pseudo-resistors' conductance, which rises with the voltage across them at both polarities; the model moves OUT's mean by -23, -19 and +37 mV at the three corners, and the transistors by -25, -21 and +38 mV (`recovery`). The stack that clears offsets of either sign raised the THD from 0.66, 0.40 and 0.52 %, and the transistors give 0.90, 0.55 and 0.49 % over the last 2 s of `recovery`.
 
 ## Area and layout
 
 | Part | Area | Source |
 |---|---|---|
-| Core (OTA and bias bank), drawn | 32,256 um2 (209.8 by 153.9 um) | `layout/core.tcl` |
+| Core (OTA and bias bank), drawn | 32,712 um2 (209.9 by 155.9 um) | `layout/core.tcl` |
 | Capacitor arrays, 404 MIM units with dummies | about 58,000 um2 | estimate at the minimum MIM spacing |
 | Sequencer, routed | 3,960 um2 (die, at 30 % utilisation) | `make flow` on commit cee4345, whose RTL the run under Results signs off |
 | Feedback networks, switch drivers, overload detector | about 1,500 um2 | estimate from device areas |
