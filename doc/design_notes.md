@@ -100,6 +100,7 @@ Each entry is a design failure met while building the channel, with its cause an
 ## Model, sequencer and flow
 
 - **A two-term pseudo-resistor law missed the small-signal slope by 10 to 17 %** (`model`). Two exponential ends in plain series could not follow the stack's sweep near zero volts. Fix: the ends blend with a fitted order, I = 2 sinh(v/2vt) / (Ra^order + Rb^order)^(1/order); the fits are within 0.05 to 1.2 % rms at every corner, and the model's THD and mean shift at 10 Hz agree with a transistor run of `recovery` (0.82 against 0.80 % and 2.5 against 0.06 mV at tt, 0.32 against 0.31 % and 178 against 176 mV at ff_hot).
+- **The pseudo-resistor law fits the new inverting stack to 2.3 to 2.9 % rms** (`model`, run on 94fe3c0), against 0.05 to 1.2 % for the stack before it, and at tt and ss_cold the fit settles at a blending order near 0.02, where ia and ib no longer read as end currents. The follower's soft minimum of its two taps bends the law near zero volts, which the two blended ends follow less well. The law is kept: over the 10 Hz record the model gives a THD of 0.93, 0.57 and 0.50 % and a mean shift of -23, -19 and +37 mV at tt, ss_cold and ff_hot, against 0.90, 0.55 and 0.49 % and -25, -21 and +38 mV on the transistors (`recovery`).
 - **The feedback block's DC sweep with the core took 57 to 83 s a corner** (`model`), because every point needed gmin stepping. Fix: a 25 s slow ramp, which matches the DC sweep within a few percent and takes 4.6 s.
 - **The model's gain read 0.013 dB low** (`model`). The bias bank's tap from OUT to VREF (about 4 MOhm into VREF's 5 kOhm) loads the loop. Fix: the model carries the tap, measured in the same run.
 - **`.noise` misses the pseudo-resistors' thermal noise**. The kit's BSIM4 gives an element in weak inversion at zero drain-to-source voltage 6.7e-18 A/rtHz, against 1.7e-16 A/rtHz for 4kT times its conductance. The model keeps the physical noise. With the first feedback network it read 3.6, 3.3 and 4.9 uVrms at tt, ss_cold and ff_hot, against the transistors' 3.2 to 3.5 uVrms, and without the pseudo-resistor noise 3.31, 3.18 and 3.48 uVrms, as the transistors do. With the doubled Cf and the 2+2 stack it reads 3.37, 3.20 and 3.81 uVrms, against the transistors' 3.15 to 3.44 uVrms. Not fixed in the circuit; every figure is under the specification's 6 uVrms.
