@@ -126,4 +126,4 @@ Each entry is a design failure met while building the channel, with its cause an
 - **A level's two segments held OUT about 5 mV apart** (`swing`). The servo's target was OUT taken 1 ms after the release, where the tone's response is +-1.9 mV. Fix: the target is VREF - 100 times the stored input, taken while that input is applied.
 - **No operating point in `swing`**: the target node hung on a capacitor alone while its track was off, and ngspice's gmin stepping failed on a singular matrix. Fix: 1 TOhm from it to ground.
 - **The step benches cost 5.4 minutes of CPU a corner** (`steps`, `steps_large`, 41 ms each) while the machine carried a load of 9 to 13 on 8 cores; `function` took 4.0 minutes there against its usual 100 s, so each step bench is about 2.2 minutes on a quiet machine.
-- **Linear swing of 0.41 to 0.80 V at tt under a stored offset** (`swing`, with the stack of the signed-off channel; 0.38 to 0.83 V at ss_cold, 0.45 to 1.74 V at ff_hot, 0.45 to 1.41 V at ff, 1.6 V, 70 C). The pseudo-resistors' conductance rises steeply with a stored offset and lifts the lower edge toward 10 Hz: at tt the 10 Hz gain leads by 9.5 deg and is 1.2 % low at 0.40 V, 47 deg and 27 % low at 0.26 V, 21 deg and 5.3 % low at 0.90 V, and lags by 28 deg at 1.29 V. Where the stacks stay off the gain is flat: at ff_hot within 0.05 % from 0.65 to 1.6 V, and 2.4 % low at VDDA - 0.15 V, the output stage's own limit. A scratch copy of the deck with a 100 Hz tone gives 0.22 to 1.60 V at tt. With the stack that clears both polarities the figure narrows further, to 0.39 to 0.72 V at tt, 0.36 to 0.77 V at ss_cold and 0.43 to 0.84 V at ff_hot, because the positive side now expands too. A stack that returns a 0.7 V baseline within 1 s must conduct strongly at a few hundred millivolts, so this figure sits inside the legal excursion of a 5 mVpp input (0.32 to 1.02 V) and cannot bound the detector or READY. Fix: the amplifier's own swing is measured by `output_swing`, with 10 TOhm bench resistors in place of the two feedback networks and OUT held at each level by a bench current out of xn: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners (ff, 1.6 V, 70 C included). The detector's thresholds and READY's rows are held inside that swing. `swing` moves to `benches/long.toml`, outside CI, and the README gives its figure as the gain that a stored offset costs while it decays.
+- **Linear swing of 0.41 to 0.80 V at tt under a stored offset** (`swing`, with the stack of the signed-off channel; 0.38 to 0.83 V at ss_cold, 0.45 to 1.74 V at ff_hot, 0.45 to 1.41 V at ff, 1.6 V, 70 C). The pseudo-resistors' conductance rises steeply with a stored offset and lifts the lower edge toward 10 Hz: at tt the 10 Hz gain leads by 9.5 deg and is 1.2 % low at 0.40 V, 47 deg and 27 % low at 0.26 V, 21 deg and 5.3 % low at 0.90 V, and lags by 28 deg at 1.29 V. Where the stacks stay off the gain is flat: at ff_hot within 0.05 % from 0.65 to 1.6 V, and 2.4 % low at VDDA - 0.15 V, the output stage's own limit. A scratch copy of the deck with a 100 Hz tone gives 0.22 to 1.60 V at tt. With the stack that clears both polarities the figure narrows further, to 0.39 to 0.72 V at tt, 0.36 to 0.77 V at ss_cold and 0.43 to 0.84 V at ff_hot (`swing` on ee28b88, whose stack and amplifier the later commits keep), because the positive side now expands too. A stack that returns a 0.7 V baseline within 1 s must conduct strongly at a few hundred millivolts, so this figure sits inside the legal excursion of a 5 mVpp input (0.32 to 1.02 V) and cannot bound the detector or READY. Fix: the amplifier's own swing is measured by `output_swing`, with 10 TOhm bench resistors in place of the two feedback networks and OUT held at each level by a bench current out of xn: 0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners (ff, 1.6 V, 70 C included). The detector's thresholds and READY's rows are held inside that swing. `swing` moves to `benches/long.toml`, outside CI, and the README gives its figure as the gain that a stored offset costs while it decays.
