@@ -59,7 +59,7 @@ READY therefore guarantees that OUT lies inside the amplifier's linear swing, th
 | High threshold, below VDDA | 0.335 to 0.349 V over the corners, either sweep (1.238 V at ss_cold); 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C (`benches/blocks/detector_corners.toml`); at least 0.326 V over 40 mismatch samples at each corner and 0.333 V at ff, 1.6 V, 70 C |
 | Detector current | 0.142 to 0.152 uA over the corners |
 | OUT past a threshold to READY low | 1.77 to 1.78 us over the corners, the worse polarity of a 50 mV step (`ready_fall`, at most 5 us), measured from the nominal thresholds of 0.18 V and VDDA - 0.35 V |
-| Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at tt and ff_hot, where the restore clears it, and 4.3 ms at ss_cold, where it clears by itself; 0.085 to 0.117 s after a -50 mV step (`doc/overload_full.md`) |
+| Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at ff_hot, where the restore clears it, and 21 ms at tt and 1.9 ms at ss_cold, where the pseudo-resistors clear it first; 0.063 to 0.118 s after a -50 mV step (`doc/overload_full.md`) |
 
 The channel benches run the restore with a build of the sequencer whose RESTORE_CYCLES is 64, so that a restore fits into an 11 ms record; `make overload-full` runs the shipped count at every corner and writes its results to `doc/overload_full.md`. The figures in this section and in the step table above come from the run named under Results: the detector's from its block bench on the schematic, the others from the channel with the core from its extracted layout and every other block from its schematic.
 

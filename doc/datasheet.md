@@ -59,7 +59,7 @@ A differential step of a few tens of millivolts at the electrodes, such as an el
 | OUT past a threshold to READY low | 1.77 to 1.78 us, the worse polarity of a 50 mV step, from the nominal thresholds of 0.18 V and VDDA - 0.35 V |
 | Input step to READY low | 6.4 to 8.3 us after a +50 mV step, 4.6 to 5.0 us after a -50 mV step |
 | Restore to OUT within its swing, 64-cycle build | 2.0 ms after the step, at every corner and in 40 mismatch samples at tt |
-| Restore to OUT within its swing, shipped count | 0.125 s after a +50 mV step (4.3 ms at ss_cold, cleared by itself), 0.085 to 0.117 s after a -50 mV step |
+| Restore to OUT within its swing, shipped count | 0.125 s after a +50 mV step at ff_hot (21 ms at tt and 1.9 ms at ss_cold, cleared by the pseudo-resistors first), 0.063 to 0.118 s after a -50 mV step |
 
 The thresholds come from the detector's block bench on the schematic, and the step and restore figures from the channel with the core extracted, in the run named under Results and, for the shipped count, in its own run. The plot shows a +50 mV and a -50 mV step at tt with a build of the sequencer whose RESTORE_CYCLES is 64, as the channel's sign-off runs it. With the shipped count the restore starts about 125 ms after the step; [the overload run at the shipped count](overload_full.md) records that run at every corner.
 
