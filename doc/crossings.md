@@ -4,7 +4,7 @@ The sign-off corners hold supply, temperature, process and passives together (tt
 
 You run them with `make crossings`, which calls `tools/crossings.py`. Each run is `signoff sim` on `benches/crossings.toml` or `benches/blocks/crossings.toml` with one thread, no mismatch samples and its own folder under `build/crossings/`, where its log, deck and `spec/` tables stay. The verdicts below are signoff's own, read from each run's `spec/table.md` and `spec/values.csv`. Signoff judges every row at the crossing it is given, also a row that the specification states at one corner only; such a row is marked with its own corner.
 
-This page was written on 2026-12-25 from commit 8ee4e0a. The 160 runs took 17.5 minutes of wall time, 4 at once.
+This page was written on 2026-12-26 from commit 275d609 with uncommitted changes. The 184 runs took 21.1 minutes of wall time, 4 at once.
 
 ## Crossings
 
@@ -23,46 +23,65 @@ In this kit's models, fs holds the slow NMOS and the fast PMOS, and sf the fast 
 
 ## Missed rows and failed runs
 
-Every run printed its figures, and every row was met.
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| tt_1v80_70c | recovery | mean_shift_mv | 67.8743 mV | mean_shift | at least -50, at most 50 | missed on the schematic |
+| fs_hot | recovery | mean_shift_mv | 107.477 mV | mean_shift | at least -50, at most 50 | missed on the schematic |
+| fs_hot | recovery_negative | out_peak_v | 1.09262 V | legal_excursion | at most 1.08 | missed on the schematic |
+| tt_1v80_70c | baseline | positive_return_s | 1.79987 s | baseline_positive | at most 1 | missed on the schematic |
+| fs_hot | baseline | positive_return_s | none s | baseline_positive | at most 1 | not measured |
+| fs_hot | baseline | negative_return_s | none s | baseline_negative | at most 1 | not measured |
+| fs_hot | output_swing | swing_low_v | 0.151469 V | output_swing_low | at most 0.15 | missed on the schematic |
+| fs_hot | output_swing | swing_high_margin_v | 0.190084 V | output_swing_high | at most 0.19 | missed on the schematic |
+| sf_cold | detector | low_floor_v | 0.1372606 V | detector_low_in_swing | at least 0.15 | missed on the schematic |
 
 ## overload
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| positive_ready_fall_ms | 0.0072024 | 0.010445 | 0.0087418 | 0.0089947 | 0.0065527 | 0.011398 | 0.0081381 | 0.009976 |
-| positive_ready_delay_us | 1.5063 | 1.7333 | 1.7756 | 1.4829 | 1.286 | 1.8972 | 2.3884 | 1.2949 |
-| positive_recovery_s | 0.0020028 | 0.0020114 | 0.0020034 | 0.0020031 | 0.0020039 | 0.0020039 | 0.00026959 | 0.0020039 |
-| negative_ready_fall_ms | 0.0065772 | 0.0069843 | 0.0067235 | 0.0068738 | 0.0065657 | 0.0071851 | 0.0085849 | 0.0068855 |
-| negative_ready_delay_us | 3.3841 | 3.6091 | 3.5796 | 3.4565 | 3.6302 | 3.5095 | 3.6516 | 3.4569 |
-| negative_recovery_s | 0.002008 | 0.0020113 | 0.0020096 | 0.0020087 | 0.0020105 | 0.0020086 | 0.0020133 | 0.0020079 |
-| ready_delay_us | 3.3841 | 3.6091 | 3.5796 | 3.4565 | 3.6302 | 3.5095 | 3.6516 | 3.4569 |
+| positive_ready_fall_ms | 0.006126 | 0.0088641 | 0.0071803 | 0.0078724 | 0.0056192 | 0.0097726 | 0.0064985 | 0.0089891 |
+| positive_ready_delay_us | 1.6337 | 1.6902 | 1.5371 | 1.7699 | 1.4556 | 1.9633 | 2.0034 | 1.8222 |
+| positive_recovery_s | 0.0020028 | 0.0020116 | 0.0020034 | 0.0020031 | 0.0014776 | 0.0020039 | 0.00020516 | 0.0020039 |
+| negative_ready_fall_ms | 0.0046478 | 0.00497 | 0.0046374 | 0.0049333 | 0.0066959 | 0.0052399 | 0.0061919 | 0.0049203 |
+| negative_ready_delay_us | 1.6271 | 1.7792 | 1.661 | 1.7072 | 1.6759 | 1.7722 | 1.781 | 1.6772 |
+| negative_recovery_s | 0.002008 | 0.0020113 | 0.0020096 | 0.0020087 | 0.0020099 | 0.0020086 | 0.0020134 | 0.0020079 |
+| ready_delay_us | 1.6337 | 1.7792 | 1.661 | 1.7699 | 1.6759 | 1.9633 | 2.0034 | 1.8222 |
+| ready_outside_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | overload | positive_recovery_s | 0.00200283 s | overload_positive | at most 3 | met on the schematic |
 | ff_1v60_70c | overload | negative_recovery_s | 0.00200801 s | overload_negative | at most 3 | met on the schematic |
-| ff_1v60_70c | overload | ready_delay_us | 3.38415 us | ready_fall | at most 5 | met on the schematic |
-| ss_1v95_0c | overload | positive_recovery_s | 0.00201138 s | overload_positive | at most 3 | met on the schematic |
+| ff_1v60_70c | overload | ready_delay_us | 1.63373 us | ready_fall | at most 5 | met on the schematic |
+| ff_1v60_70c | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| ss_1v95_0c | overload | positive_recovery_s | 0.00201157 s | overload_positive | at most 3 | met on the schematic |
 | ss_1v95_0c | overload | negative_recovery_s | 0.00201132 s | overload_negative | at most 3 | met on the schematic |
-| ss_1v95_0c | overload | ready_delay_us | 3.60913 us | ready_fall | at most 5 | met on the schematic |
-| tt_1v80_0c | overload | positive_recovery_s | 0.00200341 s | overload_positive | at most 3 | met on the schematic |
-| tt_1v80_0c | overload | negative_recovery_s | 0.00200962 s | overload_negative | at most 3 | met on the schematic |
-| tt_1v80_0c | overload | ready_delay_us | 3.57962 us | ready_fall | at most 5 | met on the schematic |
+| ss_1v95_0c | overload | ready_delay_us | 1.77915 us | ready_fall | at most 5 | met on the schematic |
+| ss_1v95_0c | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| tt_1v80_0c | overload | positive_recovery_s | 0.0020034 s | overload_positive | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | negative_recovery_s | 0.00200961 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_0c | overload | ready_delay_us | 1.66104 us | ready_fall | at most 5 | met on the schematic |
+| tt_1v80_0c | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
 | tt_1v80_70c | overload | positive_recovery_s | 0.00200315 s | overload_positive | at most 3 | met on the schematic |
-| tt_1v80_70c | overload | negative_recovery_s | 0.00200866 s | overload_negative | at most 3 | met on the schematic |
-| tt_1v80_70c | overload | ready_delay_us | 3.45646 us | ready_fall | at most 5 | met on the schematic |
-| ss_low_rc | overload | positive_recovery_s | 0.00200385 s | overload_positive | at most 3 | met on the schematic |
-| ss_low_rc | overload | negative_recovery_s | 0.00201048 s | overload_negative | at most 3 | met on the schematic |
-| ss_low_rc | overload | ready_delay_us | 3.63017 us | ready_fall | at most 5 | met on the schematic |
-| ff_high_rc | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
-| ff_high_rc | overload | negative_recovery_s | 0.00200856 s | overload_negative | at most 3 | met on the schematic |
-| ff_high_rc | overload | ready_delay_us | 3.50946 us | ready_fall | at most 5 | met on the schematic |
-| sf_cold | overload | positive_recovery_s | 0.000269588 s | overload_positive | at most 3 | met on the schematic |
-| sf_cold | overload | negative_recovery_s | 0.00201333 s | overload_negative | at most 3 | met on the schematic |
-| sf_cold | overload | ready_delay_us | 3.65158 us | ready_fall | at most 5 | met on the schematic |
-| fs_hot | overload | positive_recovery_s | 0.00200391 s | overload_positive | at most 3 | met on the schematic |
-| fs_hot | overload | negative_recovery_s | 0.00200794 s | overload_negative | at most 3 | met on the schematic |
-| fs_hot | overload | ready_delay_us | 3.45688 us | ready_fall | at most 5 | met on the schematic |
+| tt_1v80_70c | overload | negative_recovery_s | 0.00200867 s | overload_negative | at most 3 | met on the schematic |
+| tt_1v80_70c | overload | ready_delay_us | 1.76991 us | ready_fall | at most 5 | met on the schematic |
+| tt_1v80_70c | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| ss_low_rc | overload | positive_recovery_s | 0.00147764 s | overload_positive | at most 3 | met on the schematic |
+| ss_low_rc | overload | negative_recovery_s | 0.00200993 s | overload_negative | at most 3 | met on the schematic |
+| ss_low_rc | overload | ready_delay_us | 1.67592 us | ready_fall | at most 5 | met on the schematic |
+| ss_low_rc | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| ff_high_rc | overload | positive_recovery_s | 0.00200388 s | overload_positive | at most 3 | met on the schematic |
+| ff_high_rc | overload | negative_recovery_s | 0.00200855 s | overload_negative | at most 3 | met on the schematic |
+| ff_high_rc | overload | ready_delay_us | 1.96334 us | ready_fall | at most 5 | met on the schematic |
+| ff_high_rc | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| sf_cold | overload | positive_recovery_s | 0.000205162 s | overload_positive | at most 3 | met on the schematic |
+| sf_cold | overload | negative_recovery_s | 0.00201339 s | overload_negative | at most 3 | met on the schematic |
+| sf_cold | overload | ready_delay_us | 2.00337 us | ready_fall | at most 5 | met on the schematic |
+| sf_cold | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
+| fs_hot | overload | positive_recovery_s | 0.0020039 s | overload_positive | at most 3 | met on the schematic |
+| fs_hot | overload | negative_recovery_s | 0.00200793 s | overload_negative | at most 3 | met on the schematic |
+| fs_hot | overload | ready_delay_us | 1.82225 us | ready_fall | at most 5 | met on the schematic |
+| fs_hot | overload | ready_outside_us | 0.0 us | ready_in_swing_overload | at most 0 | met on the schematic |
 
 ## wakeup
 
@@ -71,251 +90,355 @@ Every run printed its figures, and every row was met.
 | ready_first | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 | 0.00062036 |
 | ready_second | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 | 0.0048623 |
 | ready_ms | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 | 0.52036..0.5423 |
-| ovl_first | 6.5408e-09 | 1.188e-09 | 6.7837e-10 | 7.2805e-09 | 9.0636e-10 | 7.0592e-09 | 7.4741e-10 | 1.0787e-08 |
-| ovl_second | 6.5306e-09 | 9.726e-10 | 2.3538e-10 | 7.2764e-09 | 1.3144e-10 | 7.0579e-09 | 1.0219e-10 | 1.0783e-08 |
-| ovl_peak_v | 6.5408e-09 | 1.188e-09 | 6.7838e-10 | 7.2805e-09 | 9.0636e-10 | 7.0592e-09 | 7.4741e-10 | 1.0787e-08 |
-| wakeup_ms | 0.75326..0.75583 | 0.76243..0.76279 | 0.75592..0.75735 | 0.76128..0.76337 | 0.7507..0.7516 | 0.76739..0.76996 | 0.75453..0.75592 | 0.76221..0.76386 |
-| release_gain_error_pct | 0.72568..1.4613 | 0.37314..0.55635 | 0.60541..0.80379 | 0.43907..0.9112 | 0.54702..0.76218 | 0.55129..1.1172 | 1.3326..1.3661 | 0.42396..0.74238 |
-| wakeup_gain_error_pct | 1.4613 | 0.55635 | 0.80379 | 0.9112 | 0.76218 | 1.1172 | 1.3661 | 0.74238 |
+| ovl_first | 6.5338e-09 | 1.1943e-09 | 6.8531e-10 | 7.2636e-09 | 8.974e-10 | 7.0488e-09 | 6.91e-10 | 1.0786e-08 |
+| ovl_second | 6.5161e-09 | 9.6032e-10 | 6.3403e-10 | 7.2634e-09 | 1.5802e-11 | 7.0486e-09 | 6.852e-10 | 1.0779e-08 |
+| ovl_peak_v | 6.5337e-09 | 1.1943e-09 | 6.8531e-10 | 7.2636e-09 | 8.974e-10 | 7.0488e-09 | 6.91e-10 | 1.0786e-08 |
+| wakeup_ms | 0.75526..0.75583 | 0.76243..0.76279 | 0.75535..0.75592 | 0.76128..0.76137 | 0.7507..0.7516 | 0.76739..0.76796 | 0.75453..0.75592 | 0.76221..0.76386 |
+| release_gain_error_pct | 0.83878..1.3456 | 0.43417..0.52079 | 0.7245..0.74318 | 0.48779..0.84121 | 0.62795..0.71658 | 0.63873..1.0277 | 1.2183..1.6186 | 0.44392..0.69757 |
+| wakeup_gain_error_pct | 1.3456 | 0.52079 | 0.74318 | 0.84121 | 0.71658 | 1.0277 | 1.6186 | 0.69757 |
+| ready_outside_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ff_1v60_70c | wakeup | wakeup_ms | 0.755829 ms | wakeup | at most 2 | met on the schematic |
-| ff_1v60_70c | wakeup | ovl_peak_v | 6.54078e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_1v60_70c | wakeup | wakeup_gain_error_pct | 1.46127 % | wakeup_gain | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | ovl_peak_v | 6.53375e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_1v60_70c | wakeup | wakeup_gain_error_pct | 1.34557 % | wakeup_gain | at most 2 | met on the schematic |
+| ff_1v60_70c | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
 | ss_1v95_0c | wakeup | wakeup_ms | 0.762425 ms | wakeup | at most 2 | met on the schematic |
-| ss_1v95_0c | wakeup | ovl_peak_v | 1.18801e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | wakeup | wakeup_gain_error_pct | 0.55635 % | wakeup_gain | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_ms | 0.757349 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_0c | wakeup | ovl_peak_v | 6.78375e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | wakeup | wakeup_gain_error_pct | 0.803794 % | wakeup_gain | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_ms | 0.763373 ms | wakeup | at most 2 | met on the schematic |
-| tt_1v80_70c | wakeup | ovl_peak_v | 7.28049e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | wakeup | wakeup_gain_error_pct | 0.911196 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | ovl_peak_v | 1.19432e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | wakeup | wakeup_gain_error_pct | 0.520787 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_1v95_0c | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_ms | 0.755349 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ovl_peak_v | 6.85308e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | wakeup | wakeup_gain_error_pct | 0.74318 % | wakeup_gain | at most 2 | met on the schematic |
+| tt_1v80_0c | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_ms | 0.761373 ms | wakeup | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ovl_peak_v | 7.26364e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | wakeup | wakeup_gain_error_pct | 0.841212 % | wakeup_gain | at most 2 | met on the schematic |
+| tt_1v80_70c | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
 | ss_low_rc | wakeup | wakeup_ms | 0.750705 ms | wakeup | at most 2 | met on the schematic |
-| ss_low_rc | wakeup | ovl_peak_v | 9.06357e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | wakeup | wakeup_gain_error_pct | 0.762175 % | wakeup_gain | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_ms | 0.76996 ms | wakeup | at most 2 | met on the schematic |
-| ff_high_rc | wakeup | ovl_peak_v | 7.05919e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | wakeup | wakeup_gain_error_pct | 1.11722 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ovl_peak_v | 8.97403e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | wakeup | wakeup_gain_error_pct | 0.716582 % | wakeup_gain | at most 2 | met on the schematic |
+| ss_low_rc | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_ms | 0.76796 ms | wakeup | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ovl_peak_v | 7.04877e-09 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | wakeup | wakeup_gain_error_pct | 1.02772 % | wakeup_gain | at most 2 | met on the schematic |
+| ff_high_rc | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
 | sf_cold | wakeup | wakeup_ms | 0.75453 ms | wakeup | at most 2 | met on the schematic |
-| sf_cold | wakeup | ovl_peak_v | 7.47414e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | wakeup | wakeup_gain_error_pct | 1.36615 % | wakeup_gain | at most 2 | met on the schematic |
+| sf_cold | wakeup | ovl_peak_v | 6.91004e-10 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | wakeup | wakeup_gain_error_pct | 1.61863 % | wakeup_gain | at most 2 | met on the schematic |
+| sf_cold | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
 | fs_hot | wakeup | wakeup_ms | 0.763859 ms | wakeup | at most 2 | met on the schematic |
-| fs_hot | wakeup | ovl_peak_v | 1.07866e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | wakeup | wakeup_gain_error_pct | 0.742376 % | wakeup_gain | at most 2 | met on the schematic |
+| fs_hot | wakeup | ovl_peak_v | 1.07858e-08 V | quiet_wakeup | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | wakeup | wakeup_gain_error_pct | 0.697572 % | wakeup_gain | at most 2 | met on the schematic |
+| fs_hot | wakeup | ready_outside_us | 0.0 us | ready_in_swing_wakeup | at most 0 | met on the schematic |
 
 ## recovery
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| recovery_s | 0.055132 | 0.15423 | 0.056778 | 0.059439 | 0.14922 | 0.057387 | 0.054371 | 0.15595 |
-| mean_shift_mv | 107.47 | 18.947 | 5.9393 | 148.67 | 6.6525 | 107.25 | -18.486 | 176.96 |
-| ovl_peak_v | 6.5201e-09 | 1.0193e-09 | 2.808e-10 | 7.269e-09 | 8.5702e-11 | 7.049e-09 | 1.6973e-10 | 1.0772e-08 |
+| recovery_s | 0.056764 | 0.25057 | 0.14857 | 0.15279 | 0.15391 | 0.058544 | 0.055661 | 0.25277 |
+| mean_shift_mv | 37.727 | -15.823 | -23.728 | 67.874 | -21.269 | 37.386 | -37.203 | 107.48 |
+| ovl_peak_v | 3.421e-08 | 4.6298e-09 | 1.6541e-08 | 3.108e-08 | 2.6733e-08 | 1.1334e-08 | 1.8828e-08 | 1.5166e-07 |
+| out_peak_v | 0.88686 | 0.83358 | 0.82474 | 0.91756 | 0.82771 | 0.88675 | 0.80666 | 0.95707 |
+| ovl_release_peak_v | 9.7669e-08 | 8.9847e-08 | 5.8506e-08 | 6.4237e-08 | 2.3496e-07 | 8.0049e-08 | 2.7195e-07 | 1.9518 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | recovery | recovery_s | 0.0551316 s | recovery | at most 3 | met on the schematic |
-| ff_1v60_70c | recovery | ovl_peak_v | 6.5201e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ss_1v95_0c | recovery | recovery_s | 0.154231 s | recovery | at most 3 | met on the schematic |
-| ss_1v95_0c | recovery | ovl_peak_v | 1.01926e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_0c | recovery | recovery_s | 0.0567784 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_0c | recovery | ovl_peak_v | 2.80795e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| tt_1v80_70c | recovery | recovery_s | 0.0594391 s | recovery | at most 3 | met on the schematic |
-| tt_1v80_70c | recovery | ovl_peak_v | 7.26905e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ss_low_rc | recovery | recovery_s | 0.149224 s | recovery | at most 3 | met on the schematic |
-| ss_low_rc | recovery | ovl_peak_v | 8.57022e-11 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| ff_high_rc | recovery | recovery_s | 0.057387 s | recovery | at most 3 | met on the schematic |
-| ff_high_rc | recovery | ovl_peak_v | 7.04901e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| sf_cold | recovery | recovery_s | 0.0543714 s | recovery | at most 3 | met on the schematic |
-| sf_cold | recovery | ovl_peak_v | 1.6973e-10 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
-| fs_hot | recovery | recovery_s | 0.155948 s | recovery | at most 3 | met on the schematic |
-| fs_hot | recovery | ovl_peak_v | 1.07724e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_1v60_70c | recovery | recovery_s | 0.0567641 s | recovery | at most 3 | met on the schematic |
+| ff_1v60_70c | recovery | mean_shift_mv | 37.7269 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| ff_1v60_70c | recovery | ovl_peak_v | 3.42102e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | recovery | recovery_s | 0.250572 s | recovery | at most 3 | met on the schematic |
+| ss_1v95_0c | recovery | mean_shift_mv | -15.8232 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| ss_1v95_0c | recovery | ovl_peak_v | 4.62979e-09 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | recovery | recovery_s | 0.14857 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_0c | recovery | mean_shift_mv | -23.7283 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| tt_1v80_0c | recovery | ovl_peak_v | 1.65413e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | recovery | recovery_s | 0.152792 s | recovery | at most 3 | met on the schematic |
+| tt_1v80_70c | recovery | mean_shift_mv | 67.8743 mV | mean_shift | at least -50, at most 50 | missed on the schematic |
+| tt_1v80_70c | recovery | ovl_peak_v | 3.10797e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | recovery | recovery_s | 0.15391 s | recovery | at most 3 | met on the schematic |
+| ss_low_rc | recovery | mean_shift_mv | -21.2692 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| ss_low_rc | recovery | ovl_peak_v | 2.67333e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | recovery | recovery_s | 0.0585444 s | recovery | at most 3 | met on the schematic |
+| ff_high_rc | recovery | mean_shift_mv | 37.3858 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| ff_high_rc | recovery | ovl_peak_v | 1.13342e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | recovery | recovery_s | 0.0556608 s | recovery | at most 3 | met on the schematic |
+| sf_cold | recovery | mean_shift_mv | -37.2033 mV | mean_shift | at least -50, at most 50 | met on the schematic |
+| sf_cold | recovery | ovl_peak_v | 1.88282e-08 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | recovery | recovery_s | 0.252773 s | recovery | at most 3 | met on the schematic |
+| fs_hot | recovery | mean_shift_mv | 107.477 mV | mean_shift | at least -50, at most 50 | missed on the schematic |
+| fs_hot | recovery | ovl_peak_v | 1.51659e-07 V | quiet_recovery | at least -0.1, at most 0.2 | met on the schematic |
+
+## recovery_negative
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| recovery_s | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mean_shift_mv | 38.92 | -13.354 | -21.435 | 69.102 | -19.019 | 38.809 | -35.149 | 108.07 |
+| ovl_peak_v | 3.421e-08 | 4.651e-09 | 1.6566e-08 | 3.1079e-08 | 2.6757e-08 | 1.1335e-08 | 1.8831e-08 | 3.1167e-08 |
+| out_peak_v | 1.0202 | 0.98773 | 0.93311 | 1.0729 | 0.9481 | 1.0318 | 0.86572 | 1.0926 |
+| ovl_release_peak_v | 9.7669e-08 | 8.9847e-08 | 5.8506e-08 | 6.4237e-08 | 2.3496e-07 | 8.0049e-08 | 2.7195e-07 | 9.0632e-08 |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| ff_1v60_70c | recovery_negative | ovl_release_peak_v | 9.76688e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| ff_1v60_70c | recovery_negative | out_peak_v | 1.02018 V | legal_excursion | at most 1.08 | met on the schematic |
+| ss_1v95_0c | recovery_negative | ovl_release_peak_v | 8.98475e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| ss_1v95_0c | recovery_negative | out_peak_v | 0.987731 V | legal_excursion | at most 1.08 | met on the schematic |
+| tt_1v80_0c | recovery_negative | ovl_release_peak_v | 5.8506e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_0c | recovery_negative | out_peak_v | 0.93311 V | legal_excursion | at most 1.08 | met on the schematic |
+| tt_1v80_70c | recovery_negative | ovl_release_peak_v | 6.42374e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| tt_1v80_70c | recovery_negative | out_peak_v | 1.07287 V | legal_excursion | at most 1.08 | met on the schematic |
+| ss_low_rc | recovery_negative | ovl_release_peak_v | 2.34957e-07 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| ss_low_rc | recovery_negative | out_peak_v | 0.9481 V | legal_excursion | at most 1.08 | met on the schematic |
+| ff_high_rc | recovery_negative | ovl_release_peak_v | 8.00489e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| ff_high_rc | recovery_negative | out_peak_v | 1.03184 V | legal_excursion | at most 1.08 | met on the schematic |
+| sf_cold | recovery_negative | ovl_release_peak_v | 2.71949e-07 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| sf_cold | recovery_negative | out_peak_v | 0.865717 V | legal_excursion | at most 1.08 | met on the schematic |
+| fs_hot | recovery_negative | ovl_release_peak_v | 9.06319e-08 V | quiet_recovery_negative | at least -0.1, at most 0.2 | met on the schematic |
+| fs_hot | recovery_negative | out_peak_v | 1.09262 V | legal_excursion | at most 1.08 | missed on the schematic |
+
+## baseline
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| positive_peak_mv | 689.77 | 691.69 | 683.38 | 695.87 | 679.48 | 692.17 | 643 | not printed |
+| positive_return_s | 0.58809 | 0.62486 | 0.28834 | 1.7999 | 0.42103 | 0.75967 | 0.10396 | not printed |
+| negative_peak_mv | 298.64 | 299.06 | 298.81 | 298.9 | 298.64 | 298.89 | 298.55 | not printed |
+| negative_return_s | 0.23338 | 0.81103 | 0.46499 | 0.40628 | 0.62298 | 0.30259 | 0.24239 | not printed |
+| the post of bench baseline exited with 1: measure: window_time: the values end outside the window; see build/crossings/fs_hot/channel.baseline/spec/baseline/fs_hot/post.log | not printed | not printed | not printed | not printed | not printed | not printed | not printed |  |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| ff_1v60_70c | baseline | positive_return_s | 0.588092 s | baseline_positive | at most 1 | met on the schematic |
+| ff_1v60_70c | baseline | negative_return_s | 0.23338 s | baseline_negative | at most 1 | met on the schematic |
+| ss_1v95_0c | baseline | positive_return_s | 0.624863 s | baseline_positive | at most 1 | met on the schematic |
+| ss_1v95_0c | baseline | negative_return_s | 0.811027 s | baseline_negative | at most 1 | met on the schematic |
+| tt_1v80_0c | baseline | positive_return_s | 0.288338 s | baseline_positive | at most 1 | met on the schematic |
+| tt_1v80_0c | baseline | negative_return_s | 0.464986 s | baseline_negative | at most 1 | met on the schematic |
+| tt_1v80_70c | baseline | positive_return_s | 1.79987 s | baseline_positive | at most 1 | missed on the schematic |
+| tt_1v80_70c | baseline | negative_return_s | 0.406278 s | baseline_negative | at most 1 | met on the schematic |
+| ss_low_rc | baseline | positive_return_s | 0.421034 s | baseline_positive | at most 1 | met on the schematic |
+| ss_low_rc | baseline | negative_return_s | 0.622976 s | baseline_negative | at most 1 | met on the schematic |
+| ff_high_rc | baseline | positive_return_s | 0.759668 s | baseline_positive | at most 1 | met on the schematic |
+| ff_high_rc | baseline | negative_return_s | 0.302593 s | baseline_negative | at most 1 | met on the schematic |
+| sf_cold | baseline | positive_return_s | 0.103958 s | baseline_positive | at most 1 | met on the schematic |
+| sf_cold | baseline | negative_return_s | 0.242386 s | baseline_negative | at most 1 | met on the schematic |
+| fs_hot | baseline | positive_return_s | none s | baseline_positive | at most 1 | not measured |
+| fs_hot | baseline | negative_return_s | none s | baseline_negative | at most 1 | not measured |
+
+## output_swing
+
+| Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| swing_low_v | 0.1464 | 0.1207 | 0.12195 | 0.14191 | 0.1284 | 0.1414 | 0.12749 | 0.15147 |
+| swing_high_v | 1.4133 | 1.7868 | 1.6359 | 1.6176 | 1.4293 | 1.7696 | 1.4303 | 1.7599 |
+| swing_high_margin_v | 0.18667 | 0.1632 | 0.16414 | 0.18238 | 0.17069 | 0.18035 | 0.16974 | 0.19008 |
+
+| Crossing | Bench | Figure | Value | Row | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| ff_1v60_70c | output_swing | swing_low_v | 0.146401 V | output_swing_low | at most 0.15 | met on the schematic |
+| ff_1v60_70c | output_swing | swing_high_margin_v | 0.186674 V | output_swing_high | at most 0.19 | met on the schematic |
+| ss_1v95_0c | output_swing | swing_low_v | 0.120704 V | output_swing_low | at most 0.15 | met on the schematic |
+| ss_1v95_0c | output_swing | swing_high_margin_v | 0.1632 V | output_swing_high | at most 0.19 | met on the schematic |
+| tt_1v80_0c | output_swing | swing_low_v | 0.121953 V | output_swing_low | at most 0.15 | met on the schematic |
+| tt_1v80_0c | output_swing | swing_high_margin_v | 0.164143 V | output_swing_high | at most 0.19 | met on the schematic |
+| tt_1v80_70c | output_swing | swing_low_v | 0.141906 V | output_swing_low | at most 0.15 | met on the schematic |
+| tt_1v80_70c | output_swing | swing_high_margin_v | 0.182375 V | output_swing_high | at most 0.19 | met on the schematic |
+| ss_low_rc | output_swing | swing_low_v | 0.128398 V | output_swing_low | at most 0.15 | met on the schematic |
+| ss_low_rc | output_swing | swing_high_margin_v | 0.170692 V | output_swing_high | at most 0.19 | met on the schematic |
+| ff_high_rc | output_swing | swing_low_v | 0.141401 V | output_swing_low | at most 0.15 | met on the schematic |
+| ff_high_rc | output_swing | swing_high_margin_v | 0.180351 V | output_swing_high | at most 0.19 | met on the schematic |
+| sf_cold | output_swing | swing_low_v | 0.12749 V | output_swing_low | at most 0.15 | met on the schematic |
+| sf_cold | output_swing | swing_high_margin_v | 0.169742 V | output_swing_high | at most 0.19 | met on the schematic |
+| fs_hot | output_swing | swing_low_v | 0.151469 V | output_swing_low | at most 0.15 | missed on the schematic |
+| fs_hot | output_swing | swing_high_margin_v | 0.190084 V | output_swing_high | at most 0.19 | missed on the schematic |
 
 ## power
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
 | ready_time | 0.00062035 | 0.0005288 | 0.00086449 | 0.00062035 | 0.00068139 | 0.00062035 | 0.00055932 | 0.00058984 |
-| analog_current | -9.1461e-06 | -9.1626e-06 | -9.1595e-06 | -9.1449e-06 | -9.147e-06 | -9.1536e-06 | -9.1319e-06 | -9.1593e-06 |
-| digital_current | -1.1172e-08 | -1.081e-08 | -9.7568e-09 | -1.0296e-08 | -8.6375e-09 | -1.5558e-08 | -9.0202e-09 | -1.3517e-08 |
-| ready_ms | 0.62035 | 0.5288 | 0.8645 | 0.62035 | 0.68139 | 0.62035 | 0.55932 | 0.58984 |
-| analog_ua | 9.1461 | 9.1626 | 9.1595 | 9.1449 | 9.1471 | 9.1536 | 9.1319 | 9.1593 |
-| digital_ua | 0.011172 | 0.01081 | 0.0097568 | 0.010296 | 0.0086375 | 0.015558 | 0.0090202 | 0.013517 |
-| power_uw | 16.252 | 19.838 | 18.305 | 18.279 | 16.249 | 19.83 | 16.226 | 19.837 |
+| analog_current | -9.152e-06 | -9.1666e-06 | -9.1649e-06 | -9.1495e-06 | -9.1522e-06 | -9.1585e-06 | -9.138e-06 | -9.1634e-06 |
+| digital_current | -1.1172e-08 | -1.081e-08 | -9.7568e-09 | -1.0296e-08 | -8.6373e-09 | -1.5558e-08 | -9.0202e-09 | -1.3517e-08 |
+| ready_ms | 0.52035 | 0.4288 | 0.7645 | 0.52035 | 0.58139 | 0.52035 | 0.45932 | 0.48984 |
+| analog_ua | 9.152 | 9.1666 | 9.1649 | 9.1495 | 9.1522 | 9.1585 | 9.138 | 9.1634 |
+| digital_ua | 0.011172 | 0.01081 | 0.0097568 | 0.010296 | 0.0086373 | 0.015558 | 0.0090202 | 0.013517 |
+| power_uw | 16.261 | 19.846 | 18.314 | 18.288 | 16.257 | 19.839 | 16.235 | 19.845 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | power | power_uw | 16.2517 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ff_1v60_70c | power | power_uw | 16.261 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ff_1v60_70c | power | digital_ua | 0.0111724 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| ss_1v95_0c | power | power_uw | 19.8381 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_1v95_0c | power | power_uw | 19.8459 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ss_1v95_0c | power | digital_ua | 0.0108098 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| tt_1v80_0c | power | power_uw | 18.3047 uW | power (stated at tt) | at most 22 | met on the schematic |
-| tt_1v80_0c | power | digital_ua | 0.00975683 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| tt_1v80_70c | power | power_uw | 18.2794 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_0c | power | power_uw | 18.3143 uW | power (stated at tt) | at most 22 | met on the schematic |
+| tt_1v80_0c | power | digital_ua | 0.00975684 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| tt_1v80_70c | power | power_uw | 18.2876 uW | power (stated at tt) | at most 22 | met on the schematic |
 | tt_1v80_70c | power | digital_ua | 0.0102964 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| ss_low_rc | power | power_uw | 16.2491 uW | power (stated at tt) | at most 22 | met on the schematic |
-| ss_low_rc | power | digital_ua | 0.00863747 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| ff_high_rc | power | power_uw | 19.8298 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_low_rc | power | power_uw | 16.2573 uW | power (stated at tt) | at most 22 | met on the schematic |
+| ss_low_rc | power | digital_ua | 0.00863725 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
+| ff_high_rc | power | power_uw | 19.8393 uW | power (stated at tt) | at most 22 | met on the schematic |
 | ff_high_rc | power | digital_ua | 0.0155584 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| sf_cold | power | power_uw | 16.2255 uW | power (stated at tt) | at most 22 | met on the schematic |
+| sf_cold | power | power_uw | 16.2352 uW | power (stated at tt) | at most 22 | met on the schematic |
 | sf_cold | power | digital_ua | 0.00902024 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
-| fs_hot | power | power_uw | 19.837 uW | power (stated at tt) | at most 22 | met on the schematic |
+| fs_hot | power | power_uw | 19.8451 uW | power (stated at tt) | at most 22 | met on the schematic |
 | fs_hot | power | digital_ua | 0.0135166 uA | digital_awake (stated at tt) | at most 0.1 | met on the schematic |
 
 ## powerdown
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| analog_running | -8.6718e-11 | -1.4266e-11 | -8.2326e-12 | -3.0397e-11 | -5.4441e-12 | -9.6758e-11 | -2.3767e-12 | -2.6107e-10 |
-| digital_running | -1.1763e-08 | -1.1204e-08 | -1.0084e-08 | -1.0601e-08 | -8.9008e-09 | -1.674e-08 | -9.3004e-09 | -1.4491e-08 |
-| analog_stopped | -8.6709e-11 | -1.1982e-11 | -5.8899e-12 | -3.0402e-11 | -3.1305e-12 | -9.678e-11 | -1.6784e-12 | -2.6108e-10 |
-| digital_stopped | -2.7357e-09 | -8.7024e-10 | -3.7781e-10 | -5.8821e-10 | -8.5056e-11 | -5.1159e-09 | -1.0478e-10 | -3.4485e-09 |
-| ipd_na | 0.086718 | 0.014266 | 0.0082326 | 0.030402 | 0.0054441 | 0.09678 | 0.0023767 | 0.26108 |
+| analog_running | -3.3866e-11 | -1.8253e-11 | -1.0148e-11 | -3.2485e-11 | -6.4796e-12 | -4.4948e-11 | -6.8953e-12 | -3.4591e-11 |
+| digital_running | -1.1763e-08 | -1.1205e-08 | -1.0084e-08 | -1.0601e-08 | -8.9008e-09 | -1.674e-08 | -9.3004e-09 | -1.4491e-08 |
+| analog_stopped | -3.3859e-11 | -1.5749e-11 | -7.6283e-12 | -3.2499e-11 | -3.9493e-12 | -4.4972e-11 | -4.8545e-12 | -3.4605e-11 |
+| digital_stopped | -2.7357e-09 | -8.7021e-10 | -3.7784e-10 | -5.8821e-10 | -8.5076e-11 | -5.1159e-09 | -1.0481e-10 | -3.4484e-09 |
+| ipd_na | 0.033866 | 0.018253 | 0.010148 | 0.032499 | 0.0064796 | 0.044972 | 0.0068953 | 0.034605 |
 | digital_running_na | 11.763 | 11.204 | 10.084 | 10.601 | 8.9008 | 16.74 | 9.3004 | 14.491 |
-| digital_stopped_na | 2.7357 | 0.87024 | 0.37781 | 0.58821 | 0.085056 | 5.1159 | 0.10478 | 3.4484 |
-| total_na | 11.85 | 11.219 | 10.092 | 10.631 | 8.9063 | 16.837 | 9.3028 | 14.752 |
+| digital_stopped_na | 2.7357 | 0.87021 | 0.37784 | 0.58821 | 0.085076 | 5.1159 | 0.10481 | 3.4484 |
+| total_na | 11.797 | 11.223 | 10.094 | 10.633 | 8.9073 | 16.785 | 9.3073 | 14.525 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | powerdown | ipd_na | 0.0867178 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | ipd_na | 0.0338658 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | ff_1v60_70c | powerdown | digital_running_na | 11.763 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_1v60_70c | powerdown | digital_stopped_na | 2.73569 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_1v60_70c | powerdown | total_na | 11.8497 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | ipd_na | 0.0142664 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | digital_stopped_na | 2.73571 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_1v60_70c | powerdown | total_na | 11.7969 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | ipd_na | 0.0182531 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | ss_1v95_0c | powerdown | digital_running_na | 11.2045 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | digital_stopped_na | 0.870241 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_1v95_0c | powerdown | total_na | 11.2187 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | ipd_na | 0.00823261 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | digital_stopped_na | 0.870207 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_1v95_0c | powerdown | total_na | 11.2228 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | ipd_na | 0.010148 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | tt_1v80_0c | powerdown | digital_running_na | 10.0839 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | digital_stopped_na | 0.37781 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_0c | powerdown | total_na | 10.0921 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | ipd_na | 0.0304021 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | digital_stopped_na | 0.377837 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_0c | powerdown | total_na | 10.094 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | ipd_na | 0.0324989 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | tt_1v80_70c | powerdown | digital_running_na | 10.6009 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | digital_stopped_na | 0.588206 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| tt_1v80_70c | powerdown | total_na | 10.6313 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | ipd_na | 0.00544414 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | digital_running_na | 8.90082 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | digital_stopped_na | 0.085056 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| ss_low_rc | powerdown | total_na | 8.90627 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | ipd_na | 0.0967796 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | digital_stopped_na | 0.588211 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| tt_1v80_70c | powerdown | total_na | 10.6334 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | ipd_na | 0.00647957 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | digital_running_na | 8.90083 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | digital_stopped_na | 0.0850759 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ss_low_rc | powerdown | total_na | 8.90731 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | ipd_na | 0.0449722 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | ff_high_rc | powerdown | digital_running_na | 16.7398 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | digital_stopped_na | 5.11588 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| ff_high_rc | powerdown | total_na | 16.8365 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | ipd_na | 0.00237675 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | digital_running_na | 9.30039 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | digital_stopped_na | 0.104784 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| sf_cold | powerdown | total_na | 9.30276 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | ipd_na | 0.261079 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | digital_stopped_na | 5.11589 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| ff_high_rc | powerdown | total_na | 16.7847 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | ipd_na | 0.00689529 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | digital_running_na | 9.30044 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | digital_stopped_na | 0.104811 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
+| sf_cold | powerdown | total_na | 9.30733 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | ipd_na | 0.034605 nA | powerdown (stated at ff_hot) | at most 150 | met on the schematic |
 | fs_hot | powerdown | digital_running_na | 14.4906 nA | digital_powerdown_running (stated at ff_hot) | at most 150 | met on the schematic |
 | fs_hot | powerdown | digital_stopped_na | 3.44845 nA | digital_powerdown_stopped (stated at ff_hot) | at most 150 | met on the schematic |
-| fs_hot | powerdown | total_na | 14.7517 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
+| fs_hot | powerdown | total_na | 14.5252 nA | powerdown_total (stated at ff_hot) | at most 150 | met on the schematic |
 
 ## startup
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| branch_reference_us | 4.4787 | 4.9586 | 4.6451 | 4.7908 | 4.1756 | 5.2569 | 4.5402 | 4.8588 |
-| branch_mirror_us | 4.787 | 5.0458 | 4.7951 | 5.1166 | 4.4319 | 5.6569 | 4.7124 | 5.1602 |
-| branch_cascode_us | 5.187 | 5.4483 | 5.1362 | 5.5166 | 4.6593 | 5.8569 | 5.2103 | 5.5602 |
-| branch_sink_reference_us | 7.787 | 7.5946 | 7.4724 | 8.5166 | 7.4924 | 8.0569 | 7.5853 | 8.4496 |
-| branch_gate_line_us | 122.59 | 132.79 | 118.67 | 146.12 | 134.89 | 121.46 | 118.19 | 173.65 |
-| branch_gate_line_inverting_us | 123.59 | 132.79 | 118.67 | 147.52 | 134.89 | 122.66 | 117.98 | 175.05 |
-| branch_tail_us | 8.5869 | 9.5946 | 8.2724 | 8.1166 | 14.092 | 8.0569 | 26.585 | 8.0496 |
-| settle_us | 123.59 | 132.79 | 118.67 | 147.52 | 134.89 | 122.66 | 118.19 | 175.05 |
+| branch_reference_us | 4.505 | 4.9413 | 4.6415 | 4.8566 | 4.3245 | 5.2358 | 4.5416 | 4.8776 |
+| branch_mirror_us | 5.8387 | 6.7045 | 6.5256 | 6.2568 | 6.1449 | 6.285 | 5.9974 | 6.3664 |
+| branch_cascode_us | 5.0784 | 5.454 | 5.2389 | 5.5069 | 4.6635 | 5.8069 | 5.2142 | 5.6337 |
+| branch_sink_reference_us | 7.8387 | 7.7045 | 7.5256 | 8.4568 | 7.4571 | 7.885 | 7.5136 | 8.3725 |
+| branch_gate_line_us | 124.04 | 133.1 | 118.33 | 148.26 | 134.86 | 123.08 | 118.71 | 175.97 |
+| branch_gate_line_inverting_us | 125.84 | 132.9 | 118.33 | 150.46 | 134.86 | 124.89 | 118.51 | 177.97 |
+| branch_tail_us | 8.4387 | 9.5045 | 8.3256 | 8.2568 | 14.257 | 8.085 | 26.514 | 7.9725 |
+| settle_us | 125.84 | 133.1 | 118.33 | 150.46 | 134.86 | 124.89 | 118.71 | 177.97 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | startup | settle_us | 123.587 us | startup | at most 200 | met on the schematic |
-| ss_1v95_0c | startup | settle_us | 132.795 us | startup | at most 200 | met on the schematic |
-| tt_1v80_0c | startup | settle_us | 118.672 us | startup | at most 200 | met on the schematic |
-| tt_1v80_70c | startup | settle_us | 147.517 us | startup | at most 200 | met on the schematic |
-| ss_low_rc | startup | settle_us | 134.892 us | startup | at most 200 | met on the schematic |
-| ff_high_rc | startup | settle_us | 122.657 us | startup | at most 200 | met on the schematic |
-| sf_cold | startup | settle_us | 118.185 us | startup | at most 200 | met on the schematic |
-| fs_hot | startup | settle_us | 175.05 us | startup | at most 200 | met on the schematic |
+| ff_1v60_70c | startup | settle_us | 125.839 us | startup | at most 200 | met on the schematic |
+| ss_1v95_0c | startup | settle_us | 133.104 us | startup | at most 200 | met on the schematic |
+| tt_1v80_0c | startup | settle_us | 118.326 us | startup | at most 200 | met on the schematic |
+| tt_1v80_70c | startup | settle_us | 150.457 us | startup | at most 200 | met on the schematic |
+| ss_low_rc | startup | settle_us | 134.857 us | startup | at most 200 | met on the schematic |
+| ff_high_rc | startup | settle_us | 124.885 us | startup | at most 200 | met on the schematic |
+| sf_cold | startup | settle_us | 118.714 us | startup | at most 200 | met on the schematic |
+| fs_hot | startup | settle_us | 177.972 us | startup | at most 200 | met on the schematic |
 
 ## stability
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| pm_amplify_deg | 98.614 | 100.89 | 100.38 | 99.158 | 99.804 | 99.581 | 100.29 | 99.14 |
-| pm_settle_deg | 53.925 | 72.296 | 64.375 | 60.407 | 61.888 | 67.009 | 69.459 | 60.19 |
+| pm_amplify_deg | 98.614 | 100.89 | 100.38 | 99.157 | 99.804 | 99.581 | 100.29 | 99.14 |
+| pm_settle_deg | 53.886 | 72.271 | 64.341 | 60.371 | 61.863 | 66.971 | 69.44 | 60.151 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | stability | pm_amplify_deg | 98.614 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_1v60_70c | stability | pm_settle_deg | 53.9249 deg | stability_settle | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_amplify_deg | 98.6135 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_1v60_70c | stability | pm_settle_deg | 53.8858 deg | stability_settle | at least 45 | met on the schematic |
 | ss_1v95_0c | stability | pm_amplify_deg | 100.888 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_1v95_0c | stability | pm_settle_deg | 72.2964 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_amplify_deg | 100.376 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_0c | stability | pm_settle_deg | 64.3751 deg | stability_settle | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_amplify_deg | 99.1578 deg | stability_amplify | at least 45 | met on the schematic |
-| tt_1v80_70c | stability | pm_settle_deg | 60.4071 deg | stability_settle | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_amplify_deg | 99.8042 deg | stability_amplify | at least 45 | met on the schematic |
-| ss_low_rc | stability | pm_settle_deg | 61.8875 deg | stability_settle | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_amplify_deg | 99.5811 deg | stability_amplify | at least 45 | met on the schematic |
-| ff_high_rc | stability | pm_settle_deg | 67.0093 deg | stability_settle | at least 45 | met on the schematic |
+| ss_1v95_0c | stability | pm_settle_deg | 72.2714 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_amplify_deg | 100.375 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_0c | stability | pm_settle_deg | 64.3405 deg | stability_settle | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_amplify_deg | 99.1574 deg | stability_amplify | at least 45 | met on the schematic |
+| tt_1v80_70c | stability | pm_settle_deg | 60.3712 deg | stability_settle | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_amplify_deg | 99.8037 deg | stability_amplify | at least 45 | met on the schematic |
+| ss_low_rc | stability | pm_settle_deg | 61.8628 deg | stability_settle | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_amplify_deg | 99.5807 deg | stability_amplify | at least 45 | met on the schematic |
+| ff_high_rc | stability | pm_settle_deg | 66.971 deg | stability_settle | at least 45 | met on the schematic |
 | sf_cold | stability | pm_amplify_deg | 100.292 deg | stability_amplify | at least 45 | met on the schematic |
-| sf_cold | stability | pm_settle_deg | 69.4589 deg | stability_settle | at least 45 | met on the schematic |
-| fs_hot | stability | pm_amplify_deg | 99.1404 deg | stability_amplify | at least 45 | met on the schematic |
-| fs_hot | stability | pm_settle_deg | 60.1895 deg | stability_settle | at least 45 | met on the schematic |
+| sf_cold | stability | pm_settle_deg | 69.4397 deg | stability_settle | at least 45 | met on the schematic |
+| fs_hot | stability | pm_amplify_deg | 99.14 deg | stability_amplify | at least 45 | met on the schematic |
+| fs_hot | stability | pm_settle_deg | 60.1511 deg | stability_settle | at least 45 | met on the schematic |
 
 ## ac
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| xp_offset_mv | 8.2421e-05 | 7.6453e-05 | 0.00030308 | 1.9994e-05 | 3.9025e-05 | 5.5385e-05 | 0.00014968 | 1.3935e-05 |
-| xn_offset_mv | 0.0059654 | 0.0875 | 0.069452 | 0.045027 | 0.1121 | 0.0042243 | 0.037806 | 0.070545 |
-| out_offset_mv | 0.0077287 | 0.12493 | 0.11613 | 0.053589 | 0.16051 | 0.005602 | 0.091294 | 0.078563 |
+| xp_offset_mv | 5.1316e-05 | 0.00016233 | 0.00021927 | 1.0124e-05 | 3.7841e-05 | 9.5076e-06 | 6.3666e-05 | 8.951e-05 |
+| xn_offset_mv | 0.0059032 | 0.086582 | 0.067999 | 0.043601 | 0.11078 | 0.0048456 | 0.037998 | 0.071376 |
+| out_offset_mv | 0.0076353 | 0.12409 | 0.11415 | 0.051914 | 0.15912 | 0.0062692 | 0.091666 | 0.079497 |
 | gate_p_mv | 146.4 | 324.49 | 332.95 | 140.99 | 324.87 | 146.56 | 420.78 | 57.287 |
-| gate_n_mv | 146.4 | 324.56 | 333.02 | 140.96 | 324.95 | 146.55 | 420.83 | 57.244 |
+| gate_n_mv | 146.4 | 324.57 | 333.02 | 140.96 | 324.96 | 146.55 | 420.83 | 57.239 |
 | gain_db | 39.982 | 39.991 | 39.989 | 39.988 | 39.985 | 39.987 | 39.982 | 39.981 |
-| f_low_hz | 0.29422 | 0.074893 | 0.13733 | 0.15801 | 0.098647 | 0.2272 | 0.29772 | 0.087465 |
-| f_high_hz | 6643.1 | 5882.4 | 6538.5 | 5977.1 | 7296.7 | 5344.8 | 6491.3 | 5943.1 |
+| f_low_hz | 0.29422 | 0.074922 | 0.13737 | 0.15799 | 0.098694 | 0.2272 | 0.29779 | 0.087448 |
+| f_high_hz | 6642.9 | 5882.3 | 6538.3 | 5976.9 | 7296.4 | 5344.7 | 6491.1 | 5942.9 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | ac | gain_db | 39.9817 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_1v60_70c | ac | f_low_hz | 0.294222 Hz | band_low | at most 1 | met on the schematic |
-| ff_1v60_70c | ac | f_high_hz | 6643.14 Hz | band_high | at least 1000 | met on the schematic |
-| ff_1v60_70c | ac | xp_offset_mv | 8.24208e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_1v60_70c | ac | xn_offset_mv | 0.00596545 mV | offset_xn | at most 20 | met on the schematic |
-| ss_1v95_0c | ac | gain_db | 39.9909 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_1v95_0c | ac | f_low_hz | 0.074893 Hz | band_low | at most 1 | met on the schematic |
-| ss_1v95_0c | ac | f_high_hz | 5882.42 Hz | band_high | at least 1000 | met on the schematic |
-| ss_1v95_0c | ac | xp_offset_mv | 7.64527e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ss_1v95_0c | ac | xn_offset_mv | 0.0875005 mV | offset_xn | at most 20 | met on the schematic |
-| tt_1v80_0c | ac | gain_db | 39.9893 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_0c | ac | f_low_hz | 0.137326 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_0c | ac | f_high_hz | 6538.53 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_0c | ac | xp_offset_mv | 0.000303084 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_0c | ac | xn_offset_mv | 0.069452 mV | offset_xn | at most 20 | met on the schematic |
-| tt_1v80_70c | ac | gain_db | 39.9878 dB | gain | at least 39, at most 41 | met on the schematic |
-| tt_1v80_70c | ac | f_low_hz | 0.158008 Hz | band_low | at most 1 | met on the schematic |
-| tt_1v80_70c | ac | f_high_hz | 5977.09 Hz | band_high | at least 1000 | met on the schematic |
-| tt_1v80_70c | ac | xp_offset_mv | 1.99945e-05 mV | offset_xp | at most 20 | met on the schematic |
-| tt_1v80_70c | ac | xn_offset_mv | 0.0450268 mV | offset_xn | at most 20 | met on the schematic |
-| ss_low_rc | ac | gain_db | 39.985 dB | gain | at least 39, at most 41 | met on the schematic |
-| ss_low_rc | ac | f_low_hz | 0.0986469 Hz | band_low | at most 1 | met on the schematic |
-| ss_low_rc | ac | f_high_hz | 7296.68 Hz | band_high | at least 1000 | met on the schematic |
-| ss_low_rc | ac | xp_offset_mv | 3.90251e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ss_low_rc | ac | xn_offset_mv | 0.112097 mV | offset_xn | at most 20 | met on the schematic |
-| ff_high_rc | ac | gain_db | 39.9872 dB | gain | at least 39, at most 41 | met on the schematic |
-| ff_high_rc | ac | f_low_hz | 0.227203 Hz | band_low | at most 1 | met on the schematic |
-| ff_high_rc | ac | f_high_hz | 5344.82 Hz | band_high | at least 1000 | met on the schematic |
-| ff_high_rc | ac | xp_offset_mv | 5.53854e-05 mV | offset_xp | at most 20 | met on the schematic |
-| ff_high_rc | ac | xn_offset_mv | 0.0042243 mV | offset_xn | at most 20 | met on the schematic |
-| sf_cold | ac | gain_db | 39.9819 dB | gain | at least 39, at most 41 | met on the schematic |
-| sf_cold | ac | f_low_hz | 0.297721 Hz | band_low | at most 1 | met on the schematic |
-| sf_cold | ac | f_high_hz | 6491.33 Hz | band_high | at least 1000 | met on the schematic |
-| sf_cold | ac | xp_offset_mv | 0.000149683 mV | offset_xp | at most 20 | met on the schematic |
-| sf_cold | ac | xn_offset_mv | 0.0378061 mV | offset_xn | at most 20 | met on the schematic |
-| fs_hot | ac | gain_db | 39.9806 dB | gain | at least 39, at most 41 | met on the schematic |
-| fs_hot | ac | f_low_hz | 0.0874654 Hz | band_low | at most 1 | met on the schematic |
-| fs_hot | ac | f_high_hz | 5943.05 Hz | band_high | at least 1000 | met on the schematic |
-| fs_hot | ac | xp_offset_mv | 1.3935e-05 mV | offset_xp | at most 20 | met on the schematic |
-| fs_hot | ac | xn_offset_mv | 0.0705446 mV | offset_xn | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | gain_db | 39.9819 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_1v60_70c | ac | f_low_hz | 0.294223 Hz | band_low | at most 1 | met on the schematic |
+| ff_1v60_70c | ac | f_high_hz | 6642.89 Hz | band_high | at least 1000 | met on the schematic |
+| ff_1v60_70c | ac | xp_offset_mv | 5.13157e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ff_1v60_70c | ac | xn_offset_mv | 0.00590324 mV | offset_xn | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | gain_db | 39.9911 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_1v95_0c | ac | f_low_hz | 0.0749223 Hz | band_low | at most 1 | met on the schematic |
+| ss_1v95_0c | ac | f_high_hz | 5882.27 Hz | band_high | at least 1000 | met on the schematic |
+| ss_1v95_0c | ac | xp_offset_mv | 0.000162325 mV | offset_xp | at most 20 | met on the schematic |
+| ss_1v95_0c | ac | xn_offset_mv | 0.0865815 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | gain_db | 39.9895 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_0c | ac | f_low_hz | 0.137369 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_0c | ac | f_high_hz | 6538.32 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_0c | ac | xp_offset_mv | 0.000219271 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_0c | ac | xn_offset_mv | 0.0679988 mV | offset_xn | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | gain_db | 39.988 dB | gain | at least 39, at most 41 | met on the schematic |
+| tt_1v80_70c | ac | f_low_hz | 0.157986 Hz | band_low | at most 1 | met on the schematic |
+| tt_1v80_70c | ac | f_high_hz | 5976.92 Hz | band_high | at least 1000 | met on the schematic |
+| tt_1v80_70c | ac | xp_offset_mv | 1.01245e-05 mV | offset_xp | at most 20 | met on the schematic |
+| tt_1v80_70c | ac | xn_offset_mv | 0.0436012 mV | offset_xn | at most 20 | met on the schematic |
+| ss_low_rc | ac | gain_db | 39.9852 dB | gain | at least 39, at most 41 | met on the schematic |
+| ss_low_rc | ac | f_low_hz | 0.098694 Hz | band_low | at most 1 | met on the schematic |
+| ss_low_rc | ac | f_high_hz | 7296.44 Hz | band_high | at least 1000 | met on the schematic |
+| ss_low_rc | ac | xp_offset_mv | 3.78409e-05 mV | offset_xp | at most 20 | met on the schematic |
+| ss_low_rc | ac | xn_offset_mv | 0.110781 mV | offset_xn | at most 20 | met on the schematic |
+| ff_high_rc | ac | gain_db | 39.9873 dB | gain | at least 39, at most 41 | met on the schematic |
+| ff_high_rc | ac | f_low_hz | 0.227205 Hz | band_low | at most 1 | met on the schematic |
+| ff_high_rc | ac | f_high_hz | 5344.67 Hz | band_high | at least 1000 | met on the schematic |
+| ff_high_rc | ac | xp_offset_mv | 9.50761e-06 mV | offset_xp | at most 20 | met on the schematic |
+| ff_high_rc | ac | xn_offset_mv | 0.00484563 mV | offset_xn | at most 20 | met on the schematic |
+| sf_cold | ac | gain_db | 39.9821 dB | gain | at least 39, at most 41 | met on the schematic |
+| sf_cold | ac | f_low_hz | 0.297793 Hz | band_low | at most 1 | met on the schematic |
+| sf_cold | ac | f_high_hz | 6491.08 Hz | band_high | at least 1000 | met on the schematic |
+| sf_cold | ac | xp_offset_mv | 6.36658e-05 mV | offset_xp | at most 20 | met on the schematic |
+| sf_cold | ac | xn_offset_mv | 0.0379984 mV | offset_xn | at most 20 | met on the schematic |
+| fs_hot | ac | gain_db | 39.9807 dB | gain | at least 39, at most 41 | met on the schematic |
+| fs_hot | ac | f_low_hz | 0.0874479 Hz | band_low | at most 1 | met on the schematic |
+| fs_hot | ac | f_high_hz | 5942.92 Hz | band_high | at least 1000 | met on the schematic |
+| fs_hot | ac | xp_offset_mv | 8.95097e-05 mV | offset_xp | at most 20 | met on the schematic |
+| fs_hot | ac | xn_offset_mv | 0.0713756 mV | offset_xn | at most 20 | met on the schematic |
 
 ## noise
 
@@ -325,117 +448,133 @@ Every run printed its figures, and every row was met.
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | noise | noise_uvrms | 3.44777 uVrms | noise | at most 6 | met on the schematic |
-| ff_1v60_70c | noise | noise_uvrms | 3.44777 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_1v60_70c | noise | noise_uvrms | 3.44778 uVrms | noise | at most 6 | met on the schematic |
+| ff_1v60_70c | noise | noise_uvrms | 3.44778 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | ss_1v95_0c | noise | noise_uvrms | 3.16398 uVrms | noise | at most 6 | met on the schematic |
 | ss_1v95_0c | noise | noise_uvrms | 3.16398 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | tt_1v80_0c | noise | noise_uvrms | 3.16558 uVrms | noise | at most 6 | met on the schematic |
 | tt_1v80_0c | noise | noise_uvrms | 3.16558 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| tt_1v80_70c | noise | noise_uvrms | 3.43074 uVrms | noise | at most 6 | met on the schematic |
-| tt_1v80_70c | noise | noise_uvrms | 3.43074 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| tt_1v80_70c | noise | noise_uvrms | 3.43073 uVrms | noise | at most 6 | met on the schematic |
+| tt_1v80_70c | noise | noise_uvrms | 3.43073 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 | ss_low_rc | noise | noise_uvrms | 3.16915 uVrms | noise | at most 6 | met on the schematic |
 | ss_low_rc | noise | noise_uvrms | 3.16915 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| ff_high_rc | noise | noise_uvrms | 3.42913 uVrms | noise | at most 6 | met on the schematic |
-| ff_high_rc | noise | noise_uvrms | 3.42913 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| sf_cold | noise | noise_uvrms | 3.15829 uVrms | noise | at most 6 | met on the schematic |
-| sf_cold | noise | noise_uvrms | 3.15829 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
-| fs_hot | noise | noise_uvrms | 3.44446 uVrms | noise | at most 6 | met on the schematic |
-| fs_hot | noise | noise_uvrms | 3.44446 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| ff_high_rc | noise | noise_uvrms | 3.42914 uVrms | noise | at most 6 | met on the schematic |
+| ff_high_rc | noise | noise_uvrms | 3.42914 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| sf_cold | noise | noise_uvrms | 3.1583 uVrms | noise | at most 6 | met on the schematic |
+| sf_cold | noise | noise_uvrms | 3.1583 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
+| fs_hot | noise | noise_uvrms | 3.44447 uVrms | noise | at most 6 | met on the schematic |
+| fs_hot | noise | noise_uvrms | 3.44447 uVrms | noise_stretch | at most 3.5 | met on the schematic (stretch) |
 
 ## cmrr
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| cmrr_db | 114.82 | 122.24 | 125.11 | 120.59 | 91.439 | 109.76 | 87.616 | 85.981 |
+| cmrr_db | 119.17 | 115.87 | 121.36 | 105.82 | 90.667 | 112.11 | 88.089 | 86.549 |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | cmrr | cmrr_db | 114.819 dB | cmrr | at least 80 | met on the schematic |
-| ss_1v95_0c | cmrr | cmrr_db | 122.238 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_0c | cmrr | cmrr_db | 125.113 dB | cmrr | at least 80 | met on the schematic |
-| tt_1v80_70c | cmrr | cmrr_db | 120.589 dB | cmrr | at least 80 | met on the schematic |
-| ss_low_rc | cmrr | cmrr_db | 91.4389 dB | cmrr | at least 80 | met on the schematic |
-| ff_high_rc | cmrr | cmrr_db | 109.762 dB | cmrr | at least 80 | met on the schematic |
-| sf_cold | cmrr | cmrr_db | 87.6159 dB | cmrr | at least 80 | met on the schematic |
-| fs_hot | cmrr | cmrr_db | 85.9811 dB | cmrr | at least 80 | met on the schematic |
+| ff_1v60_70c | cmrr | cmrr_db | 119.171 dB | cmrr | at least 80 | met on the schematic |
+| ss_1v95_0c | cmrr | cmrr_db | 115.871 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_0c | cmrr | cmrr_db | 121.357 dB | cmrr | at least 80 | met on the schematic |
+| tt_1v80_70c | cmrr | cmrr_db | 105.824 dB | cmrr | at least 80 | met on the schematic |
+| ss_low_rc | cmrr | cmrr_db | 90.6669 dB | cmrr | at least 80 | met on the schematic |
+| ff_high_rc | cmrr | cmrr_db | 112.111 dB | cmrr | at least 80 | met on the schematic |
+| sf_cold | cmrr | cmrr_db | 88.0888 dB | cmrr | at least 80 | met on the schematic |
+| fs_hot | cmrr | cmrr_db | 86.5489 dB | cmrr | at least 80 | met on the schematic |
 
 ## detector
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| low_rise | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| high_rise | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
-| high_fall | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| low_fall | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| low_threshold_rise_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| low_threshold_fall_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| high_threshold_rise_v | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
-| high_threshold_fall_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| low_threshold_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| low_floor_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| high_threshold_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| high_margin_v | 0.15343 | 0.14146 | 0.12986 | 0.16598 | 0.14422 | 0.15093 | 0.10862 | 0.18603 |
-| low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
-| low_band_end | 0.16085 | 0.15167 | 0.1409 | 0.17692 | 0.15245 | 0.16096 | 0.12285 | 0.19409 |
-| high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
-| high_band_end | 1.4471 | 1.8091 | 1.6707 | 1.6347 | 1.4562 | 1.7998 | 1.4918 | 1.7647 |
-| low_band_mv | 0.6302 | 0.8616 | 0.7322 | 0.5237 | 0.57 | 0.5882 | 0.5703 | 0.8291 |
-| high_band_mv | 2.457 | 2.463 | 2.145 | 2.731 | 1.752 | 3.253 | 1.752 | 3.399 |
-| high_a_vds | 1.3782 | 1.3966 | 1.3377 | 1.4892 | 1.0484 | 1.7264 | 0.99086 | 1.7917 |
-| high_a_vs | 0.92517 | 1.1222 | 1.0236 | 1.0653 | 0.81712 | 1.2286 | 0.90148 | 1.1438 |
-| high_headroom_v | 0.45303 | 0.27436 | 0.31409 | 0.42398 | 0.23127 | 0.49772 | 0.089382 | 0.6479 |
+| low_rise | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| high_rise | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_fall | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| low_fall | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| low_threshold_rise_v | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| low_threshold_fall_v | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| high_threshold_rise_v | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_threshold_fall_v | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| low_threshold_v | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| low_floor_v | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| high_threshold_v | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| high_top_v | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_margin_v | 0.3423 | 0.33954 | 0.33681 | 0.34492 | 0.34861 | 0.33515 | 0.32941 | 0.35222 |
+| low_band_start | 0.18653 | 0.18679 | 0.17315 | 0.19817 | 0.18702 | 0.1874 | 0.15471 | 0.21373 |
+| low_band_end | 0.18792 | 0.18881 | 0.17474 | 0.19993 | 0.18848 | 0.18886 | 0.1557 | 0.21565 |
+| high_band_start | 1.2548 | 1.6074 | 1.4602 | 1.452 | 1.249 | 1.6115 | 1.2684 | 1.5941 |
+| high_band_end | 1.2582 | 1.6116 | 1.464 | 1.4559 | 1.2522 | 1.6157 | 1.2711 | 1.5989 |
+| low_band_mv | 1.3842 | 2.0134 | 1.5852 | 1.7583 | 1.4611 | 1.4603 | 0.9935 | 1.913 |
+| high_band_mv | 3.424 | 4.223 | 3.737 | 3.933 | 3.155 | 4.182 | 2.759 | 4.785 |
+| high_a_vds | 1.3743 | 1.4209 | 1.3506 | 1.494 | 1.0714 | 1.7239 | 1.0124 | 1.7877 |
+| high_a_vs | 0.92469 | 1.1351 | 1.0294 | 1.0718 | 0.8302 | 1.2283 | 0.90023 | 1.1576 |
+| high_headroom_v | 0.44958 | 0.28585 | 0.32123 | 0.42219 | 0.24123 | 0.49551 | 0.1122 | 0.63005 |
 | ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_middle_v | 8.2204e-05 | -8.0847e-05 | -7.592e-05 | -9.2372e-05 | -8.3595e-05 | 8.5254e-05 | -4.7339e-05 | 9.6686e-05 |
+| ovl_middle_v | 7.5343e-05 | -7.9975e-05 | 7.6014e-05 | 8.7594e-05 | -8.2932e-05 | -8.7045e-05 | -6.5452e-05 | 0.0001061 |
 | ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_return_v | 0.00018467 | -4.1406e-05 | -0.00012029 | -0.00014269 | -0.0001264 | 0.0001969 | -0.00011407 | -0.00034788 |
-| sweep_min | -1.0735e-06 | -1.8022e-06 | -9.9214e-07 | -1.614e-06 | -2.5672e-07 | -3.2937e-06 | -3.7045e-07 | -3.8992e-06 |
-| bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
-| top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
-| sweep_peak_ua | 1.0735 | 1.8022 | 0.99214 | 1.614 | 0.25672 | 3.2937 | 0.37045 | 3.8992 |
-| overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
+| ovl_return_v | -0.0001208 | -0.00022042 | -0.00013704 | -0.00015616 | 0.00015486 | -0.00015482 | -6.16e-05 | 0.00034064 |
+| sweep_min | -1.1574e-06 | -1.8981e-06 | -1.1459e-06 | -2.1235e-06 | -3.1091e-07 | -4.0926e-06 | -3.7455e-07 | -2.9779e-06 |
+| bottom_avg | -1.9604e-07 | -1.8837e-07 | -1.9095e-07 | -1.9579e-07 | -1.8589e-07 | -1.9818e-07 | -1.871e-07 | -1.9803e-07 |
+| top_avg | -1.6076e-07 | -1.554e-07 | -1.5757e-07 | -1.6067e-07 | -1.5266e-07 | -1.6296e-07 | -1.5375e-07 | -1.6234e-07 |
+| sweep_peak_ua | 1.1574 and 8 more | 1.8981 and 8 more | 1.1459 and 8 more | 2.1235 and 8 more | 0.31091 and 8 more | 4.0926 and 8 more | 0.37455 and 8 more | 2.9779 and 8 more |
 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ff_1v60_70c | detector | low_threshold_v | 0.1607912 V | detector_low_window | at most 0.25 | met on the schematic |
-| ff_1v60_70c | detector | low_floor_v | 0.1367388 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ff_1v60_70c | detector | high_threshold_v | 1.4141 V | detector_high_window | at least 1 | met on the schematic |
-| ff_1v60_70c | detector | high_margin_v | 0.153426 V | detector_high_floor | at least 0.06 | met on the schematic |
-| ff_1v60_70c | detector | supply_ua | 0.1443136 uA | detector_supply | at most 0.3 | met on the schematic |
-| ss_1v95_0c | detector | low_threshold_v | 0.1515988 V | detector_low_window | at most 0.25 | met on the schematic |
-| ss_1v95_0c | detector | low_floor_v | 0.1257775 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ss_1v95_0c | detector | high_threshold_v | 1.779999 V | detector_high_window | at least 1 | met on the schematic |
-| ss_1v95_0c | detector | high_margin_v | 0.141462 V | detector_high_floor | at least 0.06 | met on the schematic |
-| ss_1v95_0c | detector | supply_ua | 0.1402892 uA | detector_supply | at most 0.3 | met on the schematic |
-| tt_1v80_0c | detector | low_threshold_v | 0.1408426 V | detector_low_window | at most 0.25 | met on the schematic |
-| tt_1v80_0c | detector | low_floor_v | 0.1168105 V | detector_low_floor | at least 0.06 | met on the schematic |
-| tt_1v80_0c | detector | high_threshold_v | 1.64295 V | detector_high_window | at least 1 | met on the schematic |
-| tt_1v80_0c | detector | high_margin_v | 0.129859 V | detector_high_floor | at least 0.06 | met on the schematic |
-| tt_1v80_0c | detector | supply_ua | 0.1410597 uA | detector_supply | at most 0.3 | met on the schematic |
-| tt_1v80_70c | detector | low_threshold_v | 0.1768451 V | detector_low_window | at most 0.25 | met on the schematic |
-| tt_1v80_70c | detector | low_floor_v | 0.1527722 V | detector_low_floor | at least 0.06 | met on the schematic |
-| tt_1v80_70c | detector | high_threshold_v | 1.59975 V | detector_high_window | at least 1 | met on the schematic |
-| tt_1v80_70c | detector | high_margin_v | 0.165979 V | detector_high_floor | at least 0.06 | met on the schematic |
-| tt_1v80_70c | detector | supply_ua | 0.1452961 uA | detector_supply | at most 0.3 | met on the schematic |
-| ss_low_rc | detector | low_threshold_v | 0.1523983 V | detector_low_window | at most 0.25 | met on the schematic |
-| ss_low_rc | detector | low_floor_v | 0.1273821 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ss_low_rc | detector | high_threshold_v | 1.4292 V | detector_high_window | at least 1 | met on the schematic |
-| ss_low_rc | detector | high_margin_v | 0.144225 V | detector_high_floor | at least 0.06 | met on the schematic |
-| ss_low_rc | detector | supply_ua | 0.136807 uA | detector_supply | at most 0.3 | met on the schematic |
-| ff_high_rc | detector | low_threshold_v | 0.1608637 V | detector_low_window | at most 0.25 | met on the schematic |
-| ff_high_rc | detector | low_floor_v | 0.1363368 V | detector_low_floor | at least 0.06 | met on the schematic |
-| ff_high_rc | detector | high_threshold_v | 1.763951 V | detector_high_window | at least 1 | met on the schematic |
-| ff_high_rc | detector | high_margin_v | 0.150928 V | detector_high_floor | at least 0.06 | met on the schematic |
-| ff_high_rc | detector | supply_ua | 0.1473039 uA | detector_supply | at most 0.3 | met on the schematic |
-| sf_cold | detector | low_threshold_v | 0.1227538 V | detector_low_window | at most 0.25 | met on the schematic |
-| sf_cold | detector | low_floor_v | 0.1005934 V | detector_low_floor | at least 0.06 | met on the schematic |
-| sf_cold | detector | high_threshold_v | 1.4652 V | detector_high_window | at least 1 | met on the schematic |
-| sf_cold | detector | high_margin_v | 0.108621 V | detector_high_floor | at least 0.06 | met on the schematic |
-| sf_cold | detector | supply_ua | 0.1374091 uA | detector_supply | at most 0.3 | met on the schematic |
-| fs_hot | detector | low_threshold_v | 0.1940135 V | detector_low_window | at most 0.25 | met on the schematic |
-| fs_hot | detector | low_floor_v | 0.1680158 V | detector_low_floor | at least 0.06 | met on the schematic |
-| fs_hot | detector | high_threshold_v | 1.727152 V | detector_high_window | at least 1 | met on the schematic |
-| fs_hot | detector | high_margin_v | 0.18603 V | detector_high_floor | at least 0.06 | met on the schematic |
-| fs_hot | detector | supply_ua | 0.1473547 uA | detector_supply | at most 0.3 | met on the schematic |
+| ff_1v60_70c | detector | low_threshold_v | 0.1878422 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_1v60_70c | detector | low_floor_v | 0.1693806 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | high_threshold_v | 1.2388 V | detector_high_window | at least 1.15 | met on the schematic |
+| ff_1v60_70c | detector | high_margin_v | 0.342304 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_1v60_70c | detector | high_margin_v | 0.342304 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| ff_1v60_70c | detector | low_floor_v | 0.1693806 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| ff_1v60_70c | detector | supply_ua | 0.1500377 uA | detector_supply | at most 0.3 | met on the schematic |
+| ss_1v95_0c | detector | low_threshold_v | 0.1886329 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_1v95_0c | detector | low_floor_v | 0.1676249 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | high_threshold_v | 1.596197 V | detector_high_window | at least 1.15 | met on the schematic |
+| ss_1v95_0c | detector | high_margin_v | 0.339537 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_1v95_0c | detector | high_margin_v | 0.339537 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| ss_1v95_0c | detector | low_floor_v | 0.1676249 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| ss_1v95_0c | detector | supply_ua | 0.1441926 uA | detector_supply | at most 0.3 | met on the schematic |
+| tt_1v80_0c | detector | low_threshold_v | 0.1745894 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_0c | detector | low_floor_v | 0.1550654 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_0c | detector | high_threshold_v | 1.44765 V | detector_high_window | at least 1.15 | met on the schematic |
+| tt_1v80_0c | detector | high_margin_v | 0.336814 V | detector_high_floor | at least 0.06 | met on the schematic |
+| tt_1v80_0c | detector | high_margin_v | 0.336814 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| tt_1v80_0c | detector | low_floor_v | 0.1550654 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| tt_1v80_0c | detector | supply_ua | 0.1462774 uA | detector_supply | at most 0.3 | met on the schematic |
+| tt_1v80_70c | detector | low_threshold_v | 0.1997666 V | detector_low_window | at most 0.25 | met on the schematic |
+| tt_1v80_70c | detector | low_floor_v | 0.1815757 V | detector_low_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | high_threshold_v | 1.43775 V | detector_high_window | at least 1.15 | met on the schematic |
+| tt_1v80_70c | detector | high_margin_v | 0.344921 V | detector_high_floor | at least 0.06 | met on the schematic |
+| tt_1v80_70c | detector | high_margin_v | 0.344921 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| tt_1v80_70c | detector | low_floor_v | 0.1815757 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| tt_1v80_70c | detector | supply_ua | 0.149781 uA | detector_supply | at most 0.3 | met on the schematic |
+| ss_low_rc | detector | low_threshold_v | 0.1883933 V | detector_low_window | at most 0.25 | met on the schematic |
+| ss_low_rc | detector | low_floor_v | 0.1681833 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | high_threshold_v | 1.2376 V | detector_high_window | at least 1.15 | met on the schematic |
+| ss_low_rc | detector | high_margin_v | 0.348614 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ss_low_rc | detector | high_margin_v | 0.348614 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| ss_low_rc | detector | low_floor_v | 0.1681833 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| ss_low_rc | detector | supply_ua | 0.1417999 uA | detector_supply | at most 0.3 | met on the schematic |
+| ff_high_rc | detector | low_threshold_v | 0.1886408 V | detector_low_window | at most 0.25 | met on the schematic |
+| ff_high_rc | detector | low_floor_v | 0.169911 V | detector_low_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | high_threshold_v | 1.595587 V | detector_high_window | at least 1.15 | met on the schematic |
+| ff_high_rc | detector | high_margin_v | 0.33515 V | detector_high_floor | at least 0.06 | met on the schematic |
+| ff_high_rc | detector | high_margin_v | 0.33515 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| ff_high_rc | detector | low_floor_v | 0.169911 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| ff_high_rc | detector | supply_ua | 0.1521034 uA | detector_supply | at most 0.3 | met on the schematic |
+| sf_cold | detector | low_threshold_v | 0.1555838 V | detector_low_window | at most 0.25 | met on the schematic |
+| sf_cold | detector | low_floor_v | 0.1372606 V | detector_low_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | high_threshold_v | 1.250935 V | detector_high_window | at least 1.15 | met on the schematic |
+| sf_cold | detector | high_margin_v | 0.329406 V | detector_high_floor | at least 0.06 | met on the schematic |
+| sf_cold | detector | high_margin_v | 0.329406 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| sf_cold | detector | low_floor_v | 0.1372606 V | detector_low_in_swing | at least 0.15 | missed on the schematic |
+| sf_cold | detector | supply_ua | 0.1433714 uA | detector_supply | at most 0.3 | met on the schematic |
+| fs_hot | detector | low_threshold_v | 0.215456 V | detector_low_window | at most 0.25 | met on the schematic |
+| fs_hot | detector | low_floor_v | 0.1964194 V | detector_low_floor | at least 0.06 | met on the schematic |
+| fs_hot | detector | high_threshold_v | 1.582425 V | detector_high_window | at least 1.15 | met on the schematic |
+| fs_hot | detector | high_margin_v | 0.352219 V | detector_high_floor | at least 0.06 | met on the schematic |
+| fs_hot | detector | high_margin_v | 0.352219 V | detector_high_in_swing | at least 0.3 | met on the schematic |
+| fs_hot | detector | low_floor_v | 0.1964194 V | detector_low_in_swing | at least 0.15 | met on the schematic |
+| fs_hot | detector | supply_ua | 0.1514423 uA | detector_supply | at most 0.3 | met on the schematic |
 
 ## bias_dc
 
@@ -458,24 +597,24 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| parked_ibank | 3.2359e-12 | 5.2123e-13 | 4.4934e-13 | 3.3865e-12 | 5.4297e-14 | 6.4192e-12 | 1.1877e-13 | 4.2835e-12 |
+| parked_ibank | 3.2359e-12 | 5.2112e-13 | 4.4937e-13 | 3.3864e-12 | 5.4232e-14 | 6.4192e-12 | 1.1879e-13 | 4.2835e-12 |
 | parked_vbp | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| parked_vcp | 3.7781e-09 | 2.4476e-11 | 6.6355e-12 | 3.8406e-09 | 2.0341e-12 | 3.1249e-09 | 1.2086e-12 | 3.7879e-09 |
-| parked_vbn | 1.2672e-17 | -6.6299e-18 | -3.7303e-18 | -1.7463e-17 | -7.8187e-18 | -6.6987e-18 | -1.8442e-15 | 1.0557e-17 |
-| ipd_bank_na | 0.0032359 | 0.00052123 | 0.00044934 | 0.0033865 | 5.4297e-05 | 0.0064192 | 0.00011877 | 0.0042835 |
+| parked_vcp | 3.7781e-09 | 2.4477e-11 | 6.637e-12 | 3.8406e-09 | 2.0358e-12 | 3.1249e-09 | 1.21e-12 | 3.7879e-09 |
+| parked_vbn | -1.1977e-17 | -2.0719e-18 | 9.4204e-19 | -1.69e-18 | -8.4617e-16 | -3.7718e-18 | -6.4944e-19 | -4.5726e-18 |
+| ipd_bank_na | 0.0032359 | 0.00052112 | 0.00044937 | 0.0033864 | 5.4232e-05 | 0.0064192 | 0.00011879 | 0.0042835 |
 | final_tail_ua | 3.9639 | 3.9605 | 3.961 | 3.9636 | 3.9593 | 3.9637 | 3.9595 | 3.9639 |
 | final_load_ua | 2.974 | 2.9717 | 2.9721 | 2.9737 | 2.9709 | 2.9736 | 2.9712 | 2.9738 |
 | final_reference_ua | 0.99165 | 0.99056 | 0.99096 | 0.99121 | 0.99121 | 0.99094 | 0.99124 | 0.99093 |
 | final_vbp_branch_ua | 0.99159 | 0.99061 | 0.99094 | 0.99128 | 0.9909 | 0.99108 | 0.99102 | 0.9911 |
 | final_vcp_branch_ua | 1.0046 | 1.0102 | 1.0071 | 1.0079 | 1.0014 | 1.0102 | 0.99515 | 1.0141 |
 | final_vcp_diode_ua | 1.0046 | 1.0102 | 1.0071 | 1.0079 | 1.0014 | 1.0102 | 0.99515 | 1.0141 |
-| settle_tail_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
-| settle_load_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
-| settle_reference_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.6672 | 3.9848 |
-| settle_vbp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.6672 | 3.9848 |
-| settle_vcp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4106 | 4.071 | 3.6672 | 3.9848 |
-| settle_vcp_diode_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4106 | 4.271 | 3.6672 | 3.9848 |
-| settle_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6106 | 4.271 | 3.8672 | 3.9848 |
+| settle_tail_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6107 | 4.271 | 3.8672 | 3.9848 |
+| settle_load_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6107 | 4.271 | 3.8672 | 3.9848 |
+| settle_reference_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6107 | 4.271 | 3.6672 | 3.9848 |
+| settle_vbp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6107 | 4.271 | 3.6672 | 3.9848 |
+| settle_vcp_branch_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4107 | 4.071 | 3.6672 | 3.9848 |
+| settle_vcp_diode_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.4107 | 4.271 | 3.6672 | 3.9848 |
+| settle_us | 3.6383 | 4.0773 | 3.8417 | 3.8534 | 3.6107 | 4.271 | 3.8672 | 3.9848 |
 
 ## feedback_dc
 
@@ -483,19 +622,19 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| offset_p_mv | 1.1314e-05 | 0.00039371 | -0.00030706 | 6.1042e-05 | -8.1251e-05 | 5.5102e-05 | -9.6226e-05 | -8.3218e-05 |
-| offset_n_mv | -0.00022571 | 4.7021e-05 | 0.00078631 | 0.0013806 | 0.00083436 | 0.0034356 | -0.00019634 | 0.0010317 |
-| leak_p_fa | 1.6105e-05 | 0.00012282 | 9.5793e-05 | 8.6892e-05 | 2.5348e-05 | 7.8436e-05 | 3.0019e-05 | 0.00011846 |
-| leak_n_fa | 1.6105e-05 | 0.00012282 | 9.5793e-05 | 8.6894e-05 | 2.5347e-05 | 7.8441e-05 | 3.0019e-05 | 0.00011846 |
-| vsg_p_mv | 145.85 | 321.17 | 331.16 | 139.31 | 321.55 | 146.01 | 420.93 | 53.669 |
-| vsg_n_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.668 |
+| offset_p_mv | -6.2165e-05 | -1.942e-06 | 3.2273e-05 | 3.1098e-05 | -0.00015371 | -3.6227e-05 | 0.00021445 | -6.2488e-05 |
+| offset_n_mv | 0.0001525 | -0.00049391 | -0.00021674 | 0.00042144 | -0.00097118 | 0.00012699 | 0.00020661 | -0.00087821 |
+| leak_p_fa | 8.8491e-05 | 6.0583e-07 | 1.0068e-05 | 4.4268e-05 | 4.7951e-05 | 5.1569e-05 | 6.6903e-05 | 8.895e-05 |
+| leak_n_fa | 8.8491e-05 | 6.0599e-07 | 1.0068e-05 | 4.4269e-05 | 4.7952e-05 | 5.1568e-05 | 6.6903e-05 | 8.8952e-05 |
+| vsg_p_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.669 |
+| vsg_n_mv | 145.85 | 321.17 | 331.16 | 139.09 | 321.55 | 146.01 | 420.93 | 53.669 |
 | cin_ff | 34927 | 45451 | 40000 | 40000 | 34927 | 45451 | 40000 | 40000 |
 | cf_ff | 349.27 | 454.51 | 400 | 400 | 349.27 | 454.51 | 400 | 400 |
 | ratio | 100 | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
-| f_low_hz | 0.29037 | 0.06632 | 0.12902 | 0.14948 | 0.087428 | 0.22379 | 0.30023 | 0.077525 |
-| gmid | 39.995 | 40.001 | 40.001 | 39.999 | 40.002 | 39.997 | 39.997 | 40 |
-| r_tohm | 1.5754 | 5.3102 | 3.0982 | 2.674 | 5.2353 | 1.5675 | 1.3318 | 5.1558 |
-| f_low_calc_hz | 0.28924 | 0.065942 | 0.12843 | 0.1488 | 0.08704 | 0.22339 | 0.29876 | 0.077173 |
+| f_low_hz | 0.29046 | 0.066311 | 0.129 | 0.14947 | 0.087417 | 0.22382 | 0.30029 | 0.077514 |
+| gmid | 39.998 | 40 | 40 | 40 | 40.001 | 39.999 | 39.999 | 39.999 |
+| r_tohm | 1.5754 | 5.3105 | 3.0981 | 2.6767 | 5.2353 | 1.5677 | 1.3318 | 5.1559 |
+| f_low_calc_hz | 0.28924 | 0.065939 | 0.12843 | 0.14865 | 0.08704 | 0.22337 | 0.29876 | 0.077171 |
 
 ## switch_driver_check
 
@@ -588,33 +727,33 @@ This block bench has no row, so its figures get no verdict.
 
 | Figure | ff_1v60_70c | ss_1v95_0c | tt_1v80_0c | tt_1v80_70c | ss_low_rc | ff_high_rc | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| low_rise | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| high_rise | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
-| high_fall | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| low_fall | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| low_threshold_rise_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| low_threshold_fall_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| high_threshold_rise_v | 1.4466 | 1.8085 | 1.6701 | 1.634 | 1.4558 | 1.7991 | 1.4914 | 1.764 |
-| high_threshold_fall_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| low_threshold_v | 0.16079 | 0.1516 | 0.14084 | 0.17685 | 0.1524 | 0.16086 | 0.12275 | 0.19401 |
-| low_floor_v | 0.13674 | 0.12578 | 0.11681 | 0.15277 | 0.12738 | 0.13634 | 0.10059 | 0.16802 |
-| high_threshold_v | 1.4141 | 1.78 | 1.6429 | 1.5998 | 1.4292 | 1.764 | 1.4652 | 1.7272 |
-| high_margin_v | 0.15343 | 0.14146 | 0.12986 | 0.16598 | 0.14422 | 0.15093 | 0.10862 | 0.18603 |
-| low_band_start | 0.16022 | 0.15081 | 0.14017 | 0.1764 | 0.15188 | 0.16037 | 0.12228 | 0.19326 |
-| low_band_end | 0.16085 | 0.15167 | 0.1409 | 0.17692 | 0.15245 | 0.16096 | 0.12285 | 0.19409 |
-| high_band_start | 1.4446 | 1.8067 | 1.6686 | 1.6319 | 1.4545 | 1.7965 | 1.4901 | 1.7613 |
-| high_band_end | 1.4471 | 1.8091 | 1.6707 | 1.6347 | 1.4562 | 1.7998 | 1.4918 | 1.7647 |
-| low_band_mv | 0.6302 | 0.8616 | 0.7322 | 0.5237 | 0.57 | 0.5882 | 0.5703 | 0.8291 |
-| high_band_mv | 2.457 | 2.463 | 2.145 | 2.731 | 1.752 | 3.253 | 1.752 | 3.399 |
-| high_a_vds | 1.3782 | 1.3966 | 1.3377 | 1.4892 | 1.0484 | 1.7264 | 0.99086 | 1.7917 |
-| high_a_vs | 0.92517 | 1.1222 | 1.0236 | 1.0653 | 0.81712 | 1.2286 | 0.90148 | 1.1438 |
-| high_headroom_v | 0.45303 | 0.27436 | 0.31409 | 0.42398 | 0.23127 | 0.49772 | 0.089382 | 0.6479 |
+| low_rise | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| high_rise | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_fall | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| low_fall | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| low_threshold_rise_v | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| low_threshold_fall_v | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| high_threshold_rise_v | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_threshold_fall_v | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| low_threshold_v | 0.18784 | 0.18863 | 0.17459 | 0.19977 | 0.18839 | 0.18864 | 0.15558 | 0.21546 |
+| low_floor_v | 0.16938 | 0.16762 | 0.15507 | 0.18158 | 0.16818 | 0.16991 | 0.13726 | 0.19642 |
+| high_threshold_v | 1.2388 | 1.5962 | 1.4477 | 1.4378 | 1.2376 | 1.5956 | 1.2509 | 1.5824 |
+| high_top_v | 1.2577 | 1.6105 | 1.4632 | 1.4551 | 1.2514 | 1.6148 | 1.2706 | 1.5978 |
+| high_margin_v | 0.3423 | 0.33954 | 0.33681 | 0.34492 | 0.34861 | 0.33515 | 0.32941 | 0.35222 |
+| low_band_start | 0.18653 | 0.18679 | 0.17315 | 0.19817 | 0.18702 | 0.1874 | 0.15471 | 0.21373 |
+| low_band_end | 0.18792 | 0.18881 | 0.17474 | 0.19993 | 0.18848 | 0.18886 | 0.1557 | 0.21565 |
+| high_band_start | 1.2548 | 1.6074 | 1.4602 | 1.452 | 1.249 | 1.6115 | 1.2684 | 1.5941 |
+| high_band_end | 1.2582 | 1.6116 | 1.464 | 1.4559 | 1.2522 | 1.6157 | 1.2711 | 1.5989 |
+| low_band_mv | 1.3842 | 2.0134 | 1.5852 | 1.7583 | 1.4611 | 1.4603 | 0.9935 | 1.913 |
+| high_band_mv | 3.424 | 4.223 | 3.737 | 3.933 | 3.155 | 4.182 | 2.759 | 4.785 |
+| high_a_vds | 1.3743 | 1.4209 | 1.3506 | 1.494 | 1.0714 | 1.7239 | 1.0124 | 1.7877 |
+| high_a_vs | 0.92469 | 1.1351 | 1.0294 | 1.0718 | 0.8302 | 1.2283 | 0.90023 | 1.1576 |
+| high_headroom_v | 0.44958 | 0.28585 | 0.32123 | 0.42219 | 0.24123 | 0.49551 | 0.1122 | 0.63005 |
 | ovl_bottom_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_middle_v | 8.2204e-05 | -8.0847e-05 | -7.592e-05 | -9.2372e-05 | -8.3595e-05 | 8.5254e-05 | -4.7339e-05 | 9.6686e-05 |
+| ovl_middle_v | 7.5343e-05 | -7.9975e-05 | 7.6014e-05 | 8.7594e-05 | -8.2932e-05 | -8.7045e-05 | -6.5452e-05 | 0.0001061 |
 | ovl_top_v | 1.6 | 1.95 | 1.8 | 1.8 | 1.6 | 1.95 | 1.6 | 1.95 |
-| ovl_return_v | 0.00018467 | -4.1406e-05 | -0.00012029 | -0.00014269 | -0.0001264 | 0.0001969 | -0.00011407 | -0.00034788 |
-| sweep_min | -1.0735e-06 | -1.8022e-06 | -9.9214e-07 | -1.614e-06 | -2.5672e-07 | -3.2937e-06 | -3.7045e-07 | -3.8992e-06 |
-| bottom_avg | -1.9032e-07 | -1.8447e-07 | -1.8573e-07 | -1.913e-07 | -1.8089e-07 | -1.9339e-07 | -1.8113e-07 | -1.9394e-07 |
-| top_avg | -1.4649e-07 | -1.4286e-07 | -1.4357e-07 | -1.4749e-07 | -1.3936e-07 | -1.4949e-07 | -1.3973e-07 | -1.495e-07 |
-| sweep_peak_ua | 1.0735 | 1.8022 | 0.99214 | 1.614 | 0.25672 | 3.2937 | 0.37045 | 3.8992 |
-| overload_bottom_ua | 0.19032 and 7 more | 0.18447 and 7 more | 0.18573 and 7 more | 0.1913 and 7 more | 0.18089 and 7 more | 0.19339 and 7 more | 0.18113 and 7 more | 0.19394 and 7 more |
+| ovl_return_v | -0.0001208 | -0.00022042 | -0.00013704 | -0.00015616 | 0.00015486 | -0.00015482 | -6.16e-05 | 0.00034064 |
+| sweep_min | -1.1574e-06 | -1.8981e-06 | -1.1459e-06 | -2.1235e-06 | -3.1091e-07 | -4.0926e-06 | -3.7455e-07 | -2.9779e-06 |
+| bottom_avg | -1.9604e-07 | -1.8837e-07 | -1.9095e-07 | -1.9579e-07 | -1.8589e-07 | -1.9818e-07 | -1.871e-07 | -1.9803e-07 |
+| top_avg | -1.6076e-07 | -1.554e-07 | -1.5757e-07 | -1.6067e-07 | -1.5266e-07 | -1.6296e-07 | -1.5375e-07 | -1.6234e-07 |
+| sweep_peak_ua | 1.1574 and 8 more | 1.8981 and 8 more | 1.1459 and 8 more | 2.1235 and 8 more | 0.31091 and 8 more | 4.0926 and 8 more | 0.37455 and 8 more | 2.9779 and 8 more |

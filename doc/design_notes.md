@@ -42,6 +42,8 @@ Each entry is a design failure met while building the channel, with its cause an
 
   A stronger expansion on either side clears faster and distorts more, and the hot corner's junctions weaken the positive side, so the mean shift spreads over about 60 mV between tt and ff_hot whatever the taps. The kept taps, 0.5 and 0.3, give the lowest distortion among those that meet the mean-shift and return rows at every corner. On the extracted core they give a mean shift of -21, -25 and +38 mV at ss_cold, tt and ff_hot (`recovery`), returns of 0.55, 0.28 and 0.58 s after +7 mV and 0.81, 0.46 and 0.23 s after -3 mV (`baseline`), and an unchanged lower edge, noise, CMRR and phase margin. The cost is distortion: the transistors' THD at 10 Hz rises from 0.34, 0.59 and 0.49 % to 0.55, 0.90 and 0.49 %, because the positive half now expands as the negative half did (the model's THD, 0.57, 0.93 and 0.50 %, agrees). A stack of one element in the VREF well and three in the well on b, tried with three pairs of taps, raised the lower edge at ff_hot from 0.29 to 0.53 Hz and the THD to 0.85 to 1.33 %, and was not kept.
 
+- **At 70 C on typical and fs silicon the positive side is still weak** (`make crossings`, with the circuit of 94fe3c0; tt, 1.8 V, 70 C and fs, 1.95 V, 70 C). OUT's mean moves by +68 and +107 mV under 5 mVpp at 10 Hz, a +7 mV step returns within 100 mV of VREF in 1.80 s at tt, 70 C, and at fs_hot OUT is still 0.26 V above VREF 2 s after it; the largest legal excursion there is 1.09 V. At 70 C the inner junctions in the VREF well leak about a hundred times more than at 0 C, while the gate loop holds the elements' current, and on fs silicon the loop's NMOS sink copies less current into it, so the diversion of row 41 returns for small positive offsets. Three attempts at the taps, on the schematic at fs_hot: 0.5 and 0.3 (kept) give +116 mV and OUT 0.30 V above VREF after 2 s; 0.55 and 0.2 give +57 mV and 0.15 V; 0.65 and 0.15 give +47 mV and 0.13 V, at a THD of 1.2 to 1.9 % at the sign-off corners. No pair of taps returns the positive baseline within 1 s at fs_hot, and the steeper ones cost distortion at every corner, so the kept taps stay and the crossings' misses are listed in `signoff/pending`. A cure would keep the elements' current above the junctions' leakage at 70 C, a gate loop whose current rises with temperature for example.
+
 ## Bias bank (pseudo-resistor gate loop)
 
 - **No operating point at ss_cold with a W = 0.42, L = 20 NMOS sink** (gate loop trials). That bin gives no convergent solution at 0 C on the slow corner. Fix: the sink is 0.5 um wide.
