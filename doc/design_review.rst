@@ -12,7 +12,7 @@ from the runs of the model, the sequencer's bench and its flow, rows 38
 to 43 from a review of the signed-off channel, which read its netlists,
 benches, sequencer, layout script, model and documents and ran input steps
 on the whole channel with the core extracted, row 44 from the review of the
-changed plan, and rows 45 and 46 from the project's own runs of the new
+changed plan, and rows 45 to 47 from the project's own runs of the new
 stack and detector.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
@@ -609,3 +609,20 @@ from their schematics.
        ``steps``, ``steps_large``), which count the time with READY high
        and OUT outside the amplifier's swing beyond the detector's 5 us
        allowance, at every corner.
+   * - 47
+     - At 70 C on typical and fs silicon the inverting stack's positive side
+       is still weak: OUT's mean moves by +68 mV at tt, 1.8 V, 70 C and by
+       +107 mV at fs, 1.95 V, 70 C under 5 mVpp at 10 Hz, a +7 mV step
+       returns within 100 mV of VREF in 1.8 s at the first and is 0.26 V
+       above VREF 2 s later at the second, where the legal excursion
+       reaches 1.09 V (``make crossings``).
+     - serious
+     - Not fixed. At 70 C the inner junctions in the VREF well leak about a
+       hundred times more than at 0 C while the gate loop holds the
+       elements' current. Three pairs of taps tried at fs_hot leave OUT
+       0.13 to 0.30 V above VREF after 2 s, and the steeper ones raise the
+       distortion at every sign-off corner. A gate loop whose current rises
+       with temperature is the likely cure. The README and the datasheet
+       state the case.
+     - Listed in ``signoff/pending`` (``crossings:tt_1v80_70c`` and
+       ``crossings:fs_hot``); the crossings page records the figures.

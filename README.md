@@ -155,7 +155,7 @@ The core is drawn by `layout/core.tcl` and signed off by `signoff run signoff/co
 
 ![Core layout](doc/core_layout.png)
 
-Before the corners count as closed, every block bench and the channel's short benches run once at the crossings of the specification's ranges. `doc/crossings.md` holds that run and its verdicts.
+Before the corners count as closed, every block bench and the channel's short benches run once at the crossings of the specification's ranges. `doc/crossings.md` holds that run and its verdicts. Three crossings miss own rows, and `signoff/pending` lists them: at 70 C on typical and fs silicon the pseudo-resistors clear a small positive offset slowly (OUT's mean +68 and +107 mV, a +7 mV step back within 100 mV of VREF in 1.8 s at tt, 70 C and not within 2 s at fs, 1.95 V, 70 C); at fs, 1.95 V, 70 C the amplifier's swing misses READY's bounds by 1.5 mV and 0.1 mV; and at sf, 1.6 V, 0 C OVL rises at 0.137 V, inside the amplifier's own swing there but below the 0.15 V bound of READY's rows.
 
 ## Using the project
 

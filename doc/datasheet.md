@@ -45,7 +45,7 @@ The wake-up is measured with an input that only an amplifying channel follows. O
 
 ![Wake-up](wakeup.png)
 
-An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors: after a step that takes OUT to 1.3 V or 0.3 V, OUT is back within 100 mV of VREF in 0.23 to 0.81 s over the corners (`baseline`), and after a release at the input's peak OUT is back in 0.3 to 1.3 V within 0.35 s at the slowest corner and mismatch sample (`recovery`). Under a 5 mVpp, 10 Hz input OUT's mean sits -25 to +38 mV from VREF. While an offset of more than about 0.2 V lasts, the pseudo-resistors' rising conductance also lifts the lower band edge toward 10 Hz, so the 10 Hz gain at a stored level stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing`, run outside CI). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
+An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors: after a step that takes OUT to 1.3 V or 0.3 V, OUT is back within 100 mV of VREF in 0.23 to 0.81 s over the corners (`baseline`), and after a release at the input's peak OUT is back in 0.3 to 1.3 V within 0.35 s at the slowest corner and mismatch sample (`recovery`). Under a 5 mVpp, 10 Hz input OUT's mean sits -25 to +38 mV from VREF. While an offset of more than about 0.2 V lasts, the pseudo-resistors' rising conductance also lifts the lower band edge toward 10 Hz, so the 10 Hz gain at a stored level stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing`, run outside CI). At 70 C on typical and fs silicon, outside the sign-off corners, a small positive offset clears more slowly: OUT's mean moves by up to +107 mV under that input, and a +7 mV step leaves OUT 0.26 V above VREF 2 s later at fs, 1.95 V, 70 C (`doc/crossings.md`). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
 
 ## Overload restore
 
