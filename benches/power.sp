@@ -14,8 +14,11 @@ vinn inn_source 0 0.6
 vpd pd_source 0 pwl(0 {vddd} 100u {vddd} 100.005u 0)
 
 .control
+set wr_singlescale
+set wr_vecnames
 save out ready vdda vddd vdda#branch vddd#branch
 tran 2u 3m
+wrdata power.dat out ready vdda
 let half = v(vddd)[0] / 2
 meas tran ready_time when v(ready) = $&half rise = 1
 meas tran analog_current avg i(vdda) from = 1.5m to = 3m

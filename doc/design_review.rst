@@ -606,7 +606,8 @@ from their schematics.
      - ``detector_low_in_swing`` (at least 0.15 V) at every corner, the
        low-threshold rows over 40 samples, and ``ready_in_swing_*`` on
        every sequenced bench (``wakeup``, ``function``, ``overload``,
-       ``steps``, ``steps_large``), which count the time with READY high
+       ``steps``, ``steps_large``, and ``power`` at tt; ``powerdown`` holds
+       PD high, where READY never rises), which count the time with READY high
        and OUT outside the amplifier's swing beyond the detector's 5 us
        allowance, at every corner.
    * - 47
