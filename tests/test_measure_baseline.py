@@ -88,3 +88,38 @@ def test_recovery_peaks_after_the_release(tmp_path, monkeypatch, capsys):
     figures = figures_of(capsys)
     assert float(figures["out_peak_v"]) == pytest.approx(1.1, abs=1e-3)
     assert float(figures["ovl_release_peak_v"]) == pytest.approx(0.7, abs=1e-3)
+
+
+def swing_table(path, bottom, top, supply=1.8, names=("level", "gain", "vdda", "vref")):
+    """Gain flat at 100 between bottom and top, falling 10 % per 0.1 V outside."""
+    rows = []
+    for index in range(int((supply - 0.07) / 0.025) + 1):
+        level = 0.05 + 0.025 * index
+        loss = max(0.0, bottom - level, level - top)
+        row = {"level": level, "gain": 100.0 * (1 - loss), "vdda": supply, "vref": 0.6}
+        rows.append([row[name] for name in names])
+    write_table(path, list(names), rows)
+
+
+def test_output_swing_known_edges_in_both_orders(tmp_path, monkeypatch, capsys):
+    print("output swing: flat from 0.2 to 1.5 V, then from 0.125 to 1.625 V")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bottom, top in ((0.2, 1.5), (0.125, 1.625)):
+        swing_table(tmp_path / "output_swing.dat", bottom, top)
+        assert main(["output-swing", "output_swing.dat"]) == 0
+        figures = figures_of(capsys)
+        # 1 % of gain is lost 0.01 V beyond each knee
+        assert float(figures["swing_low_v"]) == pytest.approx(bottom - 0.01, abs=1e-6)
+        assert float(figures["swing_high_v"]) == pytest.approx(top + 0.01, abs=1e-6)
+        assert float(figures["swing_high_margin_v"]) == pytest.approx(1.8 - top - 0.01, abs=1e-6)
+
+
+def test_output_swing_rejects_bad_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # a gain that never leaves its band
+    swing_table(tmp_path / "flat.dat", 0.0, 2.0)
+    assert main(["output-swing", "flat.dat"]) == 1
+    # no supply column
+    swing_table(tmp_path / "nosupply.dat", 0.2, 1.5, names=("level", "gain", "vref"))
+    assert main(["output-swing", "nosupply.dat"]) == 1
+    assert main(["output-swing", "missing.dat"]) == 1
