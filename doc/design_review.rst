@@ -518,7 +518,10 @@ from their schematics.
        ``baseline_negative`` (at most 1 s), on ``recovery`` and
        ``baseline`` at every corner; ``recovery_negative``, FS falling at
        the input's negative peak, with ``quiet_recovery_negative`` and
-       ``legal_excursion``.
+       ``legal_excursion``. The fault
+       ``tests/faults/gate_loop_single_tap.patch`` puts both halves of the
+       follower on one tap, in the schematic and the drawn core, and fails
+       ``mean_shift`` (+164 mV at ff_hot).
    * - 42
      - The ``power`` and ``powerdown`` benches ran the sequencer in
        d_cosim, which draws no current, and read VDDA alone, so the
