@@ -202,14 +202,11 @@ def _ready_outside_time(arguments, path, table):
     """Time with READY high while OUT lies outside the swing, in seconds."""
     return ready_outside(column(table, "time", path), column(table, "out", path),
                          column(table, "ready", path), column(table, "vdda", path),
-                         arguments.swing_low, arguments.swing_high_margin, arguments.allowance,
-                         arguments.swing_high)
+                         arguments.swing_low, arguments.swing_high_margin, arguments.allowance)
 
 
 def _print_ready_outside(arguments, path, table):
     if arguments.swing_low is None and arguments.swing_high_margin is None:
-        if arguments.swing_high is not None:
-            raise MeasurementError("--swing-high needs --swing-low and --swing-high-margin")
         return
     if arguments.swing_low is None or arguments.swing_high_margin is None:
         raise MeasurementError("the swing needs both --swing-low and --swing-high-margin")
@@ -244,8 +241,6 @@ def steps(arguments):
         peak = max(inside) if change > 0 else min(inside)
         final = value_at_time(time, output, end)
         top = value_at_time(time, supply, end) - arguments.swing_high_margin
-        if arguments.swing_high is not None:
-            top = min(top, arguments.swing_high)
         restored = (arguments.swing_low <= final <= top
                     and value_at_time(time, signal, end) > half)
         unrestored += 0 if restored else 1
@@ -305,8 +300,6 @@ def _swing_arguments(command, required):
     command.add_argument("--swing-low", type=float, required=required, help="bottom of OUT's swing, V")
     command.add_argument("--swing-high-margin", type=float, required=required,
                          help="top of OUT's swing below VDDA, V")
-    command.add_argument("--swing-high", type=float,
-                         help="top of OUT's swing, V, where it lies below VDDA less the margin")
     command.add_argument("--allowance", type=float, default=5e-6,
                          help="time after OUT leaves its swing before READY must be low, s")
 

@@ -296,11 +296,10 @@ def swing_edges(levels, gains, reference, tolerance):
     return edge(-1), edge(1)
 
 
-def ready_outside(time, output, ready, supply, low, margin, allowance, high=None):
+def ready_outside(time, output, ready, supply, low, margin, allowance):
     """Time with READY high while the output lies outside [low, supply - margin].
 
-    With high, the top is the lower of supply - margin and high. READY is
-    high above half of its swing. The first allowance after each exit of
+    READY is high above half of its swing. The first allowance after each exit of
     the output from the window is not counted, nor any time before it. The
     signals are taken as linear between samples.
     """
@@ -309,8 +308,7 @@ def ready_outside(time, output, ready, supply, low, margin, allowance, high=None
     _, supply = _series_array(time, supply, "ready_outside")
     if allowance < 0:
         raise MeasurementError("ready_outside: the allowance is negative")
-    ceiling = math.inf if high is None else high
-    if not low < min(float(np.min(supply)) - margin, ceiling):
+    if not low < float(np.min(supply)) - margin:
         raise MeasurementError("ready_outside: the window is empty")
     if np.max(ready) - np.min(ready) < np.min(supply) / 2:
         raise MeasurementError("ready_outside: READY never switches")
@@ -322,7 +320,6 @@ def ready_outside(time, output, ready, supply, low, margin, allowance, high=None
         right = left + 1
         for first, second, level in ((output[left], output[right], low),
                                      (output[left] - supply[left], output[right] - supply[right], -margin),
-                                     (output[left], output[right], ceiling),
                                      (ready[left], ready[right], half)):
             if (first - level) * (second - level) < 0:
                 share = (level - first) / (second - first)
@@ -330,7 +327,7 @@ def ready_outside(time, output, ready, supply, low, margin, allowance, high=None
     edges = np.array(sorted(points))
     middle = (edges[:-1] + edges[1:]) / 2
     out_middle = np.interp(middle, time, output)
-    top_middle = np.minimum(np.interp(middle, time, supply) - margin, ceiling)
+    top_middle = np.interp(middle, time, supply) - margin
     outside = (out_middle < low) | (out_middle > top_middle)
     high = np.interp(middle, time, ready) > half
 

@@ -887,34 +887,3 @@ def test_steps_command_rejects_bad_records(tmp_path, monkeypatch):
     assert main(["steps", "noinput.dat", "--steps", "1e-3", "2.5e-3"] + swing) == 1
     assert main(["steps", "steps.dat", "--steps", "1e-3", "2.5e-3"] + swing) == 0
 
-
-def test_ready_outside_with_a_fixed_top():
-    print("READY outside: a fixed top of 1.2 V below VDDA - 0.25 V moves the exit earlier")
-    time = [index * 1e-6 for index in range(3001)]
-    output = [0.6 + 1.2 * max(0.0, t - 0.5e-3) / 1e-3 for t in time]
-    ready = [0.0 if t < 0.1e-3 else 1.8 for t in time]
-    supply = [1.8] * len(time)
-    for high, top in ((1.2, 1.2), (1.7, 1.55)):
-        exit_time = 0.5e-3 + (top - 0.6) / 1.2 * 1e-3
-        total = ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6, high)
-        assert total == pytest.approx(time[-1] - exit_time - 5e-6, abs=1e-9)
-    with pytest.raises(MeasurementError):
-        ready_outside(time, output, ready, supply, 0.15, 0.25, 5e-6, 0.1)
-
-
-def test_steps_command_with_a_fixed_top(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    steps = [(1e-3, 4e-3, False), (2.5e-3, 0.0, False)]
-    write_table(tmp_path / "steps.dat", STEPS_NAMES, steps_record(steps, stop=4e-3))
-    arguments = ["steps", "steps.dat", "--steps", "1e-3", "2.5e-3", "--swing-low", "0.15",
-                 "--swing-high-margin", "0.25"]
-    # OUT at 1.0 V for 1.5 ms: inside below 1.55 V, outside above a top of 0.9 V
-    assert main(arguments) == 0
-    assert figures_of(capsys)["steps_unrestored"] == [0]
-    assert main(arguments + ["--swing-high", "0.9"]) == 0
-    figures = figures_of(capsys)
-    assert figures["steps_unrestored"] == [1]
-    assert figures["ready_outside_us"] == [pytest.approx(1500.0 - 5.0, abs=1.5)]
-    with pytest.raises(SystemExit):
-        main(["ready", "steps.dat", "--swing-high", "0.9"])
-    assert main(["wakeup", "steps.dat", "--releases", "1", "--swing-high", "0.9"]) == 1
