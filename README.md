@@ -42,7 +42,7 @@ While PD is high, every mirror gate is parked at its off rail and every cascode 
 | PD release to READY | 0.520 ms, and 0.542 ms after a 20 us PD pulse (`wakeup`) |
 | PD release to an amplified output | 0.755 to 0.764 ms over the corners (`wakeup`), which includes the 0.7 ms after which the bench steps the input |
 
-An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors, whose conductance rises steeply with the voltage across them. After a step that takes OUT to 1.3 V or to 0.3 V, OUT is back within 100 mV of VREF in 0.28 to 0.58 s and 0.23 to 0.81 s over the corners (`baseline`), and under a 5 mVpp, 10 Hz input its mean sits -25 to +38 mV from VREF (`recovery`). While an offset of more than about 0.2 V lasts, that conductance also lifts the lower band edge toward 10 Hz, so low-frequency content is attenuated until the baseline has returned: with OUT held at a stored level, the 10 Hz gain stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing` in `benches/long.toml`, run outside CI). Hold the input quiet during the fast-settle phase where you can.
+An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors, whose conductance rises steeply with the voltage across them. After a step that takes OUT to 1.3 V or to 0.3 V, OUT is back within 100 mV of VREF in 0.28 to 0.58 s and 0.23 to 0.81 s over the corners (`baseline`), and under a 5 mVpp, 10 Hz input its mean sits -25 to +38 mV from VREF (`recovery`). While an offset of more than about 0.2 V lasts, that conductance also lifts the lower band edge toward 10 Hz, so low-frequency content is attenuated until the baseline has returned: with OUT held at a stored level, the 10 Hz gain stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`signoff sim benches/long.toml swing` on ee28b88, outside CI, the core extracted). Hold the input quiet during the fast-settle phase where you can.
 
 The wake-up is measured on the whole channel with its sequencer. Once READY is high after each release, the bench steps the electrodes by 1 mV (0.7 ms after the release), and the specification's figure is the time from the release until OUT stays within 10 mV of its value 4 ms after the release. OUT's 4 ms value lies within 0.59 to 1.31 % of 100 times the step over the corners (`wakeup_gain`, at most 2 %), so the figure is the time to a valid, amplified output, and a channel whose OTA or bias bank stays off fails that row.
 
@@ -56,7 +56,7 @@ READY therefore guarantees that OUT lies inside the amplifier's linear swing, th
 |---|---|
 | RESTORE_CYCLES | 4096 (125 ms), a parameter of `rtl/sequencer.sv` |
 | Low threshold | OVL rises at 0.168 to 0.170 V as OUT falls and falls at 0.187 to 0.189 V as it rises, over the corners (`detector`); at least 0.157 V and at most 0.204 V over 40 mismatch samples at each corner |
-| High threshold, below VDDA | 0.335 to 0.349 V over the corners, either sweep (1.238 V at ss_cold); 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C (`benches/blocks/detector_corners.toml`); at least 0.326 V over 40 mismatch samples at each corner and 0.333 V at ff, 1.6 V, 70 C |
+| High threshold, below VDDA | 0.335 to 0.349 V over the corners, either sweep (1.238 V at ss_cold); 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C (`benches/blocks/detector_corners.toml` on 17e8864, schematic; the high side is unchanged since); at least 0.326 V over 40 mismatch samples at each corner and 0.333 V at ff, 1.6 V, 70 C |
 | Detector current | 0.142 to 0.152 uA over the corners |
 | OUT past a threshold to READY low | 1.77 to 1.78 us over the corners, the worse polarity of a 50 mV step (`ready_fall`, at most 5 us), measured from the nominal thresholds of 0.18 V and VDDA - 0.35 V |
 | Step to OUT back in 0.3 to 1.3 V, shipped count | 0.125 s after a +50 mV step at ff_hot, where the restore clears it, and 21 ms at tt and 1.9 ms at ss_cold, where the pseudo-resistors clear it first; 0.063 to 0.118 s after a -50 mV step (`doc/overload_full.md`) |

@@ -45,7 +45,7 @@ The wake-up is measured with an input that only an amplifying channel follows. O
 
 ![Wake-up](wakeup.png)
 
-An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors: after a step that takes OUT to 1.3 V or 0.3 V, OUT is back within 100 mV of VREF in 0.23 to 0.81 s over the corners (`baseline`), and after a release at the input's peak OUT is back in 0.3 to 1.3 V within 0.35 s at the slowest corner and mismatch sample (`recovery`). Under a 5 mVpp, 10 Hz input OUT's mean sits -25 to +38 mV from VREF. While an offset of more than about 0.2 V lasts, the pseudo-resistors' rising conductance also lifts the lower band edge toward 10 Hz, so the 10 Hz gain at a stored level stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing`, run outside CI). At 70 C on typical and fs silicon, outside the sign-off corners, a small positive offset clears more slowly: OUT's mean moves by up to +107 mV under that input, and a +7 mV step leaves OUT 0.26 V above VREF 2 s later at fs, 1.95 V, 70 C (`doc/crossings.md`). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
+An input present while FS is high is stored on the input capacitors when FS falls, so OUT starts up to 100 times that input away from VREF. An offset of either sign clears through the pseudo-resistors: after a step that takes OUT to 1.3 V or 0.3 V, OUT is back within 100 mV of VREF in 0.23 to 0.81 s over the corners (`baseline`), and after a release at the input's peak OUT is back in 0.3 to 1.3 V within 0.35 s at the slowest corner and mismatch sample (`recovery`). Under a 5 mVpp, 10 Hz input OUT's mean sits -25 to +38 mV from VREF. While an offset of more than about 0.2 V lasts, the pseudo-resistors' rising conductance also lifts the lower band edge toward 10 Hz, so the 10 Hz gain at a stored level stays within 1 % of midband only between about 0.39 and 0.72 V at tt (`swing` on ee28b88, outside CI, the core extracted). At 70 C on typical and fs silicon, outside the sign-off corners, a small positive offset clears more slowly: OUT's mean moves by up to +107 mV under that input, and a +7 mV step leaves OUT 0.26 V above VREF 2 s later at fs, 1.95 V, 70 C (`doc/crossings.md`). Hold the input quiet during the fast-settle phase where you can. The release also freezes the noise that the input capacitors hold at that moment. `.noise` with FS closed estimates it at 15 to 20 uVrms referred to the input, 1.5 to 2.0 mVrms at OUT (`frozen` in the run named under Results, core extracted). ngspice has no periodic noise analysis, so this figure is an estimate, not a sampled-noise result.
 
 ## Overload restore
 
@@ -55,7 +55,7 @@ A differential step of a few tens of millivolts at the electrodes, such as an el
 |---|---|
 | RESTORE_CYCLES | 4096 (125 ms), a parameter of the sequencer |
 | Low threshold | OVL rises at 0.168 to 0.170 V as OUT falls and falls at 0.187 to 0.189 V as it rises, over the corners; 0.157 to 0.204 V over 40 mismatch samples at each corner |
-| High threshold, below VDDA | 0.335 to 0.349 V over the corners (1.238 V at ss_cold), 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C, at least 0.326 V below VDDA over the mismatch samples |
+| High threshold, below VDDA | 0.335 to 0.349 V over the corners (1.238 V at ss_cold), 1.23 to 1.27 V at 1.6 V over every process from 0 to 70 C (`benches/blocks/detector_corners.toml` on 17e8864, schematic), at least 0.326 V below VDDA over the mismatch samples |
 | OUT past a threshold to READY low | 1.77 to 1.78 us, the worse polarity of a 50 mV step, from the nominal thresholds of 0.18 V and VDDA - 0.35 V |
 | Input step to READY low | 6.4 to 8.3 us after a +50 mV step, 4.6 to 5.0 us after a -50 mV step |
 | Restore to OUT within its swing, 64-cycle build | 2.0 ms after the step, at every corner and in 40 mismatch samples at tt |

@@ -122,6 +122,8 @@ Each entry is a design failure met while building the channel, with its cause an
 - **Parameters such as `{vdd}` are not expanded inside `.control`**, so measure thresholds and power sums failed. Fix: the benches read the supply from its node after the analysis.
 - **A mismatch sample of `overload` failed with time that did not rise**. ngspice writes some time points twice where d_cosim events fall. Fix: the transient measurements merge repeated time points and keep the last row.
 - **OVL rose for a few microseconds after each power-down release** (`wakeup`), while the bias bank started and OUT moved with FS still closed. The sequencer ignores OVL while FS is high, and READY is low then. Fix: `wakeup` and `function` take OVL's peak only while READY is high.
+- **The planted single-tap fault was not counted against `baseline_positive`** (`.ci/run` on 7189956). With the fault the positive baseline never returns within the record, so `baseline` gives no figure, and signoff's faults check counts only a row that goes from met to missed. Fix: the fault aims at `mean_shift`, which reads +164 mV at ff_hot with it.
+- **Two crossings runs found no layout** (`make crossings`, first start). `make layout` and `make layout-plot` delete `build/layout/core.gds` before drawing it again, and one ran while the crossings were starting. Fix: the crossings were run again from the start with nothing else drawing; run no layout target beside a simulation of the extracted core.
 - **Note**: with PD high, the midpoints of the series stacks in the gate loops' follower sources and in the overload detector's long devices sit between two devices that are both off, held only by leakage. The operating point with PD high therefore converges only through ngspice's transient fallback, which signoff notes on `wakeup`, `function`, `startup` and `overload`; the sequenced benches settle it with a 200 us transient operating point. Parking those midpoints would take a switch on each stack, and is not done.
 - **OUT drifted by up to volts a second from a stored level** (`swing`). The first deck stored each level once and fitted one period of a 10 Hz tone on it: at tt OUT moved from 0.15 to 0.34 V and from 1.34 to 0.86 V within the 100 ms, so a gain belonged to no level, and a quadratic baseline left up to a third of the drift's curvature in the tone's fit. Fix: from 1 ms after each release a servo with two integrators adds a slow input that holds OUT at VREF - 100 times the stored input, and each level runs twice with the tone's sign swapped; the two segments' difference keeps the tone's response and drops the drift and the servo's slow input, and the input is read at the pins, so the servo's own 10 Hz share is part of the measured input.
 - **Gain at VREF 0.3 % above the ac bench's with the servo** (`swing`). The servo saw the tone at OUT, and its loop's start-up transients leaked into the fit. Fix: the servo's error adds 100 times the tone back, so it leaves the tone alone where the gain is midband. The gain at VREF now reads 99.88 at tt, as `ac` (39.99 dB), and a run without the servo gives 99.89.
