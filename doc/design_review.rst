@@ -12,8 +12,8 @@ from the runs of the model, the sequencer's bench and its flow, rows 38
 to 43 from a review of the signed-off channel, which read its netlists,
 benches, sequencer, layout script, model and documents and ran input steps
 on the whole channel with the core extracted, row 44 from the review of the
-changed plan, and rows 45 to 47 from the project's own runs of the new
-stack and detector.
+changed plan, rows 45 to 47 from the project's own runs of the new
+stack and detector, and row 48 from a review of the documents.
 A row whose fix is not built yet says so and names its entry in
 ``signoff/pending``. Figures in the failing cases of rows 1 to 12 are the
 reviews' own, from the plan, and those of rows 15 to 22 are that review's
@@ -630,3 +630,11 @@ from their schematics.
        state the case.
      - Listed in ``signoff/pending`` (``crossings:tt_1v80_70c`` and
        ``crossings:fs_hot``); the crossings page records the figures.
+   * - 48
+     - The documents misstated READY's return after a short overload, gave
+       the sequencer's current without its condition and left out CLK's
+       edge time.
+     - minor
+     - Text corrected; sequencer figures called lower estimates; CLK edges
+       at most 5 ns.
+     - Documents only.

@@ -25,7 +25,7 @@ OUT is VREF + 100 (INP - INN). Both OTA inputs see the same capacitive divider (
 | INP, INN | input | Electrodes, each behind 100 kOhm, DC-blocked by Cin |
 | VREF | input | 0.6 V reference, behind up to 5 kOhm |
 | IBIAS | input | 1.0 uA sourced into the pin, behind 100 MOhm in parallel with 2 pF. Turn it off in power-down |
-| CLK | input | 32.768 kHz, VDDD swing. It may stop, held low, while PD is high; restart it before you release PD |
+| CLK | input | 32.768 kHz, VDDD swing, with rise and fall times of at most 5 ns. It may stop, held low, while PD is high; restart it before you release PD |
 | PD | input | Power-down, active high, VDDD swing. Hold PD high while VDDA and VDDD rise and until both are valid, because PD is the sequencer's only reset |
 | OUT | output | VREF + 100 (INP - INN), into up to 5 pF |
 | READY | output | High while OUT is valid |
@@ -48,7 +48,7 @@ The wake-up is measured on the whole channel with its sequencer. Once READY is h
 
 ## Overload restore
 
-A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.17 V or above about VDDA - 0.35 V (thresholds in the table below), both inside the amplifier's linear swing. OVL gates READY directly, so READY falls within 2 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts, and for up to two cycles more if a clock edge sampled it, until the synchronised copy of OVL falls.
+A differential step of a few tens of millivolts at the electrodes, an electrode offset change for example, drives OUT into a rail. The overload detector raises OVL while OUT is below about 0.17 V or above about VDDA - 0.35 V (thresholds in the table below), both inside the amplifier's linear swing. OVL gates READY directly, so READY falls within 2 us of OUT passing a threshold, and the sequencer counts a synchronised copy of OVL. When OVL has been high for RESTORE_CYCLES consecutive cycles, the sequencer runs the fast-settle hold again: FS is high for 16 cycles, which re-zeroes the input capacitors on the new electrode level, and READY rises two cycles after FS falls. The sequencer ignores OVL while FS is high. A pulse that rails OUT for less than the count, such as a pacemaker spike, lowers READY while it lasts. Once a CLK edge has sampled the pulse, READY is also low from the second edge after that one until the third edge after OVL falls. So READY returns 2 to 3 cycles after OVL falls, and a pulse that only one or two edges sampled lets READY rise when OVL falls and fall again for one or two cycles.
 
 READY therefore guarantees that OUT lies inside the amplifier's linear swing, the range over which the amplifier's 10 Hz gain at a held output level stays within 1 % of midband (0.127 to 0.146 V at the bottom and 0.17 to 0.19 V below VDDA at the top over the corners, `output_swing`). The sign-off counts, on every sequenced bench at every corner, the time with READY high and OUT outside 0.15 V to VDDA - 0.19 V, beyond an allowance of 5 us after OUT leaves that range for the detector's own delay, and finds none, also through steps of +-3 to +-300 mV at the electrodes (`steps`, `steps_large`). READY does not guarantee the 10 Hz gain while a stored offset decays (see Operation), nor the detector's thresholds beyond the 40 mismatch samples of the sign-off.
 
@@ -149,7 +149,7 @@ The stack that clears offsets of either sign distorts more than the one before i
 
 The specification's noise rows are `.noise` on the transistors, 3.15 to 3.44 uVrms, in which the kit's BSIM4 model gives each pseudo-resistor element almost none of the thermal noise of its conductance. The model's noise rows add 4kT times each pseudo-resistor's conductance at rest and read 3.20 to 3.81 uVrms. Take the model's figure as the estimate that includes the pseudo-resistors.
 
-The sequencer draws 0.010 uA from VDDD awake at tt, and in power-down at ff_hot 16.7 nA with CLK running and 5.1 nA with CLK stopped, so the macro's whole power-down current there is 16.8 nA, nearly all of it the sequencer's. The specification's power-down row counts VDDA alone, 0.045 nA.
+The sequencer draws 0.010 uA from VDDD awake at tt, and in power-down at ff_hot 16.7 nA with CLK running and 5.1 nA with CLK stopped, so the macro's whole power-down current there is 16.8 nA, nearly all of it the sequencer's. The sequencer's figures are simulated on the kit's sky130_fd_sc_hd SPICE netlists, which have no junction areas or wiring capacitance, so they understate its current with CLK running. Take them as lower estimates. The specification's power-down row counts VDDA alone, 0.045 nA.
 
 The core is drawn by `layout/core.tcl` and signed off by `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's own gain row, an open-loop gain of 92.3 to 118 dB over the corners). Its area is 32,712 um2 (209.9 by 155.9 um), against the plan's budget of 25,000 um2. The plot below is `doc/core_layout.png`.
 

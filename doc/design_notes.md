@@ -115,7 +115,7 @@ Each entry is a design failure met while building the channel, with its cause an
 
 - **CMRR read 6.02 dB high** (`cmrr`). The differential run put 1 V between the electrodes and the common-mode run 0.5 V on both, and the bench divided the two outputs. Fix: 1 V of input in both runs, in `benches/cmrr.inc`, which a test also runs on an ideal channel of known CMRR (100 dB). The channel now reads 90.6 dB at ss_cold and 69.8 dB in the worst of 40 samples.
 - **The wake-up figure read the same with the channel dead** (`wakeup`). The electrodes sat at VREF, where OUT is parked in power-down, held by fast-settle and tied by the bias bank's tap, so a channel whose PMOS mirrors never restart gave a wake-up of 0 ms, met. Fix: a 1 mV input step once READY is high after each release, and the own row `wakeup_gain` on OUT's 4 ms value, which such a channel misses at 100 %.
-- **The sequencer's supply current was never simulated** (`power`, `powerdown`). d_cosim draws no current, so VDDD carried only the pin buffers. Fix: both benches run the sequencer's synthesised hd gates in transistors. In power-down at ff_hot they draw 16.7 nA with CLK running, 170 times the parked analog part.
+- **The sequencer's supply current was never simulated** (`power`, `powerdown`). d_cosim draws no current, so VDDD carried only the pin buffers. Fix: both benches run the sequencer's synthesised hd gates in transistors. In power-down at ff_hot they draw 16.7 nA with CLK running, 170 times the parked analog part, and the macro 16.8 nA. The sequencer's figures are simulated on the kit's sky130_fd_sc_hd SPICE netlists, which have no junction areas or wiring capacitance, so they understate its current with CLK running. Take them as lower estimates.
 - **Start-up figure 0.5 to 1 % off on settled branches**. Trapezoidal integration rang on the held nodes. Fix: `startup` integrates with gear.
 - **False operating point in the feedback block bench** (`benches/blocks/feedback_dc.sp`). A node set on OUT and a pivot tolerance of 1e-30 left the gate loop 50 pA out of balance, with the gate 110 mV off and a lower edge of 1e-4 Hz. Fix: both removed; the bench now agrees with `ac`.
 - **Loop phase of -179 deg at DC in `stability`**. The tap's current through VREF's 5 kOhm reaches the non-inverting input, a local loop that the probe between the core and OUT did not break, so Tian's method read a return ratio of -714. Fix: the core senses OUT on its own pin, which the bench ties to the far side of the probe, and the sweep starts at 1 mHz, below the lower edge, where a phase of -125 deg at 0.1 Hz had come from the edge itself.
