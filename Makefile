@@ -108,6 +108,8 @@ check: build test
 			*) echo "sign-off verdict of $$config: $$verdict (exit $$status)"; exit 1 ;; \
 		esac; \
 	done
+	@echo "== open items, signoff/pending"
+	@cat signoff/pending
 
 # the overload restore at the shipped count, every corner, recorded in doc/
 OVERLOAD_FULL_ABOUT := The channel with its sequencer as shipped (RESTORE_CYCLES = 4096) takes a +50 mV differential step at 1 ms and steps back at 140 ms, at every sign-off corner, on the schematic with the core from its extracted layout. Each restore starts about 125 ms after its step, so this run takes about 40 minutes of CPU a corner and stays outside CI. At tt and ss_cold a positive step clears by itself through the pseudo-resistors, within 21 ms and 2 ms, before the restore starts.

@@ -164,7 +164,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus's 
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer for cosimulation, the model and the core's layout, checks the generated netlists, and runs every bench of the channel once at the typical corner without mismatch, printing its figures |
-| `make check` | Builds everything, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/`. It fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make check` | Builds everything, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/`. It fails unless each verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, and then prints the open items of `signoff/pending` |
 | `make layout` | Draws the core into `build/layout/core.gds`; `make layout-plot` redraws `doc/core_layout.png` |
 | `make blocks CORNER=ss_cold` | Runs every block bench at one corner |
 | `make crossings` | Runs the crossings and writes `doc/crossings.md` |
